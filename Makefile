@@ -1,0 +1,32 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/khamix.toml
+PYTHON ?= python3
+NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
+BLOCK_DECKS := $(wildcard blocks/*.sp)
+
+.PHONY: check test signoff convert blocks losses clean
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# the mixer converting 6072 MHz to 100 MHz at the typical corner
+convert:
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# block decks at typical, each in its own folder
+blocks: $(patsubst blocks/%.sp,build/blocks/%.log,$(BLOCK_DECKS))
+
+build/blocks/%.log: blocks/%.sp ip/*.spice
+	@mkdir -p build/blocks/$*
+	cd build/blocks/$* && $(NGSPICE_ENV) ngspice -b $(CURDIR)/$< > $(CURDIR)/$@ 2>&1
+	@grep -E '^[a-z_0-9]+ *= ' $@ || true
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+.subckt khamix_gm RFP RFN SP SN VBN VDD VSS
+
+* P SIDE
+xmnp XP GNP VSS VSS sg13_lv_nmos w=195u l=0.13u ng=65 ; 32.5 times the 6u/ng=2 VBN diode, same 3 um fingers
+xmpp XP GPP VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18  ; narrowest with IC under 14, X 0.15 V above Vdsat at ss_cold
+xcgnp GNP RFP cap_cmim w=51.6u l=51.6u                ; 4 pF, bottom plate on the pin
+xcgpp GPP RFP cap_cmim w=51.6u l=51.6u                ; 4 pF, bottom plate on the pin
+xrgnp GNP VBN VSS rhigh w=0.5u l=10u b=0              ; 31 kohm, feed corner near 1.3 MHz
+xrgpp GPP XP VSS rhigh w=0.5u l=10u b=0               ; 31 kohm, loads X far less than ro
+xccp XP SP cap_cmim w=48.3u l=48.3u                   ; Cc 3.5 pF, bottom plate on the quad side
+
+* N SIDE
+xmnn XN GNN VSS VSS sg13_lv_nmos w=195u l=0.13u ng=65
+xmpn XN GPN VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18
+xcgnn GNN RFN cap_cmim w=51.6u l=51.6u
+xcgpn GPN RFN cap_cmim w=51.6u l=51.6u
+xrgnn GNN VBN VSS rhigh w=0.5u l=10u b=0
+xrgpn GPN XN VSS rhigh w=0.5u l=10u b=0
+xccn XN SN cap_cmim w=48.3u l=48.3u
+
+* NO NEUTRALIZATION
+* Cc into the quad holds the Miller gain at X near 1, so the gate sees about Cgs + 2Cgd
+* either way. Cross-coupled MIMs cut the input capacitance by 2% and cost 1 dB of
+* conversion gain through the current they draw from X, so none are fitted.
+
+* WIRE LOADS
+* Each pin carries two 4 pF bottom plates, Metal5 to substrate at about 25 fF apiece.
+xwrfp RFP VSS cparasitic c=52f
+xwrfn RFN VSS cparasitic c=52f
+xwgnp GNP VSS cparasitic c=8f
+xwgnn GNN VSS cparasitic c=8f
+xwgpp GPP VSS cparasitic c=5f
+xwgpn GPN VSS cparasitic c=5f
+xwxp XP VSS cparasitic c=15f
+xwxn XN VSS cparasitic c=15f
+* Cc bottom plate plus the run to the quad
+xwsp SP VSS cparasitic c=28f
+xwsn SN VSS cparasitic c=28f
+.ends khamix_gm
