@@ -14,7 +14,7 @@ xmn1c VBP VLOB VCN VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; quarter switch density
 * Start-up. xmn1c takes its gate from VLOB, so all-off would be a second state of
 * the feed. xmsu is a second cascode from VBN that carries xmn1 while VLOB is low
 * and is deep in subthreshold once xmn1c lifts VCN to 0.3 V.
-xmsu VBP VBN VCN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmsu VBP VBN VCN VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 xmp0 VBP VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=8       ; weak inversion, so xmp1 still works on 0.2 V at ss_cold
 xmp1 VLOB VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=5      ; 5:8 to the switch replica, one switch finger's share

@@ -5,8 +5,8 @@ xmnp XP GNP VSS VSS sg13_lv_nmos w=195u l=0.13u ng=65 ; 32.5 times the 6u/ng=2 V
 xmpp XP GPP VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18  ; narrowest with IC under 14, X 0.15 V above Vdsat at ss_cold
 xcgnp GNP RFP cap_cmim w=51.6u l=51.6u                ; 4 pF, bottom plate on the pin
 xcgpp GPP RFP cap_cmim w=51.6u l=51.6u                ; 4 pF, bottom plate on the pin
-xrgnp GNP VBN VSS rhigh w=0.5u l=10u b=0              ; 31 kohm, feed corner near 1.3 MHz
-xrgpp GPP XP VSS rhigh w=0.5u l=10u b=0               ; 31 kohm, loads X far less than ro
+xrgnp GNP VBN VSS rhigh w=0.5u l=3.3u b=0             ; 10 kohm, so the gate settles inside the start-up budget at ss_cold
+xrgpp GPP XP VSS rhigh w=0.5u l=3.3u b=0              ; 10 kohm, loads X far less than ro
 xccp XP SP cap_cmim w=48.3u l=48.3u                   ; Cc 3.5 pF, bottom plate on the quad side
 
 * N SIDE
@@ -14,8 +14,8 @@ xmnn XN GNN VSS VSS sg13_lv_nmos w=195u l=0.13u ng=65
 xmpn XN GPN VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18
 xcgnn GNN RFN cap_cmim w=51.6u l=51.6u
 xcgpn GPN RFN cap_cmim w=51.6u l=51.6u
-xrgnn GNN VBN VSS rhigh w=0.5u l=10u b=0
-xrgpn GPN XN VSS rhigh w=0.5u l=10u b=0
+xrgnn GNN VBN VSS rhigh w=0.5u l=3.3u b=0
+xrgpn GPN XN VSS rhigh w=0.5u l=3.3u b=0
 xccn XN SN cap_cmim w=48.3u l=48.3u
 
 * NO NEUTRALIZATION
