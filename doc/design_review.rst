@@ -97,7 +97,8 @@ now covers it. Figures are from the schematic netlists at the five corners of th
        third-order terms must come from an LO-driven two-tone of gm, quad and load with CMFB
        bias and the IF load; that rule stands in its pending row.
      - ``twotone`` at every corner: -0.75 dBm worst (ss_hot_bcs), so the case did not occur on
-       transistors. Model not built yet.
+       transistors. At tt a run at reltol 1e-5 and a 1 ps step gave +0.41 dBm against +0.42, so
+       the IM3 bins stand clear of numerical noise. Model not built yet.
    * - 14
      - CMFB margin was planned without the next stage's common-mode capacitance; 2 pF per
        side to ground could take it to about 25 degrees.

@@ -18,7 +18,7 @@ Vgs (V)    NMOS uA/um   gm/ID  fT (GHz)  PMOS uA/um   gm/ID  fT (GHz)
 The gate capacitance with the drain at AC ground is 1.25 fF/um (NMOS) and 1.20 fF/um (PMOS)
 near 0.6 V. Two readings shaped the design:
 
-- The gate-drain capacitance is 0.42 fF/um (NMOS) and 0.39 fF/um (PMOS), almost all overlap,
+- The gate-drain capacitance is 0.42 fF/um (NMOS) and 0.38 fF/um (PMOS), almost all overlap,
   so a gate in a stage with a Miller gain near 1 sees about 1.67 fF/um.
 - At L = 0.26 um the NMOS carries about twice the current of L = 0.13 um at the same Vgs
   (reverse short-channel effect), while the PMOS carries about half.

@@ -53,3 +53,24 @@ shared drain, not on the quad. The transconductor draws 2.66 mA per side at ss_h
 of it for the same gm. A bias that raises that current with temperature would recover part of
 the 1.3 dB, and the X headroom at ss_hot (0.14 V above Vdsat) leaves room for about 20% more
 current there.
+
+Input capacitance
+-----------------
+
+The term plus gm AC deck (``blocks/gm_ac.sp``, schematic, quad stand-in of 50 ohm and 250 fF)
+gives the capacitance per side at 8 GHz from the imaginary part of the gate-side admittance,
+with the termination excluded.
+
+===========  =======  =======  ===========  ==============  =========
+Corner       Cin fF   S11 dB   gm at 1 GHz  gm at 7656 MHz  mA a side
+===========  =======  =======  ===========  ==============  =========
+tt           487      -6.44    39.1         34.6            3.05
+ss_cold      495      -6.28    38.9         33.9            2.59
+ss_hot       465      -6.62    34.0         29.8            2.66
+ss_hot_bcs   447      -6.94    33.1         29.5            2.66
+ff_cold      516      -6.15    44.6         39.9            3.41
+===========  =======  =======  ===========  ==============  =========
+
+The gm columns are the short-circuit transconductance into the stand-in, in mS per side. The
+whole mixer's ``sparam`` bench reads 494 fF at tt and S11 of -5.82 to -6.56 dB, 0.4 dB worse
+than this deck because of the pad-to-core wire and the quad's real input.

@@ -10,6 +10,7 @@ xrgpp GPP XP VSS rhigh w=0.5u l=3.3u b=0              ; 10 kohm, loads X far les
 xccp XP SP cap_cmim w=48.3u l=48.3u                   ; Cc 3.5 pF, bottom plate on the quad side
 
 * N SIDE
+* the same sizes as the P side
 xmnn XN GNN VSS VSS sg13_lv_nmos w=195u l=0.13u ng=65
 xmpn XN GPN VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18
 xcgnn GNN RFN cap_cmim w=51.6u l=51.6u

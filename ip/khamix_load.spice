@@ -1,7 +1,7 @@
 .subckt khamix_load IFP IFN VCMP VDD VSS
 
 * CURRENT SOURCES
-* Vsg near 0.6 V at 1.25 mA, so the OTA's mirror sits at the same density
+* about 0.64 V of Vsg at 1.25 mA at tt; the OTA mirror runs at the same density
 xmp1 IFP VCMP VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16
 xmp2 IFN VCMP VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16
 

@@ -20,3 +20,23 @@ def finite(value, what):
     if not math.isfinite(value):
         raise MeasureError(f"{what} is not a finite number")
     return value
+
+
+def read_named_values(path, names):
+    """A file of 'name number' lines holding each of the names exactly once, and nothing else."""
+    found = {}
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    for line in filter(str.strip, lines):
+        words = line.split()
+        if len(words) != 2 or words[0] not in names or words[0] in found:
+            raise MeasureError(f"{path.name}: unexpected line {line!r}")
+        try:
+            found[words[0]] = finite(float(words[1]), words[0])
+        except ValueError:
+            raise MeasureError(f"{path.name}: {words[1]!r} is not a number") from None
+    if missing := [name for name in names if name not in found]:
+        raise MeasureError(f"{path.name}: no {', '.join(missing)}")
+    return found

@@ -3,28 +3,9 @@
 import math
 import sys
 
-from tools.measure import MeasureError, finite, run_folder
+from tools.measure import MeasureError, read_named_values, run_folder
 
 NAMES = ("tone_dbm", "im3_low", "fund_low", "fund_high", "im3_high")
-
-
-def read_tones(path):
-    found = {}
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise MeasureError(f"{path.name}: {error}") from None
-    for line in filter(str.strip, lines):
-        words = line.split()
-        if len(words) != 2 or words[0] not in NAMES or words[0] in found:
-            raise MeasureError(f"{path.name}: unexpected line {line!r}")
-        try:
-            found[words[0]] = finite(float(words[1]), words[0])
-        except ValueError:
-            raise MeasureError(f"{path.name}: {words[1]!r} is not a number") from None
-    if missing := [name for name in NAMES if name not in found]:
-        raise MeasureError(f"{path.name}: no {', '.join(missing)}")
-    return found
 
 
 def intercept(tone_dbm, fundamental, intermod):
@@ -41,7 +22,7 @@ def worst_intercept(tones):
 
 
 def main():
-    tones = read_tones(run_folder() / "tones.txt")
+    tones = read_named_values(run_folder() / "tones.txt", NAMES)
     worst, low, high = worst_intercept(tones)
     print(f"iip3_dbm = {worst:.3f}")
     print(f"iip3_low_dbm = {low:.3f}")

@@ -1,0 +1,30 @@
+.param vdd=1.2
+.param alo=0.447 flo=5972e6
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+* RF terminated in its source resistance
+rrfp rfp 0 50
+rrfn rfn 0 50
+
+vlop slop 0 sin(0 {alo} {flo} 0 0 0)
+vlon slon 0 sin(0 {alo} {flo} 0 0 180)
+rlop slop lop 50
+rlon slon lon 50
+
+xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix
+cif ifp ifn 1p
+rif ifp ifn 2k
+
+* 30 ns settling, then 120 whole LO periods of 5972 MHz
+.control
+set num_threads=1
+save v(ifp) v(ifn)
+tran 2p 50.1n 0 2p
+let vif = v(ifp) - v(ifn)
+meas tran vif_mean avg vif from=30n to=50.0938n
+let offset = 1000*vif_mean
+echo "offset_mv = $&offset"
+.endc

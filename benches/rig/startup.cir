@@ -1,0 +1,35 @@
+.param vdd=1.2
+.param alo=0.447 flo=5972e6 tlo=1100n
+.option method=gear reltol=1e-4
+
+* 100 ns supply ramp with the reference present throughout
+vdd vdd 0 pwl(0 0 100n {vdd})
+iref vdd iref 100u
+
+rrfp rfp 0 50
+rrfn rfn 0 50
+
+* LO balanced until tlo, then running for the last 50 ns
+vlop slop 0 sin(0 {alo} {flo} {tlo} 0 0)
+vlon slon 0 sin(0 {alo} {flo} {tlo} 0 180)
+rlop slop lop 50
+rlon slon lon 50
+
+xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix
+cif ifp ifn 1p
+rif ifp ifn 2k
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(vdd) v(ifp) v(ifn) i(vdd)
+tran 0.1n 1150n
+let cm = (v(ifp)+v(ifn))/2
+let idd = -i(vdd)
+meas tran cm_lo_v avg cm from=1110n to=1150n
+
+* the post-processor takes the final values over the last 100 ns before tlo
+echo "lo_start 1100e-9" > timing.txt
+echo "final_from 1000e-9" >> timing.txt
+wrdata startup.txt v(vdd) cm idd
+.endc

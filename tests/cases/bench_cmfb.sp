@@ -1,0 +1,4 @@
+Loop bench on a known common-mode loop
+.include ideal_loop.spice
+.include ../../benches/rig/cmfb.cir
+.end

@@ -1,0 +1,5 @@
+Start-up bench with the supply current the slower
+.param tau_cm=20n tau_idd=60n offset=0
+.include ideal_supply.spice
+.include ../../benches/rig/startup.cir
+.end

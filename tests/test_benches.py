@@ -1,0 +1,125 @@
+"""Each bench's measurement, run through ngspice on a behavioural stand-in with a known answer."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tools import settle, tian, twotone
+
+CASES = Path(__file__).parent / "cases"
+VALUE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S+)", re.M)
+
+
+def run_bench(deck, folder):
+    """Run a case deck in its own folder and return every 'name = number' it printed."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text[-2000:]
+    assert not re.search(r"(?m)^(Error|ERROR)\b|failed", text), text[-2000:]
+    found = {}
+    for name, value in VALUE.findall(text):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def post(module, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    module.main()
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+
+
+def if_response(frequency):
+    """The stand-in's 200 ohm differential source into the bench's 2 kohm and 1 pF."""
+    load = 2000 / (1 + 2j * np.pi * frequency * 2000 * 1e-12)
+    return abs(load / (200 + load))
+
+
+LO_AMPLITUDE = 0.894 * 1e6 / (1e6 + 50)
+
+
+def test_conversion_gain_and_flatness(tmp_path):
+    found = run_bench("bench_conversion.sp", tmp_path)
+    gain = 20 * math.log10(5 * LO_AMPLITUDE / 2 * if_response(100e6))
+    flatness = 20 * math.log10(if_response(264e6) / if_response(100e6))
+    assert found["gain_db"] == pytest.approx([gain] * 3, abs=0.03)
+    assert found["if_flatness_db"] == pytest.approx([flatness] * 3, abs=0.03)
+    assert found["gain_6072_db"] == pytest.approx([gain], abs=0.03)
+
+
+def test_twotone_intercept_of_a_cubic(tmp_path, monkeypatch, capsys):
+    run_bench("bench_twotone.sp", tmp_path)
+    amplitude, cubic = 14.14e-3, 20
+    fundamental = amplitude - cubic * 9 / 4 * amplitude**3
+    intermod = cubic * 3 / 4 * amplitude**3
+    low = -30 + 10 * math.log10(fundamental * if_response(160e6) / (intermod * if_response(120e6)))
+    high = -30 + 10 * math.log10(fundamental * if_response(200e6) / (intermod * if_response(240e6)))
+    printed = post(twotone, tmp_path, monkeypatch, capsys)
+    assert printed["iip3_low_dbm"] == pytest.approx(low, abs=0.05)
+    assert printed["iip3_high_dbm"] == pytest.approx(high, abs=0.05)
+    assert printed["iip3_dbm"] == pytest.approx(min(low, high), abs=0.05)
+
+
+def test_power_of_a_known_load(tmp_path):
+    found = run_bench("bench_power.sp", tmp_path)
+    assert found["power_mw"] == pytest.approx([1.2 * (1.2e-3 + 100e-6) * 1e3], rel=1e-3)
+
+
+def test_offset_of_a_known_source(tmp_path):
+    found = run_bench("bench_offset.sp", tmp_path)
+    assert found["offset_mv"] == pytest.approx([11 * 2000 / 2200], rel=1e-3)
+
+
+def lag_settle(tau, final, constant, band=0.01):
+    """Time from 90% of a 100 ns supply ramp until a ramp through a lag stays in its band."""
+    share = tau / 100e-9 * (1 - math.exp(-100e-9 / tau))
+    return 100e-9 + tau * math.log(final * share / (band * (final + constant))) - 90e-9
+
+
+@pytest.mark.parametrize("deck, expected", [("bench_startup_cm.sp", lag_settle(100e-9, 0.8, 0)),
+                                            ("bench_startup_idd.sp", lag_settle(60e-9, 1.2e-3, 100e-6))])
+def test_startup_settling_of_the_slower_signal(tmp_path, monkeypatch, capsys, deck, expected):
+    run_bench(deck, tmp_path)
+    printed = post(settle, tmp_path, monkeypatch, capsys)
+    assert printed["settle_ns"] == pytest.approx(expected * 1e9, abs=1.0)
+    assert printed["cm_final_v"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_sparam_of_known_admittances(tmp_path):
+    found = run_bench("bench_sparam.sp", tmp_path)
+    frequency = np.linspace(50e6, 20e9, 400)
+    band = frequency[(frequency >= 3.1e9) & (frequency <= 8e9)]
+    admittance = 1 / 75 + 2j * np.pi * band * 300e-15
+    reflection = 20 * np.log10(np.abs((0.02 - admittance) / (0.02 + admittance)))
+    assert found["s11_db"] == pytest.approx([reflection.max()], abs=0.01)
+    assert found["gin_min_ms"] == pytest.approx([-0.5], abs=1e-3)
+    assert found["cin_8g_ff"] == pytest.approx([250], abs=0.5)
+
+
+def known_loop(frequency, grounded):
+    s = 2j * np.pi * frequency
+    node = 1 / (1 / 1e3 + s * (0.2e-12 + 2e-12 * grounded + 2e-18))
+    output = 1 / (1 / 100e3 + 1 / 20e3 + s * 4e-12)
+    return 1e-2 * node * 1e-3 * output
+
+
+def test_cmfb_margin_of_a_known_loop(tmp_path, monkeypatch, capsys):
+    run_bench("bench_cmfb.sp", tmp_path)
+    printed = post(tian, tmp_path, monkeypatch, capsys)
+    frequency = np.logspace(4, 10, 6001)
+    floating, _ = tian.phase_margin(frequency, known_loop(frequency, 0))
+    grounded, crossing = tian.phase_margin(frequency, known_loop(frequency, 1))
+    assert printed["pm_floating_deg"] == pytest.approx(floating, abs=0.3)
+    assert printed["pm_grounded_deg"] == pytest.approx(grounded, abs=0.3)
+    assert printed["phase_margin_deg"] == pytest.approx(min(floating, grounded), abs=0.3)
+    assert printed["crossover_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert printed["loop_gain_db"] == pytest.approx(20 * math.log10(abs(known_loop(np.array([1e4]), 0)[0])), abs=0.05)

@@ -1,0 +1,108 @@
+import numpy as np
+import pytest
+
+from tools import settle
+from tools.measure import MeasureError
+
+TIME = np.linspace(0, 1150e-9, 23001)
+RAMP = 100e-9
+
+
+def ramp_through_rc(tau, final):
+    """A 0 to final ramp over RAMP through a first-order lag of time constant tau."""
+    slope = final / RAMP
+    during = slope * (TIME - tau * (1 - np.exp(-TIME / tau)))
+    at_end = slope * (RAMP - tau * (1 - np.exp(-RAMP / tau)))
+    after = final - (final - at_end) * np.exp(-(TIME - RAMP) / tau)
+    return np.where(TIME < RAMP, during, after)
+
+
+def supply():
+    return np.minimum(TIME / RAMP, 1) * 1.2
+
+
+def known_settle(tau):
+    # After the ramp the error is final (tau/RAMP)(1 - exp(-RAMP/tau)) exp(-(t - RAMP)/tau).
+    share = tau / RAMP * (1 - np.exp(-RAMP / tau))
+    return RAMP + tau * np.log(share / settle.BAND) - 0.9 * RAMP
+
+
+def test_known_settling_of_a_lag():
+    signals = {"cm": ramp_through_rc(100e-9, 0.8), "idd": ramp_through_rc(10e-9, 9e-3)}
+    seconds, slowest, finals = settle.settle(TIME, supply(), signals, 1100e-9, 1000e-9)
+    # The window mean sits 0.01% under the asymptote, which moves the band edge by 0.8 ns.
+    assert seconds == pytest.approx(known_settle(100e-9), abs=1e-9)
+    assert seconds == pytest.approx(424.6e-9, abs=1e-9)
+    assert slowest == "cm"
+    assert finals["cm"] == pytest.approx(0.8, rel=1e-4)
+
+
+@pytest.mark.parametrize("slow", ["cm", "idd"])
+def test_slowest_signal_in_either_place(slow):
+    taus = {"cm": 20e-9, "idd": 20e-9}
+    taus[slow] = 60e-9
+    signals = {"cm": ramp_through_rc(taus["cm"], 0.8), "idd": ramp_through_rc(taus["idd"], 9e-3)}
+    seconds, slowest, _ = settle.settle(TIME, supply(), signals, 1100e-9, 1000e-9)
+    assert slowest == slow
+    assert seconds == pytest.approx(known_settle(60e-9), abs=0.2e-9)
+
+
+def test_a_late_excursion_counts():
+    cm = ramp_through_rc(20e-9, 0.8)
+    cm[(TIME > 700e-9) & (TIME < 710e-9)] += 0.05
+    idd = ramp_through_rc(20e-9, 9e-3)
+    seconds, slowest, _ = settle.settle(TIME, supply(), {"cm": cm, "idd": idd}, 1100e-9, 1000e-9)
+    assert slowest == "cm"
+    assert seconds == pytest.approx(710e-9 - 90e-9, abs=0.1e-9)
+
+
+def test_the_lo_window_is_not_judged():
+    cm = ramp_through_rc(20e-9, 0.8)
+    cm[TIME > 1100e-9] -= 0.1
+    idd = ramp_through_rc(20e-9, 9e-3)
+    seconds, _, _ = settle.settle(TIME, supply(), {"cm": cm, "idd": idd}, 1100e-9, 1000e-9)
+    assert seconds < 200e-9
+
+
+def write_run(folder, text_timing="lo_start 1100e-9\nfinal_from 1000e-9\n", waves=None):
+    (folder / "timing.txt").write_text(text_timing)
+    if waves is None:
+        waves = np.column_stack([TIME, supply(), ramp_through_rc(100e-9, 0.8), ramp_through_rc(10e-9, 9e-3)])
+    np.savetxt(folder / "startup.txt", waves)
+
+
+def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    settle.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["settle_ns"]) == pytest.approx(424.6, abs=1)
+    assert float(printed["idd_final_ma"]) == pytest.approx(9.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("timing", ["", "lo_start 1100e-9\n", "lo_start 1100e-9\nfinal_from soon\n",
+                                    "lo_start 1000e-9\nfinal_from 1100e-9\n", "lo_start 1100e-9\nfinal_from 1000e-9\nextra 1\n"])
+def test_bad_timing_fails(tmp_path, monkeypatch, timing):
+    write_run(tmp_path, text_timing=timing)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        settle.main()
+
+
+def test_missing_or_garbled_waves_fail(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "startup.txt").write_text("0 0 0\n1e-9 0.1 0\n")
+    with pytest.raises(MeasureError):
+        settle.main()
+    (tmp_path / "startup.txt").unlink()
+    with pytest.raises(MeasureError):
+        settle.main()
+
+
+def test_a_supply_that_never_rises_fails(tmp_path, monkeypatch):
+    waves = np.column_stack([TIME, np.zeros_like(TIME), ramp_through_rc(100e-9, 0.8), ramp_through_rc(10e-9, 9e-3)])
+    write_run(tmp_path, waves=waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        settle.main()

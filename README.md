@@ -72,7 +72,9 @@ make check
 
 `make convert` runs the mixer converting 3432, 6072 and 7656 MHz to 100 and 264 MHz at the
 typical corner and prints its gain. `make check` runs the tests of the project's own
-measurement code and then `signoff run` on `signoff/khamix.toml`, and prints the open items.
+measurement code, then `signoff run` on `signoff/khamix.toml`, and prints the open items. The
+tests run every bench's measurement on a behavioural stand-in with a known answer
+(`tests/cases/`), and the post-processors on synthetic data.
 `make blocks` runs the block decks under `blocks/` at typical, and
 `signoff sim signoff/khamix.toml losses --corner tt,ss_hot_bcs` gives the loss chain.
 
@@ -83,7 +85,7 @@ measurement code and then `signoff run` on `signoff/khamix.toml`, and prints the
 | `ip/` | the blocks and the two levels above them |
 | `benches/` | one deck for each bench that the limits name, and the loss-chain deck |
 | `blocks/` | block decks and the device characterisation |
-| `tools/` | post-processors for the two-tone and the loop-gain benches |
-| `tests/` | their tests, and the planted circuit fault |
+| `tools/` | post-processors for the two-tone, loop-gain and start-up benches |
+| `tests/` | the tests of every measurement, their stand-in cases, and the planted circuit fault |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | the design review, the loss chain and the design failure notes |
