@@ -24,8 +24,8 @@ biases everything.
 ```
 
 The circuit is hand-written SPICE, one block a file under `ip/`. The levels `khamix_core` and
-`khamix` wire the blocks together, and `benches/` holds one plain ngspice deck for each row of
-the specification.
+`khamix` wire the blocks together, and `benches/` holds one plain ngspice deck for each bench
+that the limits name.
 
 ## Results
 
