@@ -101,3 +101,14 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 def test_loop_without_gain_fails():
     with pytest.raises(MeasureError):
         tian.phase_margin(FREQUENCY, 0.5 * integrator_with_pole(FREQUENCY, 1e6, 1e6) / 1e6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_positive_feedback_reports_no_margin(sign):
+    # The same loop with its sign turned over has T(0) below -1 and must not pass as stable.
+    gain = integrator_with_pole(FREQUENCY, 1e6, 1e6)
+    margin, _ = tian.phase_margin(FREQUENCY, sign * gain)
+    if sign > 0:
+        assert margin == pytest.approx(51.83, abs=0.1)
+    else:
+        assert margin < 0

@@ -51,14 +51,13 @@ def settle(time, supply, signals, lo_start, final_from):
     """(seconds from 90% of the supply to the last excursion, the signal that set it, final values)."""
     start = crossing(time, supply, 0.9 * supply.max())
     early = time < lo_start
-    latest, slowest, finals = start, None, {}
+    finals, lasts = {}, {}
     for name, wave in signals.items():
         finals[name] = final = window_mean(time, wave, final_from, lo_start)
         outside = early & (np.abs(wave - final) > BAND * abs(final))
-        last = time[outside].max() if outside.any() else start
-        if slowest is None or last > latest:
-            latest, slowest = max(last, start), name
-    return latest - start, slowest, finals
+        lasts[name] = max(time[outside].max(), start) if outside.any() else start
+    slowest = max(lasts, key=lasts.get)
+    return lasts[slowest] - start, slowest, finals
 
 
 def main():

@@ -29,7 +29,9 @@ def phase_margin(frequency, gain):
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain at {frequency[0]:g} Hz is {magnitude[0]:.3g}, not above 1")
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * np.round(phase[0] / 360)
+    # Start the phase in (-270, 90] degrees, so a loop that feeds back positively at low
+    # frequency starts near -180 and reports a margin near or below zero.
+    phase -= 360 * np.ceil((phase[0] - 90) / 360)
     worst = None
     for index in np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]:
         low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
