@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/khamix.toml
 PYTHON ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
-BLOCK_DECKS := $(wildcard blocks/*.sp)
+BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
 .PHONY: check test signoff convert blocks losses clean
 
@@ -21,9 +21,9 @@ convert:
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # block decks at typical, each in its own folder
-blocks: $(patsubst blocks/%.sp,build/blocks/%.log,$(BLOCK_DECKS))
+blocks: $(patsubst benches/blocks/%.sp,build/blocks/%.log,$(BLOCK_DECKS))
 
-build/blocks/%.log: blocks/%.sp ip/*.spice
+build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 	@mkdir -p build/blocks/$*
 	cd build/blocks/$* && $(NGSPICE_ENV) ngspice -b $(CURDIR)/$< > $(CURDIR)/$@ 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true

@@ -21,7 +21,7 @@ now covers it. Figures are from the schematic netlists at the five corners of th
      - The case holds and is worse: the kit's overlap Cgd is 0.42 fF/um, so 3.05 mA per side
        with the gm that meets function_tt loads 487 fF. No fix keeps the main function, so the
        s11 row is open with its attempts recorded (input capacitance note).
-     - ``sparam`` at every corner: -5.82 dB worst. ``blocks/gm_ac.sp`` (term plus gm, AC)
+     - ``sparam`` at every corner: -5.82 dB worst. ``benches/blocks/gm_ac.sp`` (term plus gm, AC)
        prints 487 fF per side at 8 GHz, tt.
    * - 2
      - Eta at 7656 MHz is 0.45 to 0.6, not 0.65.

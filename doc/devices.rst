@@ -1,7 +1,7 @@
 Device reading
 ==============
 
-The transconductor and the quad were sized from ``blocks/devices.sp``, which sweeps a 10 um,
+The transconductor and the quad were sized from ``benches/blocks/devices.sp``, which sweeps a 10 um,
 ten-finger sg13_lv NMOS and PMOS at L = 0.13 um with 0.6 V across the drain, at tt and 27 C.
 It prints the current density, gm/ID, fT and the gate capacitance to every other terminal.
 

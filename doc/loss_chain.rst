@@ -57,7 +57,7 @@ current there.
 Input capacitance
 -----------------
 
-The term plus gm AC deck (``blocks/gm_ac.sp``, schematic, quad stand-in of 50 ohm and 250 fF)
+The term plus gm AC deck (``benches/blocks/gm_ac.sp``, schematic, quad stand-in of 50 ohm and 250 fF)
 gives the capacitance per side at 8 GHz from the imaginary part of the gate-side admittance,
 with the termination excluded.
 

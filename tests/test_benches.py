@@ -1,5 +1,3 @@
-"""Each bench's measurement, run through ngspice on a behavioural stand-in with a known answer."""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""Shared helpers for the bench post-processors."""
-
 import math
 import os
 from pathlib import Path

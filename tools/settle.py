@@ -1,5 +1,3 @@
-"""Start-up settling time from a supply ramp: the last moment a watched signal is outside its band."""
-
 import sys
 
 import numpy as np

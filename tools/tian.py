@@ -1,5 +1,3 @@
-"""Loop gain by double injection at one break point, and its phase margin."""
-
 import sys
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Input-referred third-order intercept from the IF tones of a two-tone run."""
-
 import math
 import sys
 

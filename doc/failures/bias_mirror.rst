@@ -2,7 +2,7 @@ Bias mirror errors
 ==================
 
 Failures and fixes found while the bias block was brought up in its own deck
-(``blocks/bias_op.sp``):
+(``benches/blocks/bias_op.sp``):
 
 - A sink replica with a 2.5 um finger ran the quad sinks 20% high at tt, because a 2.5 um
   finger carries 14% less current than a 5 um finger at the same Vgs. The replica is now one

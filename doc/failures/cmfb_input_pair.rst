@@ -5,7 +5,7 @@ Failure
 -------
 An OTA input pair of w=2u l=0.5u, in weak inversion, let the tail node rise to within 0.09 V
 of VCMP at the ss corners. The DC loop gain fell to 26 dB at ss_hot, and the high gm/ID of the
-pair gave only 59 degrees at ff_cold with a 4 pF compensation MIM (``blocks/cmfb_loop.sp``).
+pair gave only 59 degrees at ff_cold with a 4 pF compensation MIM (``benches/blocks/cmfb_loop.sp``).
 
 Cause
 -----

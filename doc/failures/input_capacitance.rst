@@ -4,7 +4,7 @@ Input capacitance against conversion gain
 Failure
 -------
 The transconductor sized to the plan (NMOS 195 um, PMOS 90 um, 4 pF pin MIMs, 3.05 mA per
-side) loads each pin with 487 to 516 fF at 8 GHz (block deck ``blocks/gm_ac.sp``, all five
+side) loads each pin with 487 to 516 fF at 8 GHz (block deck ``benches/blocks/gm_ac.sp``, all five
 corners), against the 320 fF budget, and the specification's S11 of -8 dB is missed by about
 2 dB.
 
@@ -31,7 +31,7 @@ NMOS 195u, PMOS 90u, 4 pF, neutralized   2.59-3.41   468-510    -5.41           
 No neutralization, 96u switches (kept)   2.59-3.41   447-516    -5.82            7.92 dB, whole mixer
 =======================================  ==========  =========  ===============  ==========================
 
-The first three lines are block-deck figures (``blocks/gm_ac.sp`` with a 50 ohm quad stand-in)
+The first three lines are block-deck figures (``benches/blocks/gm_ac.sp`` with a 50 ohm quad stand-in)
 over the five corners, except the gain column, which is the whole mixer at tt. The last line's
 S11 is the ``sparam`` bench on the whole mixer.
 

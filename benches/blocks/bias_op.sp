@@ -7,7 +7,7 @@ khamix bias block operating point and start-up
 .temp 27
 .option method=gear reltol=1e-4
 
-.include ../ip/khamix_bias.spice
+.include ../../ip/khamix_bias.spice
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})

@@ -6,8 +6,8 @@ Khamix transconductor and termination, AC from the RF pins
 .temp 27
 .param vdd=1.2
 
-.include ../ip/khamix_term.spice
-.include ../ip/khamix_gm.spice
+.include ../../ip/khamix_term.spice
+.include ../../ip/khamix_gm.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

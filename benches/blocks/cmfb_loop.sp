@@ -6,9 +6,9 @@ khamix common-mode feedback loop gain
 .param vdd=1.2
 .temp 27
 
-.include ../ip/khamix_load.spice
-.include ../ip/khamix_cmfb.spice
-.include ../ip/khamix_bias.spice
+.include ../../ip/khamix_load.spice
+.include ../../ip/khamix_cmfb.spice
+.include ../../ip/khamix_bias.spice
 
 * Load, CMFB and bias with the loop open between the OTA output (OUT) and the
 * load gates (GATE). VDDB feeds bias and CMFB, VDDL the load.

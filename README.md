@@ -75,7 +75,7 @@ typical corner and prints its gain. `make check` runs the tests of the project's
 measurement code, then `signoff run` on `signoff/khamix.toml`, and prints the open items. The
 tests run every bench's measurement on a behavioural stand-in with a known answer
 (`tests/cases/`), and the post-processors on synthetic data.
-`make blocks` runs the block decks under `blocks/` at typical, and
+`make blocks` runs the block decks under `benches/blocks/` at typical, and
 `signoff sim signoff/khamix.toml losses --corner tt,ss_hot_bcs` gives the loss chain.
 
 ## Layout of the repository
@@ -84,7 +84,7 @@ tests run every bench's measurement on a behavioural stand-in with a known answe
 |---|---|
 | `ip/` | the blocks and the two levels above them |
 | `benches/` | one deck for each bench that the limits name, and the loss-chain deck |
-| `blocks/` | block decks and the device characterisation |
+| `benches/blocks/` | block decks and the device characterisation |
 | `tools/` | post-processors for the two-tone, loop-gain and start-up benches |
 | `tests/` | the tests of every measurement, their stand-in cases, and the planted circuit fault |
 | `signoff/` | the configuration, the locked limits and the open items |
