@@ -36,11 +36,11 @@ xmq DQ VBQ VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1       ; one sink finger, 1.25 
 xmt VBT VBT VSS VSS sg13_lv_nmos w=2u l=1u ng=1         ; copied 1:1 by the OTA tail
 
 * CMFB REFERENCE
-* 8 and 17 equal segments give 0.68 VDD. The split cap has the same ratio, so VREF
+* 7 and 18 equal segments give 0.72 VDD. The split cap has the same ratio, so VREF
 * follows a VDD ramp at once instead of through the 190 kohm source.
-xrtop VDD VREF VSS rhigh w=0.5u l=10u b=7               ; 8 segments
-xrbot VREF VSS VSS rhigh w=0.5u l=10u b=16              ; 17 segments
-xcrt VREF VDD cap_cmim w=33.7u l=33.7u                  ; 1.7 pF, 17/8 of the lower plate
+xrtop VDD VREF VSS rhigh w=0.5u l=10u b=6               ; 7 segments
+xrbot VREF VSS VSS rhigh w=0.5u l=10u b=17              ; 18 segments
+xcrt VREF VDD cap_cmim w=37.1u l=37.1u                  ; 2.06 pF, 18/7 of the lower plate
 xcrb VREF VSS cap_cmim w=23u l=23u                      ; 0.8 pF
 
 * DECOUPLING
