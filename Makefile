@@ -4,7 +4,7 @@ PYTHON ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: check test signoff convert blocks losses clean
+.PHONY: check test signoff convert blocks losses crossings clean
 
 check: test signoff
 
@@ -30,3 +30,9 @@ build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 
 clean:
 	rm -rf build
+
+# benches at the corner crossings that CI leaves out, run once by hand
+CROSSING_BENCHES ?= gm_ac if_port cmfb sparam kick conversion
+crossings:
+	@mkdir -p build
+	bash benches/crossings.sh $(CROSSING_BENCHES) | tee build/crossings.txt

@@ -87,8 +87,11 @@ foreach rf 3432e6 6072e6 7656e6
   let source_share = a_switched/a_coupled
   let switching = a_if/(2/pi*a_switched)
   let reff = a_ifv/a_if
+  let gm_eff = 1000*a_coupled/a_pin
+  let eta_q = source_share*switching
   let gain = 20*log10(a_ifv/a_pin)
   echo "losses $rf pin_divider $&pin_divider drain $&drain_share source $&source_share switching $&switching reff $&reff gain_264_db $&gain"
+  echo "budget $rf gm_eff_ms $&gm_eff eta_q $&eta_q zif_ohm $&reff"
 
   let next = first + 2
   set run = "$&next"
