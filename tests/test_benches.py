@@ -54,6 +54,13 @@ def test_conversion_gain_and_flatness(tmp_path):
     assert found["gain_6072_db"] == pytest.approx([gain], abs=0.03)
 
 
+def test_conversion_narrowed_to_one_band(tmp_path):
+    found = run_bench("bench_conversion_6072.sp", tmp_path)
+    gain = 20 * math.log10(5 * LO_AMPLITUDE / 2 * if_response(100e6))
+    assert found["gain_6072_db"] == pytest.approx([gain], abs=0.03)
+    assert "gain_db" not in found and "if_flatness_db" not in found
+
+
 def test_twotone_intercept_of_a_cubic(tmp_path, monkeypatch, capsys):
     run_bench("bench_twotone.sp", tmp_path)
     amplitude, cubic = 14.14e-3, 20

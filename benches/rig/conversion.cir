@@ -31,10 +31,18 @@ set num_threads=1
 set fourgridsize=8192
 set nfreqs=2
 
+* a deck may narrow the frequencies by setting these lists first
+if $?rf_list = 0
+  set rf_list = ( 3432e6 6072e6 7656e6 )
+end
+if $?if_list = 0
+  set if_list = ( 100e6 264e6 )
+end
+
 * 30 ns settling, then one whole IF period in the window
 set run = 1
-foreach rf 3432e6 6072e6 7656e6
-  foreach fi 100e6 264e6
+foreach rf $rf_list
+  foreach fi $if_list
     alterparam frf = $rf
     alterparam fif = $fi
     reset
@@ -50,13 +58,13 @@ foreach rf 3432e6 6072e6 7656e6
     let gain = 20*log10(out[1]/inp[1])
     if $fi = 100e6
       set low = $&gain
+      if $rf = 6072e6
+        echo "gain_6072_db = $low"
+      end
     else
       echo "gain_db = $low"
       let flat = gain - $low
       echo "if_flatness_db = $&flat"
-      if $rf = 6072e6
-        echo "gain_6072_db = $low"
-      end
     end
     let next = run + 2
     set run = "$&next"
