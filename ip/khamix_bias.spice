@@ -1,19 +1,39 @@
 .subckt khamix_bias IREF VBN VBQ VBT VLOB VREF VDD VSS
 
-* REFERENCE DIODE
-xrlink IREF VBN VSS rppd w=2u l=1u b=0                  ; keeps the pin a net of its own, 16 mV drop
-xmn0 VBN VBN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2     ; 1/32.5 of the w=195u transconductor
+* REFERENCE
+* IREF enters the drain of xmn0, and the error amplifier below drives VBN until that
+* drain sits at the X replica. xmn0 then sees the same Vgs and Vds as the transconductor
+* NMOS, whose shared drain X moves from 0.34 to 0.71 V over the corners.
+xrlink IREF DREF VSS rppd w=2u l=1u b=0                 ; keeps the pin a net of its own, 16 mV drop
+xmn0 DREF VBN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1    ; one transconductor NMOS finger, 1/21
+
+* X REPLICA
+* One finger of each transconductor device, so XR is VDD - Vsg at the transconductor
+* density. xmg lifts the PMOS drain by one Vgs to make VG, the cascode gate of the feed.
+* The lower Vds of xpr puts XR 40 to 50 mV under X at every corner, which runs the
+* transconductor 2% over the 21:1 ratio.
+xpr VG XR VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1        ; 1/21 of the transconductor PMOS
+xmg VG VG XR VSS sg13_lv_nmos w=40u l=0.13u ng=10       ; density of xmn1c
+xnr XR VBN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1       ; 1/21 of the transconductor NMOS
+
+* ERROR AMPLIFIER
+* A resistor feeds the tail so that the amplifier needs no other bias to start.
+xrtail VDD TAIL VSS rhigh w=0.5u l=3.3u b=0             ; 10 kohm, 10 to 20 uA
+xea1 EAD DREF TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
+xea2 VBN XR TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
+xel1 EAD EAD VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+xel2 VBN EAD VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+
+* Start-up. With VBN low, XR rests near VDD and the pair is off. IREF then lifts DREF,
+* and xsu0 follows it into VBN. Running, xsu0 carries under 0.1 nA.
+xsu0 VDD DREF VBN VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * PMOS FEED
-* xmn1 sits at 0.3 V under xmn1c, so its current does not move with VDD. At 0.3 V an
-* L=0.13 device carries only 0.81 of the diode's density (0.80 to 0.84 over
-* corners), about 38 uA here, and the PMOS ratios below are set from that.
-xmn1 VCN VBN VSS VSS sg13_lv_nmos w=2.85u l=0.13u ng=1  ; about the finger of xmn0
-xmn1c VBP VLOB VCN VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; quarter switch density, 60 mV over SREP
+* xmn1c holds VCN at XR, so xmn1 mirrors xmn0 at the same drain voltage.
+xmn1 VCN VBN VSS VSS sg13_lv_nmos w=1.37u l=0.13u ng=1  ; 37 uA feed
+xmn1c VBP VG VCN VSS sg13_lv_nmos w=16u l=0.13u ng=4    ; 0.4 of the xmg density
 
-* Start-up. xmn1c takes its gate from VLOB, so all-off would be a second state of
-* the feed. xmsu is a second cascode from VBN that carries xmn1 while VLOB is low
-* and is deep in subthreshold once xmn1c lifts VCN to 0.3 V.
+* Start-up. xmsu carries the feed while VG is still low.
 xmsu VBP VBN VCN VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 xmp0 VBP VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=8       ; weak inversion, so xmp1 still works on 0.2 V at ss_cold

@@ -1,20 +1,19 @@
 .subckt khamix_gm RFP RFN SP SN VBN VDD VSS
 
 * P SIDE
-xmnp XP GNP VSS VSS sg13_lv_nmos w=195u l=0.13u ng=65 ; 32.5 times the 6u/ng=2 VBN diode, same 3 um fingers
-xmpp XP GPP VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18  ; narrowest with IC under 14, X 0.15 V above Vdsat at ss_cold
-xcgnp GNP RFP cap_cmim w=51.6u l=51.6u                ; 4 pF, bottom plate on the pin
-xcgpp GPP RFP cap_cmim w=51.6u l=51.6u                ; 4 pF, bottom plate on the pin
-xrgnp GNP VBN VSS rhigh w=0.5u l=3.3u b=0             ; 10 kohm, so the gate settles inside the start-up budget at ss_cold
+xmnp XP GNP VSS VSS sg13_lv_nmos w=63u l=0.13u ng=21  ; 21 copies of the 3 um reference finger, 2.1 mA at 33 uA/um for fT
+xmpp XP GPP VDD VDD sg13_lv_pmos w=105u l=0.13u ng=21 ; wide enough that X stays 0.1 V over the NMOS Vdsat at ss_cold
+xcgnp GNP RFP cap_cmim w=30u l=30u                    ; 1.35 pF, 0.92 of the pin reaches the gate
+xcgpp GPP RFP cap_cmim w=30u l=30u                    ; 1.35 pF, same divider as the NMOS
+xrgnp GNP VBN VSS rhigh w=0.5u l=3.3u b=0             ; 10 kohm, settles inside the start-up budget
 xrgpp GPP XP VSS rhigh w=0.5u l=3.3u b=0              ; 10 kohm, loads X far less than ro
 xccp XP SP cap_cmim w=48.3u l=48.3u                   ; Cc 3.5 pF, bottom plate on the quad side
 
 * N SIDE
-* the same sizes as the P side
-xmnn XN GNN VSS VSS sg13_lv_nmos w=195u l=0.13u ng=65
-xmpn XN GPN VDD VDD sg13_lv_pmos w=90u l=0.13u ng=18
-xcgnn GNN RFN cap_cmim w=51.6u l=51.6u
-xcgpn GPN RFN cap_cmim w=51.6u l=51.6u
+xmnn XN GNN VSS VSS sg13_lv_nmos w=63u l=0.13u ng=21
+xmpn XN GPN VDD VDD sg13_lv_pmos w=105u l=0.13u ng=21
+xcgnn GNN RFN cap_cmim w=30u l=30u
+xcgpn GPN RFN cap_cmim w=30u l=30u
 xrgnn GNN VBN VSS rhigh w=0.5u l=3.3u b=0
 xrgpn GPN XN VSS rhigh w=0.5u l=3.3u b=0
 xccn XN SN cap_cmim w=48.3u l=48.3u
@@ -25,9 +24,9 @@ xccn XN SN cap_cmim w=48.3u l=48.3u
 * conversion gain through the current they draw from X, so none are fitted.
 
 * WIRE LOADS
-* Each pin carries two 4 pF bottom plates, Metal5 to substrate at about 25 fF apiece.
-xwrfp RFP VSS cparasitic c=52f
-xwrfn RFN VSS cparasitic c=52f
+* Each pin carries two 1.35 pF bottom plates, Metal5 to substrate at about 9 fF apiece.
+xwrfp RFP VSS cparasitic c=18f
+xwrfn RFN VSS cparasitic c=18f
 xwgnp GNP VSS cparasitic c=8f
 xwgnn GNN VSS cparasitic c=8f
 xwgpp GPP VSS cparasitic c=5f

@@ -1,27 +1,31 @@
-khamix bias block operating point and start-up
+Khamix bias block with the transconductor and quad as its loads
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
-.temp 27
-.option method=gear reltol=1e-4
-
+.include ../../ip/khamix_term.spice
+.include ../../ip/khamix_gm.spice
+.include ../../ip/khamix_quad.spice
 .include ../../ip/khamix_bias.spice
 
 * SUPPLY AND REFERENCE
+* the ramp matches the start-up bench
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+vgmsupply vdd vddgm 0
 iref vdd iref dc 100u
-
 xbias iref vbn vbq vbt vlob vref vdd 0 khamix_bias
 
-* STAND-IN LOADS
-* One quad sink at the quad source level, and one transconductor NMOS at the
-* lowest shared drain level (ng assumed).
-vsink dsink 0 dc 0.25
-xsink dsink vbq 0 0 sg13_lv_nmos w=80u l=0.26u ng=16
-vgm dgm 0 dc 0.35
-xgm dgm vbn 0 0 sg13_lv_nmos w=195u l=0.13u ng=40
+* LOADS
+* RF pins terminated, LO pins on 50 ohm, IF held at the common-mode reference
+xterm rfp rfn 0 khamix_term
+xgm rfp rfn sp sn vbn vddgm 0 khamix_gm
+xquad sp sn lop lon ifp ifn vlob vlob vbq 0 khamix_quad
+rlop lop 0 50
+rlon lon 0 50
+eifp ifp 0 vref 0 1
+eifn ifn 0 vref 0 1
+rvbt vbt 0 1meg
 
 .control
 set num_threads=1
@@ -31,38 +35,26 @@ op
 let vbn_v = v(vbn)
 let vbq_v = v(vbq)
 let vlob_v = v(vlob)
-let vref_v = v(vref)
-let vbt_v = v(vbt)
 let vref_ratio = v(vref)/v(vdd)
-let srep_v = v(xbias.srep)
-let sink_replica_vds_v = v(xbias.dq)
-let feed_vds_v = v(xbias.vcn)
-print vbn_v vbq_v vlob_v vref_v vbt_v vref_ratio srep_v sink_replica_vds_v feed_vds_v
+let vx_v = v(xgm.xp)
+let xr_error_mv = 1e3*(v(xbias.xr) - v(xgm.xp))
+let feed_drain_error_mv = 1e3*(v(xbias.vcn) - v(xbias.dref))
+let dref_error_mv = 1e3*(v(xbias.dref) - v(xbias.xr))
+let vs_quad_v = v(sp)
+print vbn_v vbq_v vlob_v vref_ratio vx_v xr_error_mv dref_error_mv feed_drain_error_mv vs_quad_v
 
-* BRANCH CURRENTS
-let i_diode_ua = 1e6*@n.xbias.xmn0.nsg13_lv_nmos[ids]
+* CURRENTS
+let igm_ma = 1e3*i(vgmsupply)/2
+let i_sink_ma = 1e3*@n.xquad.xms1.nsg13_lv_nmos[ids]
 let i_feed_ua = 1e6*@n.xbias.xmn1.nsg13_lv_nmos[ids]
-let i_vlob_ua = 1e6*@n.xbias.xms.nsg13_lv_nmos[ids]
-let i_vbq_ua = 1e6*@n.xbias.xmq.nsg13_lv_nmos[ids]
-let i_vbt_ua = 1e6*@n.xbias.xmt.nsg13_lv_nmos[ids]
-let i_startup_ua = 1e6*@n.xbias.xmsu.nsg13_lv_nmos[ids]
-let i_vref_ua = 1e6*v(vref)/@n.xbias.xrbot.nr1[r_dc]
-let i_supply_ua = -1e6*i(vdd)
-print i_diode_ua i_feed_ua i_vlob_ua i_vbq_ua i_vbt_ua i_startup_ua i_vref_ua i_supply_ua
-
-* STAND-IN CURRENTS
-let i_sink_ma = -1e3*i(vsink)
-let sink_error_pct = 100*(i_sink_ma/1.25 - 1)
-let i_gm_ma = -1e3*i(vgm)
-let gm_error_pct = 100*(i_gm_ma/3.25 - 1)
-print i_sink_ma sink_error_pct i_gm_ma gm_error_pct
+let i_amp_ua = 1e6*@n.xbias.xel1.nsg13_lv_nmos[ids]
+let i_bias_ua = -1e6*(i(vdd) + i(vgmsupply))
+print igm_ma i_sink_ma i_feed_ua i_amp_ua i_bias_ua
 
 * START-UP
 * Settling is the last time point outside 1% of the value at 1 us. The check
 * against the operating point catches a run that has not settled by then.
 tran 0.5n 1u 0 1n
-let points = length(time)
-print points
 let settle_ns = 0
 let end_vs_op_mv = 0
 foreach node vbn vbq vlob vref
