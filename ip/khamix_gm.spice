@@ -4,7 +4,7 @@
 xmnp XP GNP VSS VSS sg13_lv_nmos w=63u l=0.13u ng=21  ; 21 copies of the 3 um reference finger, 2.1 mA at 33 uA/um for fT
 xmpp XP GPP VDD VDD sg13_lv_pmos w=105u l=0.13u ng=21 ; wide enough that X stays 0.1 V over the NMOS Vdsat at ss_cold
 xcgnp GNP RFP cap_cmim w=30u l=30u                    ; 1.35 pF, 0.92 of the pin reaches the gate
-xcgpp GPP RFP cap_cmim w=30u l=30u                    ; 1.35 pF, same divider as the NMOS
+xcgpp GPP RFP cap_cmim w=30u l=30u                    ; 1.35 pF, 0.89 of the pin reaches the gate
 xrgnp GNP VBN VSS rhigh w=0.5u l=3.3u b=0             ; 10 kohm, settles inside the start-up budget
 xrgpp GPP XP VSS rhigh w=0.5u l=3.3u b=0              ; 10 kohm, loads X far less than ro
 xccp XP SP cap_cmim w=48.3u l=48.3u                   ; Cc 3.5 pF, bottom plate on the quad side

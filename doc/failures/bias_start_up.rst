@@ -18,3 +18,11 @@ Fix
 The start-up device is 4 um wide, and the transconductor's gate feeds are 10 kohm instead of 31
 kohm. The start-up bench now reads 315 to 613 ns over the five corners, and the start-up device
 carries 0.11 uA at ss_hot in normal operation.
+
+Start-up with the error amplifier
+---------------------------------
+The error amplifier that holds the reference drain at the X level starts from xsu0 (see the
+note on bias mirror errors), and the feed cascode now takes its gate from the replica stack
+instead of VLOB. The ``startup`` bench on the schematic reads 506 ns at ss_cold, 475 ns at
+ss_hot, 383 ns at ss_hot_bcs, 338 ns at tt and 242 ns at ff_cold. The start-up was not run at
+the crossings.
