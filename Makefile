@@ -4,7 +4,7 @@ PYTHON ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: check test signoff convert blocks losses clean
+.PHONY: check test signoff convert blocks losses layout clean
 
 check: test signoff
 
@@ -27,6 +27,10 @@ build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 	@mkdir -p build/blocks/$*
 	cd build/blocks/$* && $(NGSPICE_ENV) ngspice -b $(CURDIR)/$< > $(CURDIR)/$@ 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true
+
+# the drawn core blocks under build/layout, device cells from the kit's PCells
+layout:
+	$(PYTHON) layout/khamix_core.py
 
 clean:
 	rm -rf build
