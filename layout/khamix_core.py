@@ -50,8 +50,8 @@ class Device:
         (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
         self.width = self.x1 - self.x0
         self.active = self.boxes(ACTIV)
-        self.columns = sorted(self.boxes(METAL1))
-        self.fingers = sorted(self.boxes(GATPOLY))
+        self.columns = sorted(set(self.boxes(METAL1)))
+        self.fingers = sorted(set(self.boxes(GATPOLY)))
 
     def boxes(self, layer):
         found = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == layer]
@@ -99,10 +99,11 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=25))
 
 
-def tap(cell, x0, y0, x1, y1, margin=0.07):
-    """Substrate tie strip with its Metal1."""
+def tap(cell, x0, y0, x1, y1, margin=0.07, substrate=True):
+    """Substrate tie strip, or a well tie with substrate=False, with its Metal1."""
     box(cell, ACTIV, x0, y0, x1, y1)
-    box(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    if substrate:
+        box(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
     cuts(cell, CONT, x0 + margin, y0 + margin, x1 - margin, y1 - margin, 0.16, 0.2)
     box(cell, METAL1, x0, y0, x1, y1)
 
@@ -130,26 +131,31 @@ def strap_columns(cell, device, x, which, via1=True):
                 y += 0.5
 
 
-def gate_strap(cell, device, x, below=True):
-    """Poly bar joining every finger, contacted, under the device. Returns the Metal1 bar."""
-    first = x + (device.fingers[0][0] + device.fingers[0][2]) / 2
-    last = x + (device.fingers[-1][0] + device.fingers[-1][2]) / 2
-    box(cell, GATPOLY, first - 0.15, -0.56, last + 0.15, -0.10)
-    for finger in device.fingers:
-        centre = x + (finger[0] + finger[2]) / 2
-        box(cell, CONT, centre - 0.08, -0.46, centre + 0.08, -0.30)
-    metal = (first - 0.13, -0.51, last + 0.13, -0.25)
+def gate_strap(cell, device, x, y=0.0, left=0.0, right=0.0):
+    """Poly bar joining every finger, contacted, under the device. Returns its Metal1."""
+    centres = [x + (finger[0] + finger[2]) / 2 for finger in device.fingers]
+    first, last, middle = centres[0], centres[-1], (centres[0] + centres[-1]) / 2
+    box(cell, GATPOLY, min(x + device.fingers[0][0], first - 0.15), y - 0.56,
+        max(x + device.fingers[-1][2], last + 0.15), y - 0.10)
+    for centre in centres:
+        box(cell, CONT, centre - 0.08, y - 0.46, centre + 0.08, y - 0.30)
+    metal = (min(first - 0.13, middle - 0.25) - left, y - 0.51,
+             max(last + 0.13, middle + 0.25) + right, y - 0.25)
     box(cell, METAL1, *metal)
     return metal
 
 
+def drop(cell, x, y, bus):
+    """Via1 at (x, y) and a Metal2 run from there to a Metal3 bus, up or down."""
+    x = snap(x)
+    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, METAL2, x - 0.15, min(y - 0.145, bus[0]), x + 0.15, max(y + 0.145, bus[1]))
+    via2_at(cell, x, *bus)
+
+
 def gate_down(cell, metal, xs, bus_bottom, bus_top):
-    """Metal2 drops from a gate bar to a Metal3 bus below it."""
-    for x in map(snap, xs):
-        box(cell, VIA1, x - 0.095, -0.475, x + 0.095, -0.285)
-        box(cell, METAL2, x - 0.15, bus_bottom, x + 0.15, -0.235)
-        box(cell, VIA2, x - 0.095, (bus_bottom + bus_top) / 2 - 0.095,
-            x + 0.095, (bus_bottom + bus_top) / 2 + 0.095)
+    for x in xs:
+        drop(cell, x, (metal[1] + metal[3]) / 2, (bus_bottom, bus_top))
 
 
 def via2_at(cell, x, y_bottom, y_top):
@@ -281,6 +287,134 @@ def draw_quad(library):
     return cell
 
 
+# CMFB
+
+def draw_cmfb(library):
+    # A finger that is no multiple of 10 nm gets no contacts from the PCell, and KLayout does not complain.
+    half = CMFB_INPUT_W / 2
+    if round(half * 1000) % 10:
+        sys.exit(f"cmfb input half width {half} um is off the 10 nm grid")
+    pair = Device("cmfb_input", "nmos", w=f"{half:g}u", l=f"{CMFB_INPUT_L:g}u", ng="1")
+    tail = Device("cmfb_tail", "nmos", w="2u", l="1u", ng="1")
+    load = Device("cmfb_load", "pmos", w="0.31u", l="0.13u", ng="1")
+    sense = Device("cmfb_sense", "rhigh", w="0.5u", l="34u", b="0")
+    compensation = Device("cmfb_compensation", "cmim", w="51.6u", l="51.6u")
+    for device in (pair, tail, load, sense, compensation):
+        library.add(device.cell)
+    cell = library.new_cell("khamix_cmfb")
+
+    below = {"SENSE": (-1.7, -1.3), "VREF": (-2.4, -2.0), "VBT": (-3.1, -2.7)}
+    above = {"TAIL": (1.0, 1.4), "MIRROR": (3.6, 4.0), "VCMP": (4.4, 4.8)}
+    reach = {}
+
+    def touch(net, x):
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+
+    # NMOS ROW: dummy, input halves in ABBA order around the tail, dummy
+    order = [("dummy", None), ("M1", "left"), ("M2", "left"), ("tail", None),
+             ("M2", "right"), ("M1", "right"), ("dummy", None)]
+    drains = {"M1": "MIRROR", "M2": "VCMP"}
+    gates = {"M1": "SENSE", "M2": "VREF"}
+    gap = 0.6
+    devices = [tail if name == "tail" else pair for name, _ in order]
+    total = sum(device.width for device in devices) + gap * (len(order) - 1)
+    x = -total / 2
+    for (name, side), device in zip(order, devices):
+        place(cell, device, x)
+        centres = column_centres(device, x)
+        metal = gate_strap(cell, device, x)
+        if name == "dummy":
+            for centre in centres:
+                box(cell, METAL1, centre - 0.08, 0.2, centre + 0.08, 2.7)
+            box(cell, METAL1, metal[0], -0.9, metal[2], metal[3])
+        elif name == "tail":
+            box(cell, METAL1, centres[0] - 0.08, -0.9, centres[0] + 0.08, 0.1)
+            strap_columns(cell, device, x, lambda i: i == 1)
+            via2_at(cell, centres[1], *above["TAIL"])
+            touch("TAIL", centres[1])
+            gate_down(cell, metal, [(metal[0] + metal[2]) / 2], *below["VBT"])
+            touch("VBT", (metal[0] + metal[2]) / 2)
+        else:
+            drain, source = (centres[0], centres[1]) if side == "left" else (centres[1], centres[0])
+            for centre, net in ((drain, drains[name]), (source, "TAIL")):
+                box(cell, METAL1, centre - 0.105, 0.02, centre + 0.105, 0.75)
+                drop(cell, centre, 0.6, above[net])
+                touch(net, centre)
+            gate = (metal[0] + metal[2]) / 2
+            gate_down(cell, metal, [gate], *below[gates[name]])
+            touch(gates[name], gate)
+        x += device.width + gap
+    edge = total / 2
+
+    # substrate ring
+    ring = edge + 1.0
+    tap(cell, -ring - 0.5, 2.6, ring + 0.5, 3.1)
+    tap(cell, -ring - 0.5, -1.3, ring + 0.5, -0.8)
+    tap(cell, -ring - 0.5, -0.8, -ring, 2.6, margin=0.3)
+    tap(cell, ring, -0.8, ring + 0.5, 2.6, margin=0.3)
+
+    # PMOS MIRROR: diode on the left, output on the right
+    row = 6.2
+    stub = 3.1
+    for side in (-1, 1):
+        activ_left = -1.5 - 0.81 if side < 0 else 1.5
+        place(cell, load, activ_left, row)
+        source, drain = column_centres(load, activ_left)[::-side]
+        box(cell, METAL1, source - 0.08, row + 0.2, source + 0.08, row + 1.3)
+        box(cell, METAL1, drain - 0.105, row - 0.02, drain + 0.105, row + 0.5)
+        drop(cell, drain, row + 0.155, above["MIRROR" if side < 0 else "VCMP"])
+        touch("MIRROR" if side < 0 else "VCMP", drain)
+        finger = activ_left + (load.fingers[0][0] + load.fingers[0][2]) / 2
+        extra = abs(side * stub - finger) - 0.05
+        metal = gate_strap(cell, load, activ_left, row, left=extra if side < 0 else 0, right=extra if side > 0 else 0)
+        drop(cell, side * stub, (metal[1] + metal[3]) / 2, above["MIRROR"])
+        touch("MIRROR", side * stub)
+    box(cell, NWELL, -3.9, row - 0.9, 3.9, row + 2.0)
+    tap(cell, -3.5, row + 1.2, 3.5, row + 1.7, substrate=False)
+
+    for net, (y0, y1) in {**below, **above}.items():
+        low, high = reach[net]
+        box(cell, METAL3, low - 0.3, y0, high + 0.3, y1)
+
+    # SENSE DIVIDER, sense ends joined on the SENSE bus
+    pads = sorted(sense.boxes(METAL1), key=lambda b: b[1])
+    body = sense.boxes((128, 0))[0]
+    sense_y = sum(below["SENSE"]) / 2
+    origin_y = sense_y - (pads[0][1] + pads[0][3]) / 2
+    for side, port in ((-1, "IFP"), (1, "IFN")):
+        centre = side * 9.0
+        place(cell, sense, centre - (body[0] + body[2]) / 2, origin_y)
+        box(cell, VIA1, centre - 0.095, sense_y - 0.095, centre + 0.095, sense_y + 0.095)
+        box(cell, METAL2, centre - 0.23, below["SENSE"][0], centre + 0.23, below["SENSE"][1])
+        via2_at(cell, centre, *below["SENSE"])
+        top = origin_y + (pads[1][1] + pads[1][3]) / 2
+        box(cell, VIA1, centre - 0.095, top - 0.095, centre + 0.095, top + 0.095)
+        box(cell, METAL2, centre - 0.3, top - 0.145, centre + 0.3, top + 0.6)
+        label(cell, METAL2, port, centre, top + 0.35)
+    box(cell, METAL3, -9.23, below["SENSE"][0], 9.23, below["SENSE"][1])
+
+    # COMPENSATION: VCMP on the top plate, VDD on the bottom plate
+    bottom = 36.0
+    origin_x = -(compensation.x0 + compensation.x1) / 2
+    place(cell, compensation, origin_x, bottom - compensation.y0)
+    stack(cell, METAL3, METAL4, -0.5, above["VCMP"][0], 0.5, above["VCMP"][1])
+    box(cell, METAL4, -0.5, above["VCMP"][0], 0.5, 31.0)
+    stack(cell, METAL4, TOPMETAL1, -1.2, 30.0, 1.2, 32.4)
+    box(cell, TOPMETAL1, -1.2, 30.0, 1.2, bottom + 1.0)
+    for side in (-1, 1):
+        stack(cell, METAL1, METAL5, side * 3.0 - 0.5, row + 1.2, side * 3.0 + 0.5, row + 1.7)
+        box(cell, METAL5, side * 3.0 - 0.5, row + 1.2, side * 3.0 + 0.5, bottom + 0.5)
+
+    # PORTS
+    label(cell, METAL1, "VSS", 0, 2.85)
+    label(cell, METAL1, "VDD", 0, row + 1.45)
+    label(cell, METAL3, "VCMP", -2.0, sum(above["VCMP"]) / 2)
+    label(cell, METAL3, "VREF", 0, sum(below["VREF"]) / 2)
+    label(cell, METAL3, "VBT", 0, sum(below["VBT"]) / 2)
+    return cell
+
+
 # OUTPUT
 
 def write(name, draw):
@@ -292,7 +426,7 @@ def write(name, draw):
 def main():
     DEVICES.mkdir(parents=True, exist_ok=True)
     (BUILD / "tmp").mkdir(parents=True, exist_ok=True)
-    blocks = {"khamix_quad": draw_quad}
+    blocks = {"khamix_quad": draw_quad, "khamix_cmfb": draw_cmfb}
     for name in sys.argv[1:] or blocks:
         write(name, blocks[name])
 
