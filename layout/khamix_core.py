@@ -131,6 +131,19 @@ def strap_columns(cell, device, x, which, via1=True):
                 y += 0.5
 
 
+def column_tap(cell, centre, stripe):
+    """Two Via1 and a Via2 from a device column to the Metal3 stripe over it.
+
+    Metal2 stays a short pad, because full-height Metal2 beside every column doubled
+    the drain-to-source wiring capacitance."""
+    y = (stripe[0] + stripe[1]) / 2
+    for layer in (METAL1, METAL2):
+        box(cell, layer, centre - 0.105, y - 0.35, centre + 0.105, y + 0.35)
+    for offset in (-0.205, 0.205):
+        box(cell, VIA1, centre - 0.095, y + offset - 0.095, centre + 0.095, y + offset + 0.095)
+    via2_at(cell, centre, *stripe)
+
+
 def gate_strap(cell, device, x, y=0.0, left=0.0, right=0.0):
     """Poly bar joining every finger, contacted, under the device. Returns its Metal1."""
     centres = [x + (finger[0] + finger[2]) / 2 for finger in device.fingers]
@@ -195,9 +208,8 @@ def draw_quad(library):
         place(cell, device, x)
         if kind == "switch":
             drain, gate, source = nets[name]
-            strap_columns(cell, device, x, lambda i: True)
             for index, centre in enumerate(column_centres(device, x)):
-                via2_at(cell, centre, *stripes[source if index % 2 == 0 else drain])
+                column_tap(cell, centre, stripes[source if index % 2 == 0 else drain])
             metal = gate_strap(cell, device, x)
             quarter = (metal[2] - metal[0]) / 4
             gate_down(cell, metal, [metal[0] + quarter, metal[2] - quarter], *buses[gate])
@@ -205,10 +217,9 @@ def draw_quad(library):
             spans.setdefault(source, []).append((x, x + device.width))
             spans.setdefault(gate, []).append((x, x + device.width))
         elif kind == "sink":
-            strap_columns(cell, device, x, lambda i: i % 2 == 1)
             for index, centre in enumerate(column_centres(device, x)):
                 if index % 2 == 1:
-                    via2_at(cell, centre, *stripes[name])
+                    column_tap(cell, centre, stripes[name])
                 else:
                     box(cell, METAL1, centre - 0.08, 4.9, centre + 0.08, 5.8)
             metal = gate_strap(cell, device, x)
