@@ -11,7 +11,7 @@ DEVICES = BUILD / "devices"
 
 # CMFB SIZES
 CMFB_INPUT_W = 0.5      # um, one OTA input device
-CMFB_INPUT_L = 0.5      # um, still moving with the IF common mode
+CMFB_INPUT_L = 0.5      # um, sets the headroom of the OTA tail
 
 # LAYERS
 ACTIV = (1, 0)
@@ -42,6 +42,8 @@ class Device:
     def __init__(self, name, kind, **params):
         path = DEVICES / f"{name}.gds"
         arguments = [f"{key}={value}" for key, value in params.items()]
+        # The kit's PCell loader writes preprocessed modules under fixed names in the
+        # temporary folder, so each checkout gets its own to keep parallel runs apart.
         environment = dict(os.environ, TMPDIR=str(BUILD / "tmp"),
                            KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
         subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "layout" / "pcell.py"),

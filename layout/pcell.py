@@ -1,7 +1,7 @@
 import os
 import sys
 
-# Run with $PYTHON_EXE: python3 layout/pcell.py CELL DEVICE OUT.gds key=value ...
+# KIT PCELL LIBRARY
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(kit, "python"))
 sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
