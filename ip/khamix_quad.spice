@@ -14,9 +14,10 @@ xms1 SP VBQ VSS VSS sg13_lv_nmos w=80u l=0.26u ng=16
 xms2 SN VBQ VSS VSS sg13_lv_nmos w=80u l=0.26u ng=16
 
 * LO COUPLING
-* 2 pF against about 270 fF of switch gates loses about 1 dB of LO swing
-xclp LOP GP cap_cmim w=36.5u l=36.5u
-xcln LON GN cap_cmim w=36.5u l=36.5u
+* 2 pF against about 270 fF of switch gates loses about 1 dB of LO swing. The bottom
+* plate sits on the LO pin, which is driven from 50 ohm, and not on the gate.
+xclp GP LOP cap_cmim w=36.5u l=36.5u
+xcln GN LON cap_cmim w=36.5u l=36.5u
 * 20 kohm against 2 pF puts the feed corner near 4 MHz
 xrlp VLOBP GP VSS rhigh w=0.5u l=7.4u b=0
 xrln VLOBN GN VSS rhigh w=0.5u l=7.4u b=0
