@@ -1,10 +1,11 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/khamix.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: check test signoff convert blocks losses crossings layout clean
+.PHONY: check test signoff convert blocks losses crossings layout render clean
 
 check: test signoff
 
@@ -31,6 +32,13 @@ build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 # the drawn core blocks under build/layout, device cells from the kit's PCells
 layout:
 	$(PYTHON) layout/khamix_core.py
+
+# pictures of drawn blocks for the docs; the renderer needs KLayout's Python module
+RENDER_CELLS ?= khamix_quad
+render: layout
+	for cell in $(RENDER_CELLS); do \
+		$(PYTHON_EXE) layout/render.py build/layout/$$cell.gds $$cell doc/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

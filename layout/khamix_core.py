@@ -255,19 +255,25 @@ def draw_quad(library):
     tap(cell, -ring - 0.5, -0.8, -ring, 5.6, margin=0.3)
     tap(cell, ring, -0.8, ring + 0.5, 5.6, margin=0.3)
 
-    # LO coupling capacitors, bottom plate on the gate side
+    # LO coupling capacitors, top plate on the gate and bottom plate on the LO pin
+    # The top plate reaches its gate bus through a TopMetal1 tab and a stack outside the
+    # Metal5 plate, so no gate wiring is drawn in Metal5.
     top_edge = -5.0
     inner = 2.0
-    for side, net in ((-1, "GP"), (1, "GN")):
+    plate = coupling.boxes(TOPMETAL1)[0]
+    for side, net, port in ((-1, "GP", "LOP"), (1, "GN", "LON")):
         origin_x = -inner - coupling.x1 if side < 0 else inner - coupling.x0
         origin_y = top_edge - coupling.y1
         place(cell, coupling, origin_x, origin_y)
-        tab_x = -10.5 * (-side)
+
+        tab_x = 10.5 * side
         bus = buses[net]
-        box(cell, METAL5, tab_x - 1.5, top_edge - 1.0, tab_x + 1.5, bus[1])
-        stack(cell, METAL3, METAL5, tab_x - 1.5, bus[0], tab_x + 1.5, bus[1])
+        stack(cell, METAL3, METAL4, tab_x - 1.5, bus[0], tab_x + 1.5, bus[1])
+        stack(cell, METAL4, TOPMETAL1, tab_x - 1.5, bus[0] - 0.4, tab_x + 1.5, bus[1] + 0.4)
+        box(cell, TOPMETAL1, tab_x - 1.5, origin_y + plate[3] - 1.0, tab_x + 1.5, bus[0] - 0.4)
+
         centre_x = origin_x + (coupling.x0 + coupling.x1) / 2
-        label(cell, TOPMETAL1, "LOP" if side < 0 else "LON", centre_x, origin_y + (coupling.y0 + coupling.y1) / 2)
+        label(cell, METAL5, port, centre_x, origin_y + coupling.y0 + 0.3)
 
     # gate feeds in the gap between the capacitors
     feed_top = -6.2
