@@ -16,3 +16,20 @@ LVS on the block alone (schematic copy without its wire loads):
   the two source nodes, against 25 fF of estimated IF wire load. The columns now reach their
   Metal3 stripes through short Metal2 pads, which gives 28 fF. What is left is mostly the
   finger-to-finger Metal1 of the devices themselves.
+- After the LO coupling MIMs were turned over in the schematic, LVS found LOP and LON on the
+  top plates and the gate nets on the bottom plates, because a Metal5 tab still joined each
+  bottom plate to its gate bus. The tab is gone. The top plate now reaches its gate bus
+  through a 3 um TopMetal1 tab and a TopMetal1 to Metal3 stack beside the plate, and the LO
+  pin is labelled on the Metal5 rim of the bottom plate. Magic's wiring capacitance on GP and
+  GN fell from 44 and 48 fF to 36 and 40 fF, and LOP and LON now carry 18 fF each. The gate
+  nets are still above the 15 fF wire load that the schematic gives them.
+
+.. figure:: ../khamix_quad.png
+
+   The quad from ``make layout``, rendered by ``make render`` (drawn layout). Contacts, vias
+   and implants are hidden.
+
+The planted layout fault gives switch M3 the gate net GN instead of GP. On the quad alone,
+signoff's DRC stays clean with the fault and LVS fails on the GP and GN nets, while both pass
+without it. The fault has not been run through the core configuration, whose LVS waits for
+the whole core to be drawn.
