@@ -1,12 +1,12 @@
 .subckt khamix_load IFP IFN VCMP VDD VSS
 
 * CURRENT SOURCES
-* about 0.64 V of Vsg at 1.25 mA at tt; the OTA mirror runs at the same density
-xmp1 IFP VCMP VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16
-xmp2 IFN VCMP VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16
+* 1.5 mA each for the quad and the nic. Their drains add about 0.23 pF to each side.
+xmp1 IFP VCMP VDD VDD sg13_lv_pmos w=400u l=0.2u ng=80   ; Vdsat 0.144 V at ss_cold, area for the offset at the raised load
+xmp2 IFN VCMP VDD VDD sg13_lv_pmos w=400u l=0.2u ng=80
 
 * DIFFERENTIAL LOAD
 * split in two halves for a symmetric layout; the mid node floats
-xrp IFP MID VSS rppd w=4u l=2.4u b=0
-xrn MID IFN VSS rppd w=4u l=2.4u b=0
+xrp IFP MID VSS rppd w=4u l=9.5u b=0                    ; 630 ohm, Reff near 245 ohm with the switch and source ro and the next stage
+xrn MID IFN VSS rppd w=4u l=9.5u b=0
 .ends khamix_load

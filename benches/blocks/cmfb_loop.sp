@@ -7,6 +7,7 @@ khamix common-mode feedback loop gain
 .temp 27
 
 .include ../../ip/khamix_load.spice
+.include ../../ip/khamix_nic.spice
 .include ../../ip/khamix_cmfb.spice
 .include ../../ip/khamix_bias.spice
 
@@ -17,6 +18,7 @@ iref VDDB IREF dc 100u
 xbias IREF VBN VBQ VBT VLOB VREF VDDB VSS khamix_bias
 xcmfb IFP IFN VREF OUT VBT VDDB VSS khamix_cmfb
 xload IFP IFN GATE VDDL VSS khamix_load
+xnic IFP IFN VBQ VSS khamix_nic
 iquadp IFP VSS dc 1.25m
 iquadn IFN VSS dc 1.25m
 cquadp IFP VSS 100f
@@ -58,7 +60,9 @@ let vcm_error_mv = 1e3*(vcm_if_v - vref_v)
 let i_bias_cmfb_ua = -1e6*i(vdda)
 let ota_tail_v = v(xa.xcmfb.tail)
 let ota_out_vds_v = v(outa) - v(xa.xcmfb.tail)
-print vcm_if_v vcmp_v vref_v vcm_error_mv i_bias_cmfb_ua ota_tail_v ota_out_vds_v
+let ota_tail_vdsat_v = @n.xa.xcmfb.xmt.nsg13_lv_nmos[vdss]
+let ota_input_vdsat_v = @n.xa.xcmfb.xm2.nsg13_lv_nmos[vdss]
+print vcm_if_v vcmp_v vref_v vcm_error_mv i_bias_cmfb_ua ota_tail_v ota_out_vds_v ota_tail_vdsat_v ota_input_vdsat_v
 
 * TIAN LOOP GAIN
 * Voltage injection, then current injection, at the same break.

@@ -1,0 +1,5 @@
+Kick bench with a slower floating form
+.param tank_r=1g tank_l=1 tank_c=8.6p tank_dc=-4p
+.include ideal_if_tank.spice
+.include ../../benches/rig/kick.cir
+.end

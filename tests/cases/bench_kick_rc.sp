@@ -1,0 +1,5 @@
+Kick bench on a known RC
+.param tank_r=1g tank_l=1 tank_c=4.6p tank_dc=0
+.include ideal_if_tank.spice
+.include ../../benches/rig/kick.cir
+.end
