@@ -11,8 +11,8 @@ xwn IFN VSS cparasitic c=5f
 * The sense input sits on the diode side, so a low IF common mode pulls VCMP low
 * and turns the load sources on from a dead supply.
 xmt TAIL VBT VSS VSS sg13_lv_nmos w=2u l=1u ng=1        ; 1:1 copy of the bias tail diode, 9.6 uA
-xm1 MIRROR SENSE TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=1   ; long for Vgs, so TAIL stays 0.15 V under VCMP at ss_cold
-xm2 VCMP VREF TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=1
+xm1 MIRROR SENSE TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=2   ; long for Vgs, so TAIL stays 0.15 V under VCMP at ss_cold; two halves for the common centroid
+xm2 VCMP VREF TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=2
 xm3 MIRROR MIRROR VDD VDD sg13_lv_pmos w=1.28u l=0.2u ng=1 ; load source density, 1.5 mA in 400 um
 xm4 VCMP MIRROR VDD VDD sg13_lv_pmos w=1.28u l=0.2u ng=1
 

@@ -7,6 +7,6 @@ xmp2 IFN VCMP VDD VDD sg13_lv_pmos w=400u l=0.2u ng=80
 
 * DIFFERENTIAL LOAD
 * split in two halves for a symmetric layout; the mid node floats
-xrp IFP MID VSS rppd w=4u l=9.5u b=0                    ; 630 ohm, Reff near 245 ohm with the switch and source ro and the next stage
-xrn MID IFN VSS rppd w=4u l=9.5u b=0
+xrp IFP MID VSS rppd w=4u l=8u b=0                      ; about 535 ohm, Reff near 215 ohm so the IF pole clears 470 MHz at ss_hot
+xrn MID IFN VSS rppd w=4u l=8u b=0
 .ends khamix_load

@@ -17,6 +17,7 @@ xbias iref vbn vbq vbt vlob vref vdd 0 khamix_bias
 xgm rfp rfn sp sn vbn vdd 0 khamix_gm
 xquad sp sn lop lon ifp ifn vlobp vlobn vbq 0 khamix_quad
 xload ifp ifn vcmpl vdd 0 khamix_load
+xnic ifp ifn vbq 0 khamix_nic
 xcmfb ifp ifn vref vcmpo vbt vdd 0 khamix_cmfb
 
 * frozen LO phase through the quad's two bias ports

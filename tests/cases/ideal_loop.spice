@@ -29,6 +29,10 @@ rgp VLOBP VSS 1meg
 rgn VLOBN VSS 1meg
 .ends khamix_quad
 
+.subckt khamix_nic IFP IFN VBQ VSS
+rsink VBQ VSS 1meg
+.ends khamix_nic
+
 .subckt khamix_load IFP IFN VCMP VDD VSS
 gp VSS IFP value = {1e-2*(1.0 - v(vcmp))}
 gn VSS IFN value = {1e-2*(1.0 - v(vcmp))}
