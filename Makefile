@@ -44,7 +44,7 @@ clean:
 	rm -rf build
 
 # benches at the corner crossings that CI leaves out, run once by hand
-CROSSING_BENCHES ?= gm_ac if_port cmfb sparam kick conversion
+CROSSING_BENCHES ?= gm_ac bias_op if_port cmfb sparam kick conversion
 crossings:
 	@mkdir -p build
 	bash benches/crossings.sh $(CROSSING_BENCHES) | tee build/crossings.txt

@@ -1,10 +1,12 @@
 Gain loss chain
 ===============
 
-The conversion gain from the pins is G = (2/pi) gm Reff eta, with gm and Reff per side. We
-split eta into four measured factors with the ``losses`` bench, which runs the whole mixer with
-a -40 dBm RF probe and the LO running. The IF is 264 MHz there, so the RF, the LO and the IF
-are all harmonics of one 3.79 ns window and every amplitude is a whole-period Fourier bin.
+The conversion gain from the pins is G = (2/pi) gm_eff eta_q Z_IF, per side. gm_eff is the RF
+current through Cc per volt at the pin, so it already carries the pin divider and the shared
+drain. eta_q is the quad source factor times the switching factor, and Z_IF the IF voltage over
+the IF channel current. The ``losses`` bench measures every factor on the whole mixer with a
+-40 dBm RF probe and the LO running. The IF is 264 MHz there, so the RF, the LO and the IF are
+all harmonics of one 3.79 ns window and every amplitude is a whole-period Fourier bin.
 
 - Pin divider: gm-weighted RF voltage at the NMOS and PMOS gates over the pin voltage.
 - Shared drain: RF current through Cc over the short-circuit current gmn vgn + gmp vgp, with
@@ -12,65 +14,74 @@ are all harmonics of one 3.79 ns window and every amplitude is a whole-period Fo
 - Quad source: RF current entering the switch channels over the current through Cc.
 - Switching: IF channel current over (2/pi) times the RF channel current.
 
-Reff is the IF voltage over the IF channel current at 264 MHz, so it already carries the IF
-pole. The gap share is the part of the LO period in which both switches of a pair carry less
-than 5% of the sink current.
+The gap share is the part of the LO period in which both switches of a pair carry less than 5%
+of the sink current.
 
 Results
 -------
 
-Schematic netlists, run ``signoff sim signoff/khamix.toml losses --corner tt,ss_hot_bcs``.
+Revised circuit (transconductor for S11, negative-capacitance pair on the IF), schematic
+netlists, run ``signoff sim signoff/khamix.toml losses --corner tt,ss_hot_bcs``.
 
-================  =======  =========  ======  ======  =========  =====  ==========  =========  =====
-Corner            RF MHz   Pin        Drain   Source  Switching  eta    Reff (ohm)  Gain (dB)  Gap
-================  =======  =========  ======  ======  =========  =====  ==========  =========  =====
-tt                3432     0.92       0.75    0.97    0.94       0.63   116         7.73       3.5%
-tt                6072     0.93       0.69    0.92    0.99       0.59   116         7.14       8.1%
-tt                7656     0.93       0.68    0.92    0.94       0.55   116         6.56       8.1%
-ss_hot_bcs        3432     0.92       0.72    0.95    0.95       0.60   110         5.52       2.2%
-ss_hot_bcs        6072     0.93       0.67    0.90    0.99       0.55   110         4.83       7.3%
-ss_hot_bcs        7656     0.93       0.66    0.89    0.94       0.51   110         4.22       7.4%
-================  =======  =========  ======  ======  =========  =====  ==========  =========  =====
+==========  ======  =====  =====  ======  =========  ============  =====  ===========  =========  ====
+Corner      RF MHz  Pin    Drain  Source  Switching  gm_eff (mS)   eta_q  Z_IF (ohm)   Gain (dB)  Gap
+==========  ======  =====  =====  ======  =========  ============  =====  ===========  =========  ====
+tt          3432    0.89   0.82   0.92    0.96       25.1          0.89   264          11.46      1.7%
+tt          6072    0.90   0.76   0.83    1.06       23.7          0.88   265          10.85      8.6%
+tt          7656    0.90   0.75   0.83    1.01       23.5          0.83   265          10.37      9.0%
+ss_hot_bcs  3432    0.89   0.79   0.90    0.98       22.2          0.89   244          9.70       0.2%
+ss_hot_bcs  6072    0.90   0.75   0.81    1.06       21.1          0.86   245          9.00       6.9%
+ss_hot_bcs  7656    0.90   0.74   0.80    1.01       21.0          0.81   245          8.50       7.5%
+==========  ======  =====  =====  ======  =========  ============  =====  ===========  =========  ====
 
-gm (NMOS plus PMOS, per side) is 52.5 mS at tt and 45.0 mS at ss_hot_bcs. The gain column is
-at IF 264 MHz. The ``conversion`` bench gives 0.43 to 0.72 dB more at IF 100 MHz.
+gm (NMOS plus PMOS at rest, per side) is 34.5 mS at tt and 31.6 mS at ss_hot_bcs. The gain
+column is at IF 264 MHz, and (2/pi) gm_eff eta_q Z_IF reproduces it to 0.01 dB. The
+``conversion`` bench at IF 100 MHz reads 0.2 to 0.7 dB more.
 
-What it tells us
-----------------
+Against the gain budget
+-----------------------
 
-- The shared drain is the largest loss, 0.66 to 0.75 against the plan's 0.80. Both L = 0.13 um
-  devices have low output resistance at 3 mA, and X carries their drain junctions and 2Cgd.
-- The pin divider, the quad source and the switching factor are at or above the plan. The
-  switching factor is highest at 6072 MHz, and the slew gap stays under 9% of the period.
-- eta at 7656 MHz is 0.55 at tt and 0.51 at ss_hot_bcs, against the plan's 0.64. This agrees
-  with the second finding of the design review.
-- At ss_hot_bcs the transconductance is 14% lower than at tt and Reff 5% lower, which together
-  cost 1.8 dB. Together with eta they leave 4.8 dB at 7656 MHz and IF 100 MHz, against 7 dB.
+=====================  ===========  ==================  =====================
+Term at 7656 MHz       Budget, tt   Measured, tt        Measured, ss_hot_bcs
+=====================  ===========  ==================  =====================
+gm_eff                 22 mS        23.5 mS             21.0 mS
+eta_q                  0.86         0.83                0.81
+Z_IF at the IF         255 ohm      265 ohm (264 MHz)   245 ohm (264 MHz)
+gain                   9.7 dB       10.37 dB (264 MHz)  8.50 dB (264 MHz)
+=====================  ===========  ==================  =====================
 
-The next step is therefore on the transconductor's bias against temperature and on the
-shared drain, not on the quad. The transconductor draws 2.66 mA per side at ss_hot against
-3.05 mA at tt, because its mirror holds the current fixed while the slow, hot devices need more
-of it for the same gm. A bias that raises that current with temperature would recover part of
-the 1.3 dB, and the X headroom at ss_hot (0.14 V above Vdsat) leaves room for about 20% more
-current there.
+- The smaller transconductor loses less in its shared drain than the first circuit (0.75 to
+  0.82 against 0.66 to 0.75), because each device now carries 2.1 mA instead of 3.05 mA and
+  its ro is higher.
+- The quad source factor fell from about 0.92 to 0.80 to 0.83, because the source node now
+  sees less of the RF current's drive against the same switch and sink capacitance. The
+  switching factor above 1 at 6072 MHz shows that the split between these two factors is not
+  clean there. Their product eta_q is what the budget uses.
+- Z_IF with the LO running (245 to 265 ohm) is above the AC figure of the ``if_port`` bench
+  (207 to 230 ohm at 100 MHz), because that bench holds the LO at rest with both switch pairs
+  half on, whose drains then load the IF more than a switching quad does.
+- The transconductor current is held by the mirror at 2.13 to 2.14 mA per side at every
+  corner, so the slow, hot corners lose only the devices' own gm (10% at ss_hot_bcs) and
+  Reff (8%).
 
 Input capacitance
 -----------------
 
-The term plus gm AC deck (``benches/blocks/gm_ac.sp``, schematic, quad stand-in of 50 ohm and 250 fF)
-gives the capacitance per side at 8 GHz from the imaginary part of the gate-side admittance,
-with the termination excluded.
+The term plus gm AC deck (``benches/blocks/gm_ac.sp``, the bench ``gm_ac``) drives the
+transconductor with the real bias and the quad at balanced bias, and gives the capacitance per
+side at 8 GHz from the imaginary part of the gate-side admittance, with the termination
+excluded. Run ``signoff sim signoff/khamix.toml gm_ac sparam``, schematic.
 
-===========  =======  =======  ===========  ==============  =========
-Corner       Cin fF   S11 dB   gm at 1 GHz  gm at 7656 MHz  mA a side
-===========  =======  =======  ===========  ==============  =========
-tt           487      -6.44    39.1         34.6            3.05
-ss_cold      495      -6.28    38.9         33.9            2.59
-ss_hot       465      -6.62    34.0         29.8            2.66
-ss_hot_bcs   447      -6.94    33.1         29.5            2.66
-ff_cold      516      -6.15    44.6         39.9            3.41
-===========  =======  =======  ===========  ==============  =========
+===========  =======  ===================  ===============  =========  ==========
+Corner       Cin fF   gm_eff 7656 MHz, mS  X less Vdsat, V  mA a side  S11 dB
+===========  =======  ===================  ===============  =========  ==========
+tt           264      25.3                 0.337            2.136      -9.61
+ss_cold      272      27.1                 0.143            2.138      -9.28
+ss_hot       258      23.0                 0.155            2.136      -9.60
+ss_hot_bcs   248      22.7                 0.155            2.138      -10.01
+ff_cold      272      27.6                 0.515            2.135      -9.47
+===========  =======  ===================  ===============  =========  ==========
 
-The gm columns are the short-circuit transconductance into the stand-in, in mS per side. The
-whole mixer's ``sparam`` bench reads 494 fF at tt and S11 of -5.82 to -6.56 dB, 0.4 dB worse
-than this deck because of the pad-to-core wire and the quad's real input.
+gm_eff here is into the quad's input at rest, so it reads higher than the ``losses`` figure,
+which is taken with the LO running. The S11 column is the whole mixer's ``sparam`` bench, with
+the 30 fF pad-to-core wire on each pin.
