@@ -47,4 +47,4 @@ clean:
 CROSSING_BENCHES ?= gm_ac bias_op if_port cmfb sparam kick conversion
 crossings:
 	@mkdir -p build
-	bash benches/crossings.sh $(CROSSING_BENCHES) | tee build/crossings.txt
+	bash -o pipefail -c "bash benches/crossings.sh $(CROSSING_BENCHES) | tee build/crossings.txt"
