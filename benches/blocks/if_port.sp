@@ -35,20 +35,13 @@ itest ifn ifp dc 0 ac 1
 set num_threads=1
 
 * OPERATING POINT
+* Only node voltages are read, because the devices of an extracted core are renumbered.
 op
 let vcm_if_v = (v(ifp) + v(ifn))/2
-let load_vdsat_v = abs(@n.xdut.xcore.xload.xmp1.nsg13_lv_pmos[vdss])
 let load_vsd_v = v(vdd) - vcm_if_v
-let nic_source_v = v(xdut.xcore.xnic.sp)
-let nic_gm_ms = 1e3*@n.xdut.xcore.xnic.xm1.nsg13_lv_nmos[gm]
-let nic_sink_ma = 1e3*@n.xdut.xcore.xnic.xms1.nsg13_lv_nmos[ids]
-let load_ma = -1e3*@n.xdut.xcore.xload.xmp1.nsg13_lv_pmos[ids]
-foreach figure vcm_if_v load_vdsat_v load_vsd_v nic_source_v nic_gm_ms nic_sink_ma load_ma
-  print $figure
-end
+print vcm_if_v load_vsd_v
 set supply = "$&v(vdd)"
 set vcm = "$&vcm_if_v"
-set vdsat = "$&load_vdsat_v"
 
 * IMPEDANCE PER SIDE
 ac dec 100 1e6 10e9
@@ -83,8 +76,8 @@ let cm = (v(ifp) + v(ifn))/2
 meas tran cm_high max cm from=9.8326n to=10n
 meas tran cm_low min cm from=9.8326n to=10n
 let cm_ripple_mv = 1e3*(cm_high - cm_low)/2
-let load_margin_v = $supply - $vcm - cm_ripple_mv/1e3 - $vdsat
-print cm_ripple_mv load_margin_v
+let load_vsd_low_v = $supply - $vcm - cm_ripple_mv/1e3
+print cm_ripple_mv load_vsd_low_v
 .endc
 
 .end
