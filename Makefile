@@ -33,11 +33,14 @@ build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 layout:
 	$(PYTHON) layout/khamix_core.py
 
-# pictures of drawn blocks for the docs; the renderer needs KLayout's Python module
-RENDER_CELLS ?= khamix_quad
+# pictures of drawn blocks, under build/render unless RENDER_DIR=doc; the renderer needs
+# KLayout's Python module
+RENDER_CELLS ?= khamix_core
+RENDER_DIR ?= build/render
 render: layout
+	@mkdir -p $(RENDER_DIR)
 	for cell in $(RENDER_CELLS); do \
-		$(PYTHON_EXE) layout/render.py build/layout/$$cell.gds $$cell doc/$$cell.png || exit 1; \
+		$(PYTHON_EXE) layout/render.py build/layout/$$cell.gds $$cell $(RENDER_DIR)/$$cell.png || exit 1; \
 	done
 
 clean:

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -146,16 +147,25 @@ def column_tap(cell, centre, stripe):
     via2_at(cell, centre, *stripe)
 
 
-def gate_strap(cell, device, x, y=0.0, left=0.0, right=0.0):
-    """Poly bar joining every finger, contacted, under the device. Returns its Metal1."""
+def gate_strap(cell, device, x, y=0.0, left=0.0, right=0.0, above=False):
+    """Poly bar joining every finger, contacted, under the device (or over it). Returns its Metal1."""
     centres = [x + (finger[0] + finger[2]) / 2 for finger in device.fingers]
     first, last, middle = centres[0], centres[-1], (centres[0] + centres[-1]) / 2
-    box(cell, GATPOLY, min(x + device.fingers[0][0], first - 0.15), y - 0.56,
-        max(x + device.fingers[-1][2], last + 0.15), y - 0.10)
+
+    def rows(low, high):
+        if above:
+            top = y + max(a[3] for a in device.active)
+            return top - high, top - low
+        return y + low, y + high
+
+    poly, contact = rows(-0.56, -0.10), rows(-0.46, -0.30)
+    box(cell, GATPOLY, min(x + device.fingers[0][0], first - 0.15), poly[0],
+        max(x + device.fingers[-1][2], last + 0.15), poly[1])
     for centre in centres:
-        box(cell, CONT, centre - 0.08, y - 0.46, centre + 0.08, y - 0.30)
-    metal = (min(first - 0.13, middle - 0.25) - left, y - 0.51,
-             max(last + 0.13, middle + 0.25) + right, y - 0.25)
+        box(cell, CONT, centre - 0.08, contact[0], centre + 0.08, contact[1])
+    low, high = rows(-0.51, -0.25)
+    metal = (min(first - 0.13, middle - 0.25) - left, low,
+             max(last + 0.13, middle + 0.25) + right, high)
     box(cell, METAL1, *metal)
     return metal
 
@@ -434,6 +444,323 @@ def draw_cmfb(library):
     return cell
 
 
+# TRANSCONDUCTOR
+
+def extent(device, layer=ACTIV):
+    found = device.boxes(layer)
+    return (min(b[0] for b in found), min(b[1] for b in found),
+            max(b[2] for b in found), max(b[3] for b in found))
+
+
+def mirrored(cell, x, y=0.0):
+    """Reference mirrored about the vertical line through its own origin."""
+    return gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True)
+
+
+def plate_tab(cell, capacitor, origin_x, origin_y, target):
+    """TopMetal1 from a MIM top plate out to the box target, across the bottom plate rim."""
+    plate = capacitor.boxes(TOPMETAL1)[0]
+    x0, y0, x1, y1 = target
+    if x0 > origin_x + plate[2]:
+        box(cell, TOPMETAL1, origin_x + plate[2] - 1.0, y0, x0 + 0.5, y1)
+    else:
+        box(cell, TOPMETAL1, x1 - 0.5, y0, origin_x + plate[0] + 1.0, y1)
+
+
+def draw_gm_side(library):
+    """The P side with the inner edge of Cc at x = 0 and the shared drain at y = 0.
+
+    Returns the cell and the points where the level above joins it."""
+    nmos = Device("gm_nmos", "nmos", w="63u", l="0.13u", ng="21")
+    pmos = Device("gm_pmos", "pmos", w="105u", l="0.13u", ng="21")
+    pin = Device("gm_pin", "cmim", w="30u", l="30u")
+    coupling = Device("gm_coupling", "cmim", w="48.3u", l="48.3u")
+    feed = Device("gm_feed", "rhigh", w="0.5u", l="3.3u", b="0")
+    for device in (nmos, pmos, pin, coupling, feed):
+        library.add(device.cell)
+    cell = library.new_cell("khamix_gm_side")
+    pads = sorted(feed.boxes(METAL1), key=lambda b: b[1])
+    feed_body = feed.boxes((128, 0))[0]
+    feed_centre = (feed_body[0] + feed_body[2]) / 2
+    low_pad, high_pad = ((pad[1] + pad[3]) / 2 for pad in pads)
+
+    # Cc, centred on the drain level
+    cc_x = -coupling.x1
+    cc_y = -(coupling.y0 + coupling.y1) / 2
+    place(cell, coupling, cc_x, cc_y)
+
+    # drain link from both drain stripes up to the top plate of Cc
+    drain = {"nmos": (-2.05, -1.45), "pmos": (1.45, 2.05)}
+    link = (cc_x + coupling.x0 - 3.2, -1.2, cc_x + coupling.x0 - 0.8, 1.2)
+    box(cell, METAL3, link[0], drain["nmos"][0], link[2], drain["pmos"][1])
+    stack(cell, METAL3, TOPMETAL1, *link)
+    plate_tab(cell, coupling, cc_x, cc_y, link)
+
+    # transistor column, NMOS under the drain level and PMOS over it
+    feed_x = link[0] - 1.5
+    active = extent(pmos)
+    device_x = feed_x - 1.65 - active[2]
+    nmos_y, pmos_y = -1.0 - extent(nmos)[3], 1.0
+    left, right = device_x + active[0], device_x + active[2]
+    supply = (left - 0.3, left + 0.5)
+    rails = {"nmos": (-3.55, -2.95), "pmos": (4.2, 4.8)}
+    for device, y, rail in ((nmos, nmos_y, "VSS"), (pmos, pmos_y, "VDD")):
+        kind = "nmos" if device is nmos else "pmos"
+        place(cell, device, device_x, y)
+        centres = column_centres(device, device_x)
+        for index, centre in enumerate(centres):
+            column_tap(cell, centre, rails[kind] if index % 2 == 0 else drain[kind])
+        box(cell, METAL3, supply[0], rails[kind][0], max(centres[::2]) + 0.3, rails[kind][1])
+        box(cell, METAL3, min(centres[1::2]) - 0.3, drain[kind][0], link[2], drain[kind][1])
+        stack(cell, METAL3, METAL4, supply[0], rails[kind][0], supply[1], rails[kind][1])
+
+    # body ties, a substrate strip under the NMOS gate bar and a well strip over the PMOS one
+    ground_tie = (nmos_y - 1.6, nmos_y - 1.1)
+    well_tie = (pmos_y + extent(pmos)[3] + 1.0, pmos_y + extent(pmos)[3] + 1.5)
+    tap(cell, left - 0.2, ground_tie[0], right + 0.2, ground_tie[1])
+    tap(cell, left + 0.1, well_tie[0], right - 0.1, well_tie[1], substrate=False)
+    box(cell, NWELL, left - 0.31, pmos_y - 0.31, right + 0.31, well_tie[1] + 0.31)
+    stack(cell, METAL1, METAL4, supply[0], ground_tie[0], supply[1], ground_tie[1])
+    stack(cell, METAL1, METAL4, supply[0], well_tie[0], supply[1], well_tie[1])
+
+    # pin capacitors, bottom plates joined along the drain level
+    gate_stack_x = (left - 3.2, left - 1.0)
+    pin_x = gate_stack_x[0] - 0.8 - pin.x1
+    pins = {"GNP": -pin.y1, "GPP": -pin.y0}
+    for origin_y in pins.values():
+        place(cell, pin, pin_x, origin_y)
+    top = pins["GPP"] + pin.y1
+    bottom = pins["GNP"] + pin.y0
+
+    # supply runs out of the top and bottom of the side
+    box(cell, METAL4, supply[0], bottom, supply[1], rails["nmos"][1])
+    box(cell, METAL4, supply[0], rails["pmos"][0], supply[1], top)
+
+    # GATES: each bar out to a stack beside its pin capacitor
+    first = device_x + (nmos.fingers[0][0] + nmos.fingers[0][2]) / 2
+    reach = first - 0.13 - (gate_stack_x[1] - 0.3)
+    gates = {}
+    for device, y, net, above in ((nmos, nmos_y, "GNP", False), (pmos, pmos_y, "GPP", True)):
+        extra = feed_x + 0.23 - (device_x + (device.fingers[-1][0] + device.fingers[-1][2]) / 2 + 0.13)
+        metal = gate_strap(cell, device, device_x, y, left=reach, right=extra if above else 0.0,
+                           above=above)
+        centre = (metal[1] + metal[3]) / 2
+        target = (gate_stack_x[0], centre - 1.1, gate_stack_x[1], centre + 1.1)
+        stack(cell, METAL1, TOPMETAL1, *target)
+        plate_tab(cell, pin, pin_x, pins[net], target)
+        gates[net] = (metal, target)
+
+    # GATE FEEDS: the PMOS one from the drain stripe, the NMOS one down to VBN
+    metal, _ = gates["GPP"]
+    origin_y = (drain["pmos"][0] + drain["pmos"][1]) / 2 - low_pad
+    place(cell, feed, feed_x - feed_centre, origin_y)
+    drop(cell, feed_x, origin_y + low_pad, drain["pmos"])
+    box(cell, METAL1, feed_x - 0.23, origin_y + high_pad, feed_x + 0.23, metal[3])
+
+    _, target = gates["GNP"]
+    bias_x = (target[0] + target[2]) / 2
+    origin_y = target[1] - 0.6 - pads[1][3]
+    place(cell, feed, bias_x - feed_centre, origin_y)
+    box(cell, METAL1, bias_x - 0.23, origin_y + high_pad, bias_x + 0.23, target[1] + 0.3)
+    y = snap(origin_y + low_pad)
+    box(cell, VIA1, bias_x - 0.095, y - 0.095, bias_x + 0.095, y + 0.095)
+    box(cell, METAL2, bias_x - 0.15, bottom, bias_x + 0.15, y + 0.145)
+
+    points = {"VSS": ((supply[0] + supply[1]) / 2, bottom), "VDD": ((supply[0] + supply[1]) / 2, top),
+              "VBN": (bias_x, bottom), "RF": (pin_x + pin.x0 + 0.3, 0.0),
+              "S": (cc_x + coupling.x1 - 0.3, 0.0), "top": top, "bottom": bottom,
+              "width": -(pin_x + pin.x0)}
+    return cell, points
+
+
+def draw_gm(library, spacing=4.0):
+    side, points = draw_gm_side(library)
+    cell = library.new_cell("khamix_gm")
+    cell.add(gdstk.Reference(side, (-spacing / 2, 0)))
+    cell.add(mirrored(side, spacing / 2))
+
+    def both(name):
+        x, y = points[name]
+        return (x - spacing / 2, y), (spacing / 2 - x, y)
+
+    (vdd, _), (vss, _), (vbn, _) = both("VDD"), both("VSS"), both("VBN")
+    top, bottom = points["top"], points["bottom"]
+    box(cell, METAL4, vdd[0] - 0.4, top - 0.1, -vdd[0] + 0.4, top + 1.0)
+    box(cell, METAL4, vss[0] - 0.4, bottom - 1.0, -vss[0] + 0.4, bottom + 0.1)
+    bus = (bottom - 2.4, bottom - 1.8)
+    for x in (vbn[0], -vbn[0]):
+        box(cell, METAL2, x - 0.15, bus[0], x + 0.15, bottom + 0.1)
+        via2_at(cell, x, *bus)
+    box(cell, METAL3, vbn[0] - 0.3, bus[0], -vbn[0] + 0.3, bus[1])
+
+    # PORTS
+    for (port_p, port_n), name in ((("RFP", "RFN"), "RF"), (("SP", "SN"), "S")):
+        (xp, yp), (xn, yn) = both(name)
+        label(cell, METAL5, port_p, xp, yp)
+        label(cell, METAL5, port_n, xn, yn)
+    label(cell, METAL4, "VDD", 0, top + 0.45)
+    label(cell, METAL4, "VSS", 0, bottom - 0.45)
+    label(cell, METAL3, "VBN", 0, sum(bus) / 2)
+    return cell
+
+
+# CORE FRAME
+# The quad sits at the origin with its LO capacitors towards the bottom edge. Above it come
+# the nic band, the load band and the CMFB. The transconductor sides take the left and
+# right edges, and a VSS ring inside a VDD ring closes the frame.
+
+GM_SPACING = 100.0                  # um between the inner edges of the two Cc
+NIC_BAND = (-44.5, 9.0, 44.5, 41.0)
+LOAD_BAND = (-150.0, 43.0, 150.0, 69.0)
+CMFB_Y = 74.0
+IF_X = 27.5                         # IF risers, inside the quad's IF stripes and beside the CMFB capacitor
+BIAS_X = {"VBN": -70.0, "VBT": -45.6, "VBQ": -41.5, "VLOB": 0.0, "VREF": 45.6}
+VBN_BUS = (-45.6, -45.0)
+RING_WIDTH = 3.0
+
+
+def shape_at(cell, layer, point):
+    """Bounding box of the largest top-level shape on layer that holds point."""
+    found = [p.bounding_box() for p in cell.polygons
+             if (p.layer, p.datatype) == layer and p.contain(point)]
+    if not found:
+        sys.exit(f"{cell.name}: nothing on {layer} at {point}")
+    (x0, y0), (x1, y1) = max(found, key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    return x0, y0, x1, y1
+
+
+def ports_of(cell):
+    """Label positions of a drawn block, which are then removed, because the core
+    labels its own ports and a block's pin names are no nets of the core."""
+    found = {item.text: item.origin for item in cell.labels}
+    cell.remove(*cell.labels)
+    return found
+
+
+def moved(shape, x, y):
+    return shape[0] + x, shape[1] + y, shape[2] + x, shape[3] + y
+
+
+def riser(cell, x, y0, y1, layer=METAL4, width=0.6):
+    box(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def ring(cell, layer, inner, width):
+    x0, y0, x1, y1 = inner
+    box(cell, layer, x0 - width, y0 - width, x1 + width, y0)
+    box(cell, layer, x0 - width, y1, x1 + width, y1 + width)
+    box(cell, layer, x0 - width, y0, x0, y1)
+    box(cell, layer, x1, y0, x1 + width, y1)
+
+
+def draw_core(library):
+    quad = draw_quad(library)
+    cmfb = draw_cmfb(library)
+    side, gm = draw_gm_side(library)
+    quad_ports, cmfb_ports = ports_of(quad), ports_of(cmfb)
+    cell = library.new_cell("khamix_core")
+
+    # PLACEMENT
+    cell.add(gdstk.Reference(quad, (0.0, 0.0)))
+    cell.add(gdstk.Reference(cmfb, (0.0, CMFB_Y)))
+    cell.add(gdstk.Reference(side, (-GM_SPACING / 2, 0.0)))
+    cell.add(mirrored(side, GM_SPACING / 2))
+    cmfb_box = cmfb.bounding_box()
+    inner = (-GM_SPACING / 2 - gm["width"] - 2.5, VBN_BUS[0] - 2.4,
+             GM_SPACING / 2 + gm["width"] + 2.5, CMFB_Y + cmfb_box[1][1] + 2.2)
+    ground = inner
+    supply = (inner[0] - RING_WIDTH - 1.0, inner[1] - RING_WIDTH - 1.0,
+              inner[2] + RING_WIDTH + 1.0, inner[3] + RING_WIDTH + 1.0)
+    edge = (supply[0] - RING_WIDTH, supply[1] - RING_WIDTH, supply[2] + RING_WIDTH, supply[3] + RING_WIDTH)
+
+    # RAILS: VSS ring on Metal2, VDD ring on Metal3 around it
+    ring(cell, METAL2, ground, RING_WIDTH)
+    ring(cell, METAL3, supply, RING_WIDTH)
+
+    # SOURCE NODES: Cc bottom plate over to the quad's source stripes
+    for sign, net in ((-1, "SP"), (1, "SN")):
+        stripe = shape_at(quad, METAL3, quad_ports[net])
+        tab = sorted((sign * GM_SPACING / 2, sign * (GM_SPACING / 2 - 2.4)))
+        stack(cell, METAL3, METAL5, tab[0] + sign * 0.3, stripe[1] - 0.4, tab[1] + sign * 0.3, stripe[3] + 0.4)
+        end = stripe[0] if sign < 0 else stripe[2]
+        box(cell, METAL3, sign * (GM_SPACING / 2 - 2.0), stripe[1], end - sign * 0.5, stripe[3])
+
+    # IF RISERS from the quad stripes, past the CMFB sense divider, out of the top edge
+    for sign, net in ((-1, "IFP"), (1, "IFN")):
+        stripe = shape_at(quad, METAL3, quad_ports[net])
+        x = sign * IF_X
+        stack(cell, METAL3, METAL4, x - 0.4, stripe[1], x + 0.4, stripe[3])
+        riser(cell, x, stripe[1], edge[3], width=0.4)
+        pad = moved(shape_at(cmfb, METAL2, cmfb_ports[net]), 0.0, CMFB_Y)
+        y = (pad[1] + pad[3]) / 2
+        box(cell, METAL2, min(pad[0], x - 0.4), y - 0.3, max(pad[2], x + 0.4), y + 0.3)
+        stack(cell, METAL2, METAL4, x - 0.4, y - 0.3, x + 0.4, y + 0.3)
+        label(cell, METAL4, net, x, edge[3] - 0.5)
+
+    # TRANSCONDUCTOR SUPPLIES AND BIAS
+    for sign in (-1, 1):
+        x = sign * (GM_SPACING / 2 - gm["VSS"][0])
+        riser(cell, x, gm["VSS"][1], gm["bottom"] - 2.0, width=0.8)
+        box(cell, METAL4, x - sign * 0.4, gm["bottom"] - 2.0, sign * (ground[2] + RING_WIDTH), gm["bottom"] - 1.2)
+        outer = sorted((sign * ground[2], sign * (ground[2] + RING_WIDTH)))
+        stack(cell, METAL2, METAL4, outer[0], gm["bottom"] - 2.0, outer[1], gm["bottom"] - 1.2)
+        riser(cell, x, gm["VDD"][1], gm["top"] + 2.0, width=0.8)
+        box(cell, METAL4, x - sign * 0.4, gm["top"] + 1.2, sign * (supply[2] + RING_WIDTH), gm["top"] + 2.0)
+        outer = sorted((sign * supply[2], sign * (supply[2] + RING_WIDTH)))
+        stack(cell, METAL3, METAL4, outer[0], gm["top"] + 1.2, outer[1], gm["top"] + 2.0)
+        x = sign * (GM_SPACING / 2 - gm["VBN"][0])
+        riser(cell, x, gm["VBN"][1], VBN_BUS[0], layer=METAL2, width=0.3)
+        via2_at(cell, x, *VBN_BUS)
+    x = GM_SPACING / 2 - gm["VBN"][0]
+    box(cell, METAL3, -x - 0.3, VBN_BUS[0], x + 0.3, VBN_BUS[1])
+
+    # QUAD SUPPLY, BIAS AND LO
+    strip = shape_at(quad, METAL1, quad_ports["VSS"])
+    for x0, x1 in ((strip[0], strip[0] + 0.5), (strip[2] - 0.5, strip[2])):
+        stack(cell, METAL1, METAL2, x0, strip[1], x1, strip[3])
+        box(cell, METAL2, x0, ground[1], x1, strip[3])
+    bus = shape_at(quad, METAL3, quad_ports["VBQ"])
+    stack(cell, METAL3, METAL4, BIAS_X["VBQ"] - 0.4, bus[1], BIAS_X["VBQ"] + 0.4, bus[3])
+    riser(cell, BIAS_X["VBQ"], bus[1], edge[1])
+    pads = [shape_at(quad, METAL2, quad_ports[net]) for net in ("VLOBP", "VLOBN")]
+    box(cell, METAL2, pads[0][0], pads[0][1], pads[1][2], pads[0][1] + 0.6)
+    riser(cell, BIAS_X["VLOB"], pads[0][1], VBN_BUS[0] - 1.0, layer=METAL2)
+    stack(cell, METAL2, METAL4, -0.4, VBN_BUS[0] - 1.8, 0.4, VBN_BUS[0] - 1.0)
+    riser(cell, BIAS_X["VLOB"], VBN_BUS[0] - 1.8, edge[1])
+    stack(cell, METAL3, METAL4, BIAS_X["VBN"] - 0.4, VBN_BUS[0], BIAS_X["VBN"] + 0.4, VBN_BUS[1])
+    riser(cell, BIAS_X["VBN"], VBN_BUS[0], edge[1])
+    for net in ("LOP", "LON"):
+        x, y = quad_ports[net]
+        box(cell, METAL5, x - 1.0, edge[1], x + 1.0, y + 0.3)
+        label(cell, METAL5, net, x, edge[1] + 0.5)
+
+    # CMFB SUPPLY AND BIAS
+    strip = moved(shape_at(cmfb, METAL1, cmfb_ports["VSS"]), 0.0, CMFB_Y)
+    for x0, x1, wall in ((strip[0], strip[0] + 1.0, ground[0]), (strip[2] - 1.0, strip[2], ground[2])):
+        stack(cell, METAL1, METAL2, x0, strip[1], x1, strip[3])
+        box(cell, METAL2, min(x0, wall), strip[1], max(x1, wall), strip[3])
+    strip = moved(shape_at(cmfb, METAL1, cmfb_ports["VDD"]), 0.0, CMFB_Y)
+    box(cell, METAL3, supply[0], strip[1], strip[0] + 1.0, strip[3])
+    box(cell, METAL3, strip[2] - 1.0, strip[1], supply[2], strip[3])
+    for net in ("VBT", "VREF"):
+        bus = moved(shape_at(cmfb, METAL3, cmfb_ports[net]), 0.0, CMFB_Y)
+        x = BIAS_X[net]
+        box(cell, METAL3, min(x - 0.4, bus[0]), bus[1], max(x + 0.4, bus[2]), bus[3])
+        stack(cell, METAL3, METAL4, x - 0.4, bus[1], x + 0.4, bus[3])
+        riser(cell, x, bus[3], edge[1])
+
+    # PORTS
+    for net in BIAS_X:
+        label(cell, METAL4, net, BIAS_X[net], edge[1] + 0.5)
+    for sign, net in ((-1, "RFP"), (1, "RFN")):
+        x = sign * (GM_SPACING / 2 - gm["RF"][0])
+        box(cell, METAL5, sign * edge[2], -1.0, x, 1.0)
+        label(cell, METAL5, net, sign * (edge[2] - 0.5), 0.0)
+    label(cell, METAL3, "VDD", supply[0] - RING_WIDTH / 2, supply[1] + 10.0)
+    label(cell, METAL2, "VSS", ground[0] - RING_WIDTH / 2, ground[1] + 10.0)
+    return cell
+
+
 # OUTPUT
 
 def write(name, draw):
@@ -445,7 +772,8 @@ def write(name, draw):
 def main():
     DEVICES.mkdir(parents=True, exist_ok=True)
     (BUILD / "tmp").mkdir(parents=True, exist_ok=True)
-    blocks = {"khamix_quad": draw_quad, "khamix_cmfb": draw_cmfb}
+    blocks = {"khamix_quad": draw_quad, "khamix_cmfb": draw_cmfb, "khamix_gm": draw_gm,
+              "khamix_core": draw_core}
     for name in sys.argv[1:] or blocks:
         write(name, blocks[name])
 
