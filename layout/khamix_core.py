@@ -504,8 +504,7 @@ def draw_gm_side(library):
     left, right = device_x + active[0], device_x + active[2]
     supply = (left - 0.3, left + 0.5)
     rails = {"nmos": (-3.55, -2.95), "pmos": (4.2, 4.8)}
-    for device, y, rail in ((nmos, nmos_y, "VSS"), (pmos, pmos_y, "VDD")):
-        kind = "nmos" if device is nmos else "pmos"
+    for kind, device, y in (("nmos", nmos, nmos_y), ("pmos", pmos, pmos_y)):
         place(cell, device, device_x, y)
         centres = column_centres(device, device_x)
         for index, centre in enumerate(centres):

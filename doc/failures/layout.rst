@@ -26,10 +26,100 @@ LVS on the block alone (schematic copy without its wire loads):
 
 .. figure:: ../khamix_quad.png
 
-   The quad from ``make layout``, rendered by ``make render`` (drawn layout). Contacts, vias
-   and implants are hidden.
+   The quad from ``make layout``, rendered by ``make render RENDER_CELLS=khamix_quad
+   RENDER_DIR=doc`` (drawn layout). Contacts, vias and implants are hidden.
 
 The planted layout fault gives switch M3 the gate net GN instead of GP. On the quad alone,
 signoff's DRC stays clean with the fault and LVS fails on the GP and GN nets, while both pass
 without it. The fault has not been run through the core configuration, whose LVS waits for
 the whole core to be drawn.
+
+Transconductor
+--------------
+
+Each side is drawn once and placed twice, the N side mirrored about the centre line. The two
+pin MIMs sit on the outer edge with their Metal5 bottom plates joined, and RFP is labelled on
+that plate. Beside them the NMOS lies under the shared drain and the PMOS over it, with the
+NMOS gate bar at the bottom and the PMOS gate bar at the top, so each bar faces its own pin
+MIM. Each gate reaches its top plate through a stack and a short TopMetal1 tab. Both drains
+run on Metal3 stripes to one link, which climbs to the top plate of Cc. Cc lies on the inner
+side, with its bottom plate towards the quad. One side measures 102.1 by 62.4 um.
+
+On the transconductor alone (its schematic copy without wire loads), signoff's DRC is clean
+and LVS matches. One failure was met on the way:
+
+- The well tie over the PMOS ran 0.2 um past the device ends while the NWell stopped 0.31 um
+  past them, which left 0.11 um of enclosure against 0.24 um (NW.e, 4 errors). The tie now
+  stops 0.1 um inside the device ends.
+
+Magic's wiring capacitance per net of one side on the transconductor alone is compared with
+the schematic's wire loads below. VDD is an AC ground, so it is listed too.
+
+===============  ===========  ===========  ==================
+Net              to VSS (fF)  to VDD (fF)  wire load (fF)
+===============  ===========  ===========  ==================
+RFP              18.9         0.1          18
+GNP              9.5          0.0          8
+GPP              5.3          5.2          5
+XP               15.4         12.1         15
+SP               21.8         0.1          28, run to quad
+===============  ===========  ===========  ==================
+
+Magic gives a MIM top plate a capacitance to the substrate although its own bottom plate lies
+under it. Extracted alone, a 30 um pin MIM carries 4.2 fF on its top plate and Cc 6.9 fF, so
+about 4 fF of each gate figure and 7 fF of the drain figure are the plates. With Metal5, the
+MIMs and TopMetal1 taken out of the extraction, the drain keeps 9.5 fF to VSS and 12.0 fF to
+VDD. We expect most of that to be the PCells' own drain columns beside their source columns,
+21 gaps each of 3 um (NMOS) and 5 um (PMOS), as on the quad. The drain and the PMOS gates are
+therefore about 12 and 5 fF above their wire loads, and the schematic's loads should follow
+the drawn values. Each pin also couples 2.3 fF to each gate, which only adds to the pin MIMs.
+
+Core frame
+----------
+
+The quad sits at the origin with its LO capacitors towards the bottom edge. A band for the
+nic lies directly above the quad and a band for the load above that, both still empty. The
+CMFB sits at the top, and the transconductor sides take the left and right edges with the
+inner edges of their Cc 100 um apart. A VSS ring on Metal2 lies inside a VDD ring on Metal3,
+and every port leaves across both rings on Metal4 or Metal5. The frame measures 323.1 by
+227.0 um.
+
+==========  ====================  ========================
+Region      x (um)                y (um)
+==========  ====================  ========================
+quad        -43.5 to 43.5         -42.7 to 6.1
+nic band    -44.5 to 44.5         9.0 to 41.0
+load band   -150.0 to 150.0       43.0 to 69.0
+CMFB        -26.4 to 26.4         70.9 to 162.8
+gm sides    50.0 to 152.1 each    -31.2 to 31.2
+==========  ====================  ========================
+
+====================  ===========  =======
+Port                  Edge         Layer
+====================  ===========  =======
+RFP, RFN              left, right  Metal5
+LOP, LON              bottom       Metal5
+IFP, IFN              top          Metal4
+VBN VBT VBQ VLOB      bottom       Metal4
+VREF                  bottom       Metal4
+VDD, VSS              rings        Metal3, Metal2
+====================  ===========  =======
+
+IFP and IFN rise on Metal4 from the quad's IF stripes past both bands, so the nic and the
+load can tap them, and take the CMFB sense divider on the way to the top edge. Each Cc bottom
+plate reaches its quad source stripe through a Metal5 to Metal3 stack and a 6 um Metal3 run.
+VLOBP and VLOBN of the quad are joined on Metal2 between the LO capacitors and leave as
+VLOB. VCMP stays inside the CMFB until the load is drawn.
+
+The frame was checked with a copy of the core schematic that has no load instance and no wire
+loads. DRC is clean and LVS matches. With the planted quad fault applied, the same check
+fails LVS on the two gate nets and stays DRC clean. The frame adds 14 fF to each IF net, 2 fF
+to each source node, 3 fF to each RF and LO pin, and 5 to 13 fF to the bias nets. One
+failure was met:
+
+- VBT and VREF first ran down the left side on Metal4 risers 1 um apart for 125 um, which
+  coupled them by 22.5 fF. VREF now runs down the right side. The frame leaves 12 to 13 fF
+  on each, most of it to VSS, and 0.6 fF between them.
+
+The committed core configuration, the corner simulations of the extracted core and the render
+for the docs have not been run.
