@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -11,7 +12,9 @@ DEVICES = BUILD / "devices"
 
 # CMFB SIZES
 CMFB_INPUT_W = 0.5      # um, one OTA input device
-CMFB_INPUT_L = 0.5      # um, sets the headroom of the OTA tail
+CMFB_INPUT_L = 1.0      # um, sets the headroom of the OTA tail
+CMFB_MIRROR_W = 1.28    # um, PMOS mirror at the load source density
+CMFB_MIRROR_L = 0.2
 
 # LAYERS
 ACTIV = (1, 0)
@@ -315,7 +318,7 @@ def draw_cmfb(library):
         sys.exit(f"cmfb input half width {half} um is off the 10 nm grid")
     pair = Device("cmfb_input", "nmos", w=f"{half:g}u", l=f"{CMFB_INPUT_L:g}u", ng="1")
     tail = Device("cmfb_tail", "nmos", w="2u", l="1u", ng="1")
-    load = Device("cmfb_load", "pmos", w="0.31u", l="0.13u", ng="1")
+    load = Device("cmfb_load", "pmos", w=f"{CMFB_MIRROR_W:g}u", l=f"{CMFB_MIRROR_L:g}u", ng="1")
     sense = Device("cmfb_sense", "rhigh", w="0.5u", l="34u", b="0")
     compensation = Device("cmfb_compensation", "cmim", w="51.6u", l="51.6u")
     for device in (pair, tail, load, sense, compensation):
@@ -339,6 +342,7 @@ def draw_cmfb(library):
     devices = [tail if name == "tail" else pair for name, _ in order]
     total = sum(device.width for device in devices) + gap * (len(order) - 1)
     x = -total / 2
+    risers = {}
     for (name, side), device in zip(order, devices):
         place(cell, device, x)
         centres = column_centres(device, x)
@@ -356,6 +360,7 @@ def draw_cmfb(library):
             touch("VBT", (metal[0] + metal[2]) / 2)
         else:
             drain, source = (centres[0], centres[1]) if side == "left" else (centres[1], centres[0])
+            risers[name, side] = drain
             for centre, net in ((drain, drains[name]), (source, "TAIL")):
                 box(cell, METAL1, centre - 0.105, 0.02, centre + 0.105, 0.75)
                 drop(cell, centre, 0.6, above[net])
@@ -375,12 +380,17 @@ def draw_cmfb(library):
 
     # PMOS MIRROR: diode on the left, output on the right
     row = 6.2
-    stub = 3.1
+    # The mirror gate drops cross the bus band where the input drains rise, so each one
+    # is placed midway between two drain risers.
+    stub = (risers["M2", "right"] + risers["M1", "right"]) / 2
+    load_width = max(a[2] for a in load.active)
+    load_height = max(a[3] for a in load.active)
+    well_tie = (row + load_height + 0.9, row + load_height + 1.4)
     for side in (-1, 1):
-        activ_left = -1.5 - 0.81 if side < 0 else 1.5
+        activ_left = -1.5 - load_width if side < 0 else 1.5
         place(cell, load, activ_left, row)
         source, drain = column_centres(load, activ_left)[::-side]
-        box(cell, METAL1, source - 0.08, row + 0.2, source + 0.08, row + 1.3)
+        box(cell, METAL1, source - 0.08, row + 0.2, source + 0.08, well_tie[0] + 0.1)
         box(cell, METAL1, drain - 0.105, row - 0.02, drain + 0.105, row + 0.5)
         drop(cell, drain, row + 0.155, above["MIRROR" if side < 0 else "VCMP"])
         touch("MIRROR" if side < 0 else "VCMP", drain)
@@ -389,8 +399,8 @@ def draw_cmfb(library):
         metal = gate_strap(cell, load, activ_left, row, left=extra if side < 0 else 0, right=extra if side > 0 else 0)
         drop(cell, side * stub, (metal[1] + metal[3]) / 2, above["MIRROR"])
         touch("MIRROR", side * stub)
-    box(cell, NWELL, -3.9, row - 0.9, 3.9, row + 2.0)
-    tap(cell, -3.5, row + 1.2, 3.5, row + 1.7, substrate=False)
+    box(cell, NWELL, -3.9, row - 0.9, 3.9, well_tie[1] + 0.3)
+    tap(cell, -3.5, well_tie[0], 3.5, well_tie[1], substrate=False)
 
     for net, (y0, y1) in {**below, **above}.items():
         low, high = reach[net]
@@ -401,8 +411,9 @@ def draw_cmfb(library):
     body = sense.boxes((128, 0))[0]
     sense_y = sum(below["SENSE"]) / 2
     origin_y = sense_y - (pads[0][1] + pads[0][3]) / 2
+    sense_x = ring + 1.6
     for side, port in ((-1, "IFP"), (1, "IFN")):
-        centre = side * 9.0
+        centre = side * sense_x
         place(cell, sense, centre - (body[0] + body[2]) / 2, origin_y)
         box(cell, VIA1, centre - 0.095, sense_y - 0.095, centre + 0.095, sense_y + 0.095)
         box(cell, METAL2, centre - 0.23, below["SENSE"][0], centre + 0.23, below["SENSE"][1])
@@ -411,7 +422,7 @@ def draw_cmfb(library):
         box(cell, VIA1, centre - 0.095, top - 0.095, centre + 0.095, top + 0.095)
         box(cell, METAL2, centre - 0.3, top - 0.145, centre + 0.3, top + 0.6)
         label(cell, METAL2, port, centre, top + 0.35)
-    box(cell, METAL3, -9.23, below["SENSE"][0], 9.23, below["SENSE"][1])
+    box(cell, METAL3, -sense_x - 0.23, below["SENSE"][0], sense_x + 0.23, below["SENSE"][1])
 
     # COMPENSATION: VCMP on the top plate, VDD on the bottom plate
     bottom = 36.0
@@ -422,15 +433,231 @@ def draw_cmfb(library):
     stack(cell, METAL4, TOPMETAL1, -1.2, 30.0, 1.2, 32.4)
     box(cell, TOPMETAL1, -1.2, 30.0, 1.2, bottom + 1.0)
     for side in (-1, 1):
-        stack(cell, METAL1, METAL5, side * 3.0 - 0.5, row + 1.2, side * 3.0 + 0.5, row + 1.7)
-        box(cell, METAL5, side * 3.0 - 0.5, row + 1.2, side * 3.0 + 0.5, bottom + 0.5)
+        stack(cell, METAL1, METAL5, side * 3.0 - 0.5, well_tie[0], side * 3.0 + 0.5, well_tie[1])
+        box(cell, METAL5, side * 3.0 - 0.5, well_tie[0], side * 3.0 + 0.5, bottom + 0.5)
 
     # PORTS
     label(cell, METAL1, "VSS", 0, 2.85)
-    label(cell, METAL1, "VDD", 0, row + 1.45)
+    label(cell, METAL1, "VDD", 0, sum(well_tie) / 2)
     label(cell, METAL3, "VCMP", -2.0, sum(above["VCMP"]) / 2)
     label(cell, METAL3, "VREF", 0, sum(below["VREF"]) / 2)
     label(cell, METAL3, "VBT", 0, sum(below["VBT"]) / 2)
+    return cell
+
+
+# LOAD
+
+def active_span(device):
+    return max(a[2] for a in device.active), max(a[3] for a in device.active)
+
+
+def gate_strap_above(cell, device, x, y=0.0):
+    """Poly bar joining every finger, contacted, over the device. Returns its Metal1."""
+    top = y + active_span(device)[1]
+    centres = [x + (finger[0] + finger[2]) / 2 for finger in device.fingers]
+    first, last, middle = centres[0], centres[-1], (centres[0] + centres[-1]) / 2
+    box(cell, GATPOLY, min(x + device.fingers[0][0], first - 0.15), top + 0.10,
+        max(x + device.fingers[-1][2], last + 0.15), top + 0.56)
+    for centre in centres:
+        box(cell, CONT, centre - 0.08, top + 0.30, centre + 0.08, top + 0.46)
+    metal = (min(first - 0.13, middle - 0.25), top + 0.25, max(last + 0.13, middle + 0.25), top + 0.51)
+    box(cell, METAL1, *metal)
+    return metal
+
+
+def place_turned(cell, device, x, y, quarter_turns):
+    cell.add(gdstk.Reference(device.cell, (x, y), rotation=quarter_turns * math.pi / 2))
+
+
+def draw_load(library):
+    source = Device("load_source", "pmos", w="400u", l="0.2u", ng="80")
+    dummy = Device("load_dummy", "pmos", w="10u", l="0.2u", ng="2")
+    resistor = Device("load_resistor", "rppd", w="4u", l="8u", b="0")
+    for device in (source, dummy, resistor):
+        library.add(device.cell)
+    cell = library.new_cell("khamix_load")
+
+    stripes = {"IFP": (3.0, 3.8), "IFN": (1.0, 1.8)}
+    vcmp = (6.2, 7.0)
+    rail = (-2.0, -0.8)
+    well_tie = (-1.75, -1.05)
+    source_width, height = active_span(source)
+    dummy_width = active_span(dummy)[0]
+    gap = 0.6
+    inner = 12.0                # NWell 1.6 um off the resistor implants
+
+    # SOURCE HALVES, each dummy, sources, dummy; the left one mirrors the right
+    # Drain columns go to IFP and IFN in the order ABBA ABBA..., two fingers a column, so
+    # the whole row reads the same from either end and both sources share its centre.
+    half_width = 2 * dummy_width + source_width + 2 * gap
+    for side in (-1, 1):
+        start = inner if side > 0 else -inner - half_width
+        x = start
+        for device in (dummy, source, dummy):
+            place(cell, device, x)
+            centres = column_centres(device, x)
+            metal = gate_strap_above(cell, device, x)
+            if device is dummy:
+                for centre in centres:
+                    box(cell, METAL1, centre - 0.08, rail[1] - 0.1, centre + 0.08, 0.1)
+                middle = centres[len(centres) // 2]
+                box(cell, METAL1, middle - 0.08, height - 0.1, middle + 0.08, metal[3])
+            else:
+                for index, centre in enumerate(centres):
+                    if index % 2 == 0:
+                        box(cell, METAL1, centre - 0.08, rail[1] - 0.1, centre + 0.08, 0.1)
+                    else:
+                        unit = (index // 2) % 4
+                        column_tap(cell, centre, stripes["IFP" if unit in (0, 3) else "IFN"])
+                count = 6
+                step = (metal[2] - metal[0] - 1.0) / (count - 1)
+                for number in range(count):
+                    drop(cell, metal[0] + 0.5 + number * step, (metal[1] + metal[3]) / 2, vcmp)
+            x += active_span(device)[0] + gap
+        box(cell, NWELL, start - 0.6, rail[0] - 0.05, start + half_width + 0.6, height + 1.0)
+        box(cell, PSD, start - 0.18, -0.3, start + half_width + 0.18, height + 0.3)    # pSD.b across the gaps
+        tap(cell, start, well_tie[0], start + half_width, well_tie[1], substrate=False)
+    edge = inner + half_width
+
+    # DIFFERENTIAL LOAD, two halves end to end with MID on the centre line
+    # The resistors are turned a quarter each way, so their outer heads lie under both
+    # stripes and their inner heads face each other across the centre.
+    body_gap = 1.2
+    bottom = 0.4
+    place_turned(cell, resistor, -body_gap, bottom, 1)
+    place_turned(cell, resistor, body_gap, bottom + 4.0, -1)
+    pads = sorted(resistor.boxes(METAL1), key=lambda b: b[1])
+    inner_head = (body_gap + pads[0][1], body_gap + pads[0][3])
+    outer_head = body_gap + (pads[1][1] + pads[1][3]) / 2
+    box(cell, METAL1, -inner_head[1], 2.1, inner_head[1], 2.7)
+    column_tap(cell, -outer_head, stripes["IFP"])
+    column_tap(cell, outer_head, stripes["IFN"])
+
+    # RAIL AND STRIPES
+    for y0, y1 in (*stripes.values(), vcmp):
+        box(cell, METAL3, -edge, y0, edge, y1)
+    box(cell, METAL1, -edge, rail[0], edge, rail[1])
+    box(cell, METAL2, -edge, rail[0], edge, rail[1])
+    cuts(cell, VIA1, -edge + 0.1, rail[0] + 0.1, edge - 0.1, rail[1] - 0.1)
+
+    # substrate ring
+    ring = edge + 1.5
+    tap(cell, -ring - 0.5, 7.4, ring + 0.5, 7.9)
+    tap(cell, -ring - 0.5, -3.3, ring + 0.5, -2.8)
+    tap(cell, -ring - 0.5, -2.8, -ring, 7.4, margin=0.3)
+    tap(cell, ring, -2.8, ring + 0.5, 7.4, margin=0.3)
+
+    # PORTS
+    for net, (y0, y1) in {**stripes, "VCMP": vcmp}.items():
+        label(cell, METAL3, net, 0, (y0 + y1) / 2)
+    label(cell, METAL1, "VDD", 0, sum(rail) / 2)
+    label(cell, METAL1, "VSS", 0, -3.05)
+    return cell
+
+
+# NIC
+
+def draw_nic(library):
+    pair = Device("nic_pair", "nmos", w="25u", l="0.13u", ng="5")
+    dummy = Device("nic_dummy", "nmos", w="10u", l="0.13u", ng="2")
+    sink = Device("nic_sink", "nmos", w="16u", l="0.26u", ng="3")
+    source_cap = Device("nic_source_cap", "cmim", w="23u", l="23u")
+    for device in (pair, dummy, sink, source_cap):
+        library.add(device.cell)
+    cell = library.new_cell("khamix_nic")
+
+    # stripes over the row, bus under it (Metal3)
+    stripes = {"IFP": (4.1, 4.7), "SP": (2.9, 3.5), "SN": (1.5, 2.1), "IFN": (0.3, 0.9)}
+    vbq = (-2.0, -1.4)
+    nets = {"M1": ("IFP", "IFN", "SP"), "M2": ("IFN", "IFP", "SN")}
+
+    # ROW: sink, dummy, pair halves in ABBA order, dummy, sink
+    # Each gate rises to the other side's drain stripe on Metal2, in the wide gap beside it.
+    order = [("sink", "SP"), ("dummy", None), ("M1", "left"), ("M2", "left"),
+             ("M2", "right"), ("M1", "right"), ("dummy", None), ("sink", "SN")]
+    gaps = [0.8, 1.0, 0.8, 1.0, 0.8, 1.0, 0.8]
+    kinds = {"sink": sink, "dummy": dummy, "M1": pair, "M2": pair}
+    total = sum(kinds[name].width for name, _ in order) + sum(gaps)
+    x = -total / 2
+    risers = {}
+    for position, (name, role) in enumerate(order):
+        device = kinds[name]
+        place(cell, device, x)
+        centres = column_centres(device, x)
+        left_gap = x - gaps[position - 1] / 2 if position else None
+        right_gap = x + device.width + gaps[position] / 2 if position < len(gaps) else None
+        if name == "sink":
+            for index, centre in enumerate(centres):
+                if (index % 2 == 1) == (role == "SP"):
+                    column_tap(cell, centre, stripes[role])
+                else:
+                    box(cell, METAL1, centre - 0.08, 5.0, centre + 0.08, 6.2)
+            metal = gate_strap(cell, device, x)
+            quarter = (metal[2] - metal[0]) / 4
+            gate_down(cell, metal, [metal[0] + quarter, metal[2] - quarter], *vbq)
+        elif name == "dummy":
+            for centre in centres:
+                box(cell, METAL1, centre - 0.08, 4.6, centre + 0.08, 6.2)
+            metal = gate_strap(cell, device, x)
+            box(cell, METAL1, metal[0], -0.9, metal[2], metal[3])
+        else:
+            drain, gate, source = nets[name]
+            for index, centre in enumerate(centres):
+                is_drain = (index % 2 == 1) == (role == "left")
+                column_tap(cell, centre, stripes[drain if is_drain else source])
+            # M1 takes the outer gap and M2 the centre one
+            riser = left_gap if (name == "M1") == (role == "left") else right_gap
+            first = x + (device.fingers[0][0] + device.fingers[0][2]) / 2
+            last = x + (device.fingers[-1][0] + device.fingers[-1][2]) / 2
+            if riser < x:
+                gate_strap(cell, device, x, left=first - 0.13 - (riser - 0.145))
+            else:
+                gate_strap(cell, device, x, right=riser + 0.145 - (last + 0.13))
+            risers[riser] = stripes[gate]
+        x += device.width + (gaps[position] if position < len(gaps) else 0.0)
+    half = total / 2
+    for riser, stripe in risers.items():
+        drop(cell, riser, -0.38, stripe)
+
+    # substrate ring
+    ring = half + 1.0
+    tap(cell, -ring - 0.5, 6.0, ring + 0.5, 6.5)
+    tap(cell, -ring - 0.5, -1.3, ring + 0.5, -0.8)
+    tap(cell, -ring - 0.5, -0.8, -ring, 6.0, margin=0.3)
+    tap(cell, ring, -0.8, ring + 0.5, 6.0, margin=0.3)
+
+    # SOURCE CAPACITOR, SP on the top plate and SN on the bottom plate
+    # SP and SN leave their stripes at opposite ends and come down outside the ring.
+    top_edge = vbq[0] - 1.0
+    origin_x = -(source_cap.x0 + source_cap.x1) / 2
+    origin_y = top_edge - source_cap.y1
+    place(cell, source_cap, origin_x, origin_y)
+    plate = source_cap.boxes(TOPMETAL1)[0]
+    bottom_plate = source_cap.boxes(METAL5)[0]
+    column = ring + 1.7
+    landing = (top_edge - 3.9, top_edge - 1.5)
+    for side, net in ((-1, "SP"), (1, "SN")):
+        centre = side * column
+        stripe = stripes[net]
+        box(cell, METAL3, min(side * half, centre - 0.3), stripe[0], max(side * half, centre + 0.3), stripe[1])
+        box(cell, METAL3, centre - 0.3, landing[1], centre + 0.3, stripe[1])
+        if net == "SP":
+            stack(cell, METAL3, TOPMETAL1, centre - 1.2, landing[0], centre + 1.2, landing[1])
+            box(cell, TOPMETAL1, centre - 1.2, landing[0], origin_x + plate[0] + 1.0, landing[1])
+        else:
+            stack(cell, METAL3, METAL5, centre - 1.2, landing[0], centre + 1.2, landing[1])
+            box(cell, METAL5, origin_x + bottom_plate[2] - 0.5, landing[0], centre + 1.2, landing[1])
+
+    # stripes and bus, each as long as its mirror partner
+    for net, (y0, y1) in stripes.items():
+        box(cell, METAL3, -half, y0, half, y1)
+    box(cell, METAL3, -half, vbq[0], half, vbq[1])
+
+    # PORTS
+    for net, (y0, y1) in stripes.items():
+        label(cell, METAL3, net, 0, (y0 + y1) / 2)
+    label(cell, METAL3, "VBQ", 0, sum(vbq) / 2)
+    label(cell, METAL1, "VSS", 0, 6.25)
     return cell
 
 
@@ -445,7 +672,8 @@ def write(name, draw):
 def main():
     DEVICES.mkdir(parents=True, exist_ok=True)
     (BUILD / "tmp").mkdir(parents=True, exist_ok=True)
-    blocks = {"khamix_quad": draw_quad, "khamix_cmfb": draw_cmfb}
+    blocks = {"khamix_quad": draw_quad, "khamix_cmfb": draw_cmfb, "khamix_load": draw_load,
+              "khamix_nic": draw_nic}
     for name in sys.argv[1:] or blocks:
         write(name, blocks[name])
 
