@@ -33,3 +33,68 @@ The planted layout fault gives switch M3 the gate net GN instead of GP. On the q
 signoff's DRC stays clean with the fault and LVS fails on the GP and GN nets, while both pass
 without it. The fault has not been run through the core configuration, whose LVS waits for
 the whole core to be drawn.
+
+Load, nic and CMFB revision
+---------------------------
+
+The load is drawn as two banks of PMOS current sources with the two rppd halves between them.
+Each bank is one 80-finger device of 5 um fingers with a dummy at each end. Its drain columns,
+two fingers each, go to IFP and IFN in ABBA order, so the whole row reads the same from either
+end and both sources share its centre. The resistors lie end to end across the centre line and
+MID joins their inner heads. IFP and IFN run the full width on Metal3 stripes over the row, and
+VCMP on a Metal3 stripe along the top edge, so that straps from above can land anywhere on them.
+VDD is a Metal1 and Metal2 rail along the bottom, over the well ties.
+
+The nic row holds the pair split into halves in ABBA order between two dummies, with a sink at
+each end. Each gate rises on Metal2 to the other side's drain stripe through a gap beside its
+half. The source MIM is centred below the row. SP reaches its top plate through a TopMetal1 tab
+on the left, and SN its bottom plate through a Metal5 tab on the right.
+
+The CMFB input pair is now drawn at L = 1 um and the PMOS mirror at w=1.28u l=0.2u. The well
+tie and the VDD stacks of the compensation MIM follow the taller mirror, and the sense resistors
+stay 1.6 um outside the wider substrate ring.
+
+Failures met on the way:
+
+- In the CMFB, the mirror's gate drops at x = 3.1 um fell on the M2 drain risers once the input
+  pair had grown. Both cross the same bus band, and LVS found MIRROR shorted to VCMP (one PMOS in
+  the layout against two). Each gate drop is now placed midway between the M2 and M1 drain risers
+  of its side.
+- In the load, the pSD of neighbouring PCells was 0.24 um apart across the 0.6 um gaps (pSD.b,
+  4 errors). One pSD box now covers each bank.
+
+Each block was checked on its own with signoff's DRC, LVS and pex, and all three are clean and
+matched. None has been through the core configuration, and no bench has been run on the
+extracted netlists.
+
+=====  ====================  ===================
+Block  Width x height (um)   Area from LVS (um2)
+=====  ====================  ===================
+load   129.7 x 11.3          1460
+nic    32.5 x 33.7           1096
+cmfb   52.8 x 91.9           4852
+=====  ====================  ===================
+
+The wiring capacitance below is each net's total to all other nets, from ``signoff extract``
+on the block alone (extracted layout).
+
+=====  =====  =============  ======================
+Block  Net    Extracted fF   Schematic wire load fF
+=====  =====  =============  ======================
+load   IFP    54.6           none
+load   IFN    55.3           none
+load   VCMP   67.8           none
+nic    IFP    13.9           10
+nic    IFN    13.6           10
+nic    SP     19.3           10
+nic    SN     23.0           10
+cmfb   VCMP   17.9           none
+=====  =====  =============  ======================
+
+Of the load's IF capacitance, 38.5 fF (IFP) and 39.6 fF (IFN) is to VDD, mostly between the
+drain and source columns of the 80 fingers on each side. The load schematic has no wire load, so
+none of this is in the schematic runs. IFP couples 8.9 fF to VCMP and IFN 6.3 fF, because the
+IFP stripe lies nearer the gate bar. In the nic, SN carries about 3 fF more than SP, which is the
+bottom plate's capacitance to the substrate. Both source nodes and both IF nodes of the nic are
+above the 10 fF that its schematic gives them. Magic extracts the body of each rppd and rhigh as
+a separate floating node of about 4.5 fF, which is left out of these figures.
