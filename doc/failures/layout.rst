@@ -52,7 +52,7 @@ on the left, and SN its bottom plate through a Metal5 tab on the right.
 
 The CMFB input pair is now drawn at L = 1 um and the PMOS mirror at w=1.28u l=0.2u. The well
 tie and the VDD stacks of the compensation MIM follow the taller mirror, and the sense resistors
-stay 1.6 um outside the wider substrate ring.
+move out with the wider substrate ring.
 
 Failures met on the way:
 
