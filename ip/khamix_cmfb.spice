@@ -4,8 +4,6 @@
 * The pole against the OTA input stays above 300 MHz with rhigh at its ss_cold value.
 xrsp IFP SENSE VSS rhigh w=0.5u l=34u b=0               ; 110 kohm, 1% of the IF load
 xrsn IFN SENSE VSS rhigh w=0.5u l=34u b=0
-xwp IFP VSS cparasitic c=5f                             ; route to the divider
-xwn IFN VSS cparasitic c=5f
 
 * OTA
 * The sense input sits on the diode side, so a low IF common mode pulls VCMP low

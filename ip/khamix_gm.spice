@@ -22,18 +22,4 @@ xccn XN SN cap_cmim w=48.3u l=48.3u
 * Cc into the quad holds the Miller gain at X near 1, so the gate sees about Cgs + 2Cgd
 * either way. Cross-coupled MIMs cut the input capacitance by 2% and cost 1 dB of
 * conversion gain through the current they draw from X, so none are fitted.
-
-* WIRE LOADS
-* Each pin carries two 1.35 pF bottom plates, Metal5 to substrate at about 9 fF apiece.
-xwrfp RFP VSS cparasitic c=18f
-xwrfn RFN VSS cparasitic c=18f
-xwgnp GNP VSS cparasitic c=8f
-xwgnn GNN VSS cparasitic c=8f
-xwgpp GPP VSS cparasitic c=5f
-xwgpn GPN VSS cparasitic c=5f
-xwxp XP VSS cparasitic c=15f
-xwxn XN VSS cparasitic c=15f
-* Cc bottom plate plus the run to the quad
-xwsp SP VSS cparasitic c=28f
-xwsn SN VSS cparasitic c=28f
 .ends khamix_gm

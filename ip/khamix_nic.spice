@@ -12,10 +12,4 @@ xcs SP SN cap_cmim w=23u l=23u                          ; 0.8 pF, 2Cs 8% under t
 * Their noise reaches the IF in full, so they stay at the quad sink's low density.
 xms1 SP VBQ VSS VSS sg13_lv_nmos w=16u l=0.26u ng=3     ; one fifth of a quad sink, 0.25 mA, saturated at 0.18 V
 xms2 SN VBQ VSS VSS sg13_lv_nmos w=16u l=0.26u ng=3
-
-* WIRE LOADS
-xwsp SP VSS cparasitic c=10f
-xwsn SN VSS cparasitic c=10f
-xwip IFP VSS cparasitic c=10f
-xwin IFN VSS cparasitic c=10f
 .ends khamix_nic

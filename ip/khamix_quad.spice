@@ -21,12 +21,4 @@ xcln GN LON cap_cmim w=36.5u l=36.5u
 * 20 kohm against 2 pF puts the feed corner near 4 MHz
 xrlp VLOBP GP VSS rhigh w=0.5u l=7.4u b=0
 xrln VLOBN GN VSS rhigh w=0.5u l=7.4u b=0
-
-* WIRE LOADS
-xwgp GP VSS cparasitic c=15f
-xwgn GN VSS cparasitic c=15f
-xwsp SP VSS cparasitic c=20f
-xwsn SN VSS cparasitic c=20f
-xwip IFP VSS cparasitic c=25f
-xwin IFN VSS cparasitic c=25f
 .ends khamix_quad
