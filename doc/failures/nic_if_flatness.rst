@@ -40,4 +40,12 @@ Reff per side   tt (dB)                ss_hot_bcs (dB)         rppd a half
 about 260 ohm   -0.90, -0.61, -0.53    -1.23, -0.95, -0.87     830 ohm
 about 250 ohm   -0.72, -0.44, -0.37    -1.03, -0.77, -0.69     700 ohm
 about 240 ohm   -0.62, -0.35, -0.28    -0.91, -0.66, -0.59     630 ohm
+about 215 ohm   -0.44, worst           -0.68, worst            535 ohm
 ==============  =====================  ======================  =====================
+
+With the smaller transconductor in place the gain had 2.6 dB to spare at ss_hot_bcs, so the
+rppd halves were shortened once more to 535 ohm (Reff near 215 ohm in the ``if_port`` bench at
+tt). The conversion bench then reads -0.22 to -0.44 dB at tt and -0.48 to -0.68 dB at
+ss_hot_bcs, and the lowest gain falls from 9.61 to 8.98 dB (ss_hot_bcs). The ``if_port`` pole
+is 469 MHz at ss_hot and 494 MHz at tt, still under the plan's 500 MHz at four corners, but the
+flatness row has 0.3 dB left for the extracted core.
