@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/khamix.toml
+CONFIGS := signoff/khamix_core.toml signoff/khamix.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
@@ -12,10 +13,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending
+# every configuration runs, and a failure of any of them fails the target
+signoff: layout
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; \
+	grep -v '^\s*\(#\|$$\)' signoff/pending; \
+	exit $$status
 
 # the mixer converting 6072 MHz to 100 MHz at the typical corner
 convert:
