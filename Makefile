@@ -33,10 +33,9 @@ build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 layout:
 	$(PYTHON) layout/khamix_core.py
 
-# pictures of drawn blocks, under build/render unless RENDER_DIR=doc; the renderer needs
-# KLayout's Python module
+# pictures of drawn blocks for the docs; the renderer needs KLayout's Python module
 RENDER_CELLS ?= khamix_core
-RENDER_DIR ?= build/render
+RENDER_DIR ?= doc
 render: layout
 	@mkdir -p $(RENDER_DIR)
 	for cell in $(RENDER_CELLS); do \

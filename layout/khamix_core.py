@@ -320,7 +320,7 @@ def draw_quad(library):
 
 # CMFB
 
-def draw_cmfb(library):
+def draw_cmfb(library, compensation=True):
     # A finger that is no multiple of 10 nm gets no contacts from the PCell, and KLayout does not complain.
     half = CMFB_INPUT_W / 2
     if round(half * 1000) % 10:
@@ -329,8 +329,7 @@ def draw_cmfb(library):
     tail = Device("cmfb_tail", "nmos", w="2u", l="1u", ng="1")
     load = Device("cmfb_load", "pmos", w=f"{CMFB_MIRROR_W:g}u", l=f"{CMFB_MIRROR_L:g}u", ng="1")
     sense = Device("cmfb_sense", "rhigh", w="0.5u", l="34u", b="0")
-    compensation = Device("cmfb_compensation", "cmim", w="51.6u", l="51.6u")
-    for device in (pair, tail, load, sense, compensation):
+    for device in (pair, tail, load, sense):
         library.add(device.cell)
     cell = library.new_cell("khamix_cmfb")
 
@@ -434,16 +433,20 @@ def draw_cmfb(library):
     box(cell, METAL3, -sense_x - 0.23, below["SENSE"][0], sense_x + 0.23, below["SENSE"][1])
 
     # COMPENSATION: VCMP on the top plate, VDD on the bottom plate
-    bottom = 36.0
-    origin_x = -(compensation.x0 + compensation.x1) / 2
-    place(cell, compensation, origin_x, bottom - compensation.y0)
-    stack(cell, METAL3, METAL4, -0.5, above["VCMP"][0], 0.5, above["VCMP"][1])
-    box(cell, METAL4, -0.5, above["VCMP"][0], 0.5, 31.0)
-    stack(cell, METAL4, TOPMETAL1, -1.2, 30.0, 1.2, 32.4)
-    box(cell, TOPMETAL1, -1.2, 30.0, 1.2, bottom + 1.0)
-    for side in (-1, 1):
-        stack(cell, METAL1, METAL5, side * 3.0 - 0.5, well_tie[0], side * 3.0 + 0.5, well_tie[1])
-        box(cell, METAL5, side * 3.0 - 0.5, well_tie[0], side * 3.0 + 0.5, bottom + 0.5)
+    # The core places the capacitor beside the load instead, where the frame is empty.
+    if compensation:
+        capacitor = Device("cmfb_compensation", "cmim", w="51.6u", l="51.6u")
+        library.add(capacitor.cell)
+        bottom = 36.0
+        origin_x = -(capacitor.x0 + capacitor.x1) / 2
+        place(cell, capacitor, origin_x, bottom - capacitor.y0)
+        stack(cell, METAL3, METAL4, -0.5, above["VCMP"][0], 0.5, above["VCMP"][1])
+        box(cell, METAL4, -0.5, above["VCMP"][0], 0.5, 31.0)
+        stack(cell, METAL4, TOPMETAL1, -1.2, 30.0, 1.2, 32.4)
+        box(cell, TOPMETAL1, -1.2, 30.0, 1.2, bottom + 1.0)
+        for side in (-1, 1):
+            stack(cell, METAL1, METAL5, side * 3.0 - 0.5, well_tie[0], side * 3.0 + 0.5, well_tie[1])
+            box(cell, METAL5, side * 3.0 - 0.5, well_tie[0], side * 3.0 + 0.5, bottom + 0.5)
 
     # PORTS
     label(cell, METAL1, "VSS", 0, 2.85)
@@ -614,15 +617,17 @@ def draw_gm(library, spacing=4.0):
 
 
 # CORE FRAME
-# The quad sits at the origin with its LO capacitors towards the bottom edge. Above it come
-# the nic band, the load band and the CMFB. The transconductor sides take the left and
-# right edges, and a VSS ring inside a VDD ring closes the frame.
+# The quad sits at the origin with its LO capacitors towards the bottom edge. The nic, the
+# load and the CMFB are stacked above it on the centre line. The transconductor sides take
+# the left and right edges, and a VSS ring inside a VDD ring closes the frame.
 
 GM_SPACING = 100.0                  # um between the inner edges of the two Cc
-NIC_BAND = (-44.5, 9.0, 44.5, 41.0)
-LOAD_BAND = (-150.0, 43.0, 150.0, 69.0)
-CMFB_Y = 74.0
-IF_X = 27.5                         # IF risers, inside the quad's IF stripes and beside the CMFB capacitor
+NIC_Y = 34.0                        # nic capacitor 0.7 um over the quad ring
+LOAD_Y = NIC_Y + 9.8                # load ring laid on the nic ring
+CMFB_Y = LOAD_Y + 11.7
+COMPENSATION_X = 68.7               # CMFB capacitor beside the load, over the right transconductor side
+COMPENSATION_Y = 33.5
+IF_X = 13.0                         # IF risers, just outside the nic capacitor and the sense divider
 BIAS_X = {"VBN": -70.0, "VBT": -45.6, "VBQ": -41.5, "VLOB": 0.0, "VREF": 45.6}
 VBN_BUS = (-45.6, -45.0)
 RING_WIDTH = 3.0
@@ -664,19 +669,30 @@ def ring(cell, layer, inner, width):
 
 def draw_core(library):
     quad = draw_quad(library)
-    cmfb = draw_cmfb(library)
+    nic = draw_nic(library)
+    load = draw_load(library)
+    cmfb = draw_cmfb(library, compensation=False)
     side, gm = draw_gm_side(library)
-    quad_ports, cmfb_ports = ports_of(quad), ports_of(cmfb)
+    capacitor = Device("cmfb_compensation", "cmim", w="51.6u", l="51.6u")
+    library.add(capacitor.cell)
+    blocks = {"quad": (quad, 0.0), "nic": (nic, NIC_Y), "load": (load, LOAD_Y), "cmfb": (cmfb, CMFB_Y)}
+    ports = {name: ports_of(block) for name, (block, _) in blocks.items()}
     cell = library.new_cell("khamix_core")
 
+    def shape(name, layer, net):
+        block, y = blocks[name]
+        return moved(shape_at(block, layer, ports[name][net]), 0.0, y)
+
     # PLACEMENT
-    cell.add(gdstk.Reference(quad, (0.0, 0.0)))
-    cell.add(gdstk.Reference(cmfb, (0.0, CMFB_Y)))
+    for block, y in blocks.values():
+        cell.add(gdstk.Reference(block, (0.0, y)))
     cell.add(gdstk.Reference(side, (-GM_SPACING / 2, 0.0)))
     cell.add(mirrored(side, GM_SPACING / 2))
-    cmfb_box = cmfb.bounding_box()
+    origin = (COMPENSATION_X - capacitor.x0, COMPENSATION_Y - capacitor.y0)
+    place(cell, capacitor, *origin)
+    top = max(CMFB_Y + cmfb.bounding_box()[1][1], COMPENSATION_Y + capacitor.y1 - capacitor.y0)
     inner = (-GM_SPACING / 2 - gm["width"] - 2.5, VBN_BUS[0] - 2.4,
-             GM_SPACING / 2 + gm["width"] + 2.5, CMFB_Y + cmfb_box[1][1] + 2.2)
+             GM_SPACING / 2 + gm["width"] + 2.5, top + 2.2)
     ground = inner
     supply = (inner[0] - RING_WIDTH - 1.0, inner[1] - RING_WIDTH - 1.0,
               inner[2] + RING_WIDTH + 1.0, inner[3] + RING_WIDTH + 1.0)
@@ -688,23 +704,46 @@ def draw_core(library):
 
     # SOURCE NODES: Cc bottom plate over to the quad's source stripes
     for sign, net in ((-1, "SP"), (1, "SN")):
-        stripe = shape_at(quad, METAL3, quad_ports[net])
+        stripe = shape("quad", METAL3, net)
         tab = sorted((sign * GM_SPACING / 2, sign * (GM_SPACING / 2 - 2.4)))
         stack(cell, METAL3, METAL5, tab[0] + sign * 0.3, stripe[1] - 0.4, tab[1] + sign * 0.3, stripe[3] + 0.4)
         end = stripe[0] if sign < 0 else stripe[2]
         box(cell, METAL3, sign * (GM_SPACING / 2 - 2.0), stripe[1], end - sign * 0.5, stripe[3])
 
-    # IF RISERS from the quad stripes, past the CMFB sense divider, out of the top edge
+    # IF RISERS from the quad stripes through the nic, the load and the sense divider to the top edge
     for sign, net in ((-1, "IFP"), (1, "IFN")):
-        stripe = shape_at(quad, METAL3, quad_ports[net])
         x = sign * IF_X
+        stripe = shape("quad", METAL3, net)
         stack(cell, METAL3, METAL4, x - 0.4, stripe[1], x + 0.4, stripe[3])
         riser(cell, x, stripe[1], edge[3], width=0.4)
-        pad = moved(shape_at(cmfb, METAL2, cmfb_ports[net]), 0.0, CMFB_Y)
+        stripe = shape("nic", METAL3, net)
+        box(cell, METAL3, stripe[0] if sign < 0 else stripe[2], stripe[1], x + sign * 0.4, stripe[3])
+        stack(cell, METAL3, METAL4, x - 0.4, stripe[1], x + 0.4, stripe[3])
+        stripe = shape("load", METAL3, net)
+        stack(cell, METAL3, METAL4, x - 0.4, stripe[1], x + 0.4, stripe[3])
+        pad = shape("cmfb", METAL2, net)
         y = (pad[1] + pad[3]) / 2
         box(cell, METAL2, min(pad[0], x - 0.4), y - 0.3, max(pad[2], x + 0.4), y + 0.3)
         stack(cell, METAL2, METAL4, x - 0.4, y - 0.3, x + 0.4, y + 0.3)
         label(cell, METAL4, net, x, edge[3] - 0.5)
+
+    # VCMP from the CMFB down to the load stripe, and along it to the capacitor
+    bus, stripe = shape("cmfb", METAL3, "VCMP"), shape("load", METAL3, "VCMP")
+    stack(cell, METAL3, METAL4, -0.5, bus[1], 0.5, bus[3])
+    box(cell, METAL4, -0.5, stripe[1], 0.5, bus[3])
+    stack(cell, METAL3, METAL4, -0.5, stripe[1], 0.5, stripe[3])
+    link = (COMPENSATION_X - 3.2, COMPENSATION_X - 0.8)
+    y = (stripe[1] + stripe[3]) / 2
+    target = (link[0], y - 1.2, link[1], y + 1.2)
+    box(cell, METAL3, stripe[2], stripe[1], link[1], stripe[3])
+    stack(cell, METAL3, TOPMETAL1, *target)
+    plate_tab(cell, capacitor, *origin, target)
+
+    # VBQ up the centre line from the quad bus to the nic bus
+    low, high = shape("quad", METAL3, "VBQ"), shape("nic", METAL3, "VBQ")
+    box(cell, METAL2, -0.15, low[1], 0.15, high[3])
+    via2_at(cell, 0.0, low[1], low[3])
+    via2_at(cell, 0.0, high[1], high[3])
 
     # TRANSCONDUCTOR SUPPLIES AND BIAS
     for sign in (-1, 1):
@@ -724,14 +763,14 @@ def draw_core(library):
     box(cell, METAL3, -x - 0.3, VBN_BUS[0], x + 0.3, VBN_BUS[1])
 
     # QUAD SUPPLY, BIAS AND LO
-    strip = shape_at(quad, METAL1, quad_ports["VSS"])
+    strip = shape("quad", METAL1, "VSS")
     for x0, x1 in ((strip[0], strip[0] + 0.5), (strip[2] - 0.5, strip[2])):
         stack(cell, METAL1, METAL2, x0, strip[1], x1, strip[3])
         box(cell, METAL2, x0, ground[1], x1, strip[3])
-    bus = shape_at(quad, METAL3, quad_ports["VBQ"])
+    bus = shape("quad", METAL3, "VBQ")
     stack(cell, METAL3, METAL4, BIAS_X["VBQ"] - 0.4, bus[1], BIAS_X["VBQ"] + 0.4, bus[3])
     riser(cell, BIAS_X["VBQ"], bus[1], edge[1])
-    pads = [shape_at(quad, METAL2, quad_ports[net]) for net in ("VLOBP", "VLOBN")]
+    pads = [shape("quad", METAL2, net) for net in ("VLOBP", "VLOBN")]
     box(cell, METAL2, pads[0][0], pads[0][1], pads[1][2], pads[0][1] + 0.6)
     riser(cell, BIAS_X["VLOB"], pads[0][1], VBN_BUS[0] - 1.0, layer=METAL2)
     stack(cell, METAL2, METAL4, -0.4, VBN_BUS[0] - 1.8, 0.4, VBN_BUS[0] - 1.0)
@@ -739,20 +778,38 @@ def draw_core(library):
     stack(cell, METAL3, METAL4, BIAS_X["VBN"] - 0.4, VBN_BUS[0], BIAS_X["VBN"] + 0.4, VBN_BUS[1])
     riser(cell, BIAS_X["VBN"], VBN_BUS[0], edge[1])
     for net in ("LOP", "LON"):
-        x, y = quad_ports[net]
+        x, y = ports["quad"][net]
         box(cell, METAL5, x - 1.0, edge[1], x + 1.0, y + 0.3)
         label(cell, METAL5, net, x, edge[1] + 0.5)
 
+    # NIC AND LOAD SUPPLIES
+    # The nic ring reaches VSS through the load ring laid on it.
+    strip = shape("load", METAL1, "VSS")
+    for sign in (-1, 1):
+        end = strip[0] if sign < 0 else strip[2]
+        stack(cell, METAL1, METAL2, end, strip[1], end - sign * 0.5, strip[3])
+        box(cell, METAL2, end - sign * 0.5, strip[1] - 0.5, sign * (ground[2] + RING_WIDTH / 2), strip[3])
+    rail = shape("load", METAL1, "VDD")
+    for sign in (-1, 1):
+        end = rail[0] if sign < 0 else rail[2]
+        stack(cell, METAL2, METAL3, end, rail[1], end - sign * 1.0, rail[3])
+        box(cell, METAL3, end - sign * 1.0, rail[1] - 0.6, sign * (supply[2] + RING_WIDTH / 2), rail[3])
+
     # CMFB SUPPLY AND BIAS
-    strip = moved(shape_at(cmfb, METAL1, cmfb_ports["VSS"]), 0.0, CMFB_Y)
+    strip = shape("cmfb", METAL1, "VSS")
     for x0, x1, wall in ((strip[0], strip[0] + 1.0, ground[0]), (strip[2] - 1.0, strip[2], ground[2])):
         stack(cell, METAL1, METAL2, x0, strip[1], x1, strip[3])
         box(cell, METAL2, min(x0, wall), strip[1], max(x1, wall), strip[3])
-    strip = moved(shape_at(cmfb, METAL1, cmfb_ports["VDD"]), 0.0, CMFB_Y)
+    strip = shape("cmfb", METAL1, "VDD")
+    for x0, x1 in ((strip[0], strip[0] + 1.0), (strip[2] - 1.0, strip[2])):
+        stack(cell, METAL1, METAL3, x0, strip[1], x1, strip[3])
     box(cell, METAL3, supply[0], strip[1], strip[0] + 1.0, strip[3])
     box(cell, METAL3, strip[2] - 1.0, strip[1], supply[2], strip[3])
+    y = (strip[1] + strip[3]) / 2
+    stack(cell, METAL3, METAL5, link[0], y - 1.2, link[1], y + 1.2)
+    box(cell, METAL5, link[0], y - 1.2, COMPENSATION_X + 0.5, y + 1.2)
     for net in ("VBT", "VREF"):
-        bus = moved(shape_at(cmfb, METAL3, cmfb_ports[net]), 0.0, CMFB_Y)
+        bus = shape("cmfb", METAL3, net)
         x = BIAS_X[net]
         box(cell, METAL3, min(x - 0.4, bus[0]), bus[1], max(x + 0.4, bus[2]), bus[3])
         stack(cell, METAL3, METAL4, x - 0.4, bus[1], x + 0.4, bus[3])

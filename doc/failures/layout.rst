@@ -26,13 +26,12 @@ LVS on the block alone (schematic copy without its wire loads):
 
 .. figure:: ../khamix_quad.png
 
-   The quad from ``make layout``, rendered by ``make render RENDER_CELLS=khamix_quad
-   RENDER_DIR=doc`` (drawn layout). Contacts, vias and implants are hidden.
+   The quad from ``make layout``, rendered by ``make render RENDER_CELLS=khamix_quad``
+   (drawn layout). Contacts, vias and implants are hidden.
 
 The planted layout fault gives switch M3 the gate net GN instead of GP. On the quad alone,
 signoff's DRC stays clean with the fault and LVS fails on the GP and GN nets, while both pass
-without it. The fault has not been run through the core configuration, whose LVS waits for
-the whole core to be drawn.
+without it. Its result on the whole core is given under Core.
 
 Transconductor
 --------------
@@ -55,7 +54,7 @@ and LVS matches. One failure was met on the way:
 Magic's wiring capacitance per net of one side on the transconductor alone is compared with
 the schematic's wire loads below. VDD is an AC ground, so it is listed too.
 
-===============  ===========  ===========  ===========
+===============  ===========  ===========  ==================
 Net              to VSS (fF)  to VDD (fF)  wire load (fF)
 ===============  ===========  ===========  ==================
 RFP              18.9         0.1          18
@@ -74,25 +73,30 @@ VDD. We expect most of that to be the PCells' own drain columns beside their sou
 therefore about 12 and 5 fF above their wire loads, and the schematic's loads should follow
 the drawn values. Each pin also couples 2.3 fF to each gate, which only adds to the pin MIMs.
 
-Core frame
-----------
+Core
+----
 
-The quad sits at the origin with its LO capacitors towards the bottom edge. A band for the
-nic lies directly above the quad and a band for the load above that, both still empty. The
-CMFB sits at the top, and the transconductor sides take the left and right edges with the
-inner edges of their Cc 100 um apart. A VSS ring on Metal2 lies inside a VDD ring on Metal3,
-and every port leaves across both rings on Metal4 or Metal5. The frame measures 323.1 by
-227.0 um.
+The quad sits at the origin with its LO capacitors towards the bottom edge. The nic, the load
+and the CMFB are stacked above it on the centre line, and the transconductor sides take the
+left and right edges with the inner edges of their Cc 100 um apart. The nic capacitor clears
+the quad ring by 0.7 um, and the load's substrate ring is laid on the nic's, so the two share
+one VSS strip. The CMFB's 4 pF compensation capacitor is placed beside the load, over the right
+transconductor side, where the frame was empty. With the capacitor there and the CMFB moved
+down onto the load, the core is 73.6 um lower than the first frame. The CMFB drawn alone keeps
+the capacitor above the OTA. A VSS ring on Metal2 lies inside a VDD ring on Metal3, and every
+port leaves across both rings on Metal4 or Metal5. The core measures 323.1 by 153.4 um, or
+49,554 um2 by signoff's LVS.
 
-==========  ====================  ========================
-Region      x (um)                y (um)
-==========  ====================  ========================
-quad        -43.5 to 43.5         -42.7 to 6.1
-nic band    -44.5 to 44.5         9.0 to 41.0
-load band   -150.0 to 150.0       43.0 to 69.0
-CMFB        -26.4 to 26.4         70.9 to 162.8
-gm sides    50.0 to 152.1 each    -31.2 to 31.2
-==========  ====================  ========================
+========================  ====================  ====================
+Region                    x (um)                y (um)
+========================  ====================  ====================
+quad                      -43.5 to 43.5         -42.7 to 6.1
+nic                       -16.2 to 16.2         6.8 to 40.5
+load                      -64.9 to 64.9         40.5 to 51.7
+CMFB without capacitor    -10.9 to 10.9         52.4 to 89.2
+CMFB capacitor            68.7 to 121.5         33.5 to 86.3
+gm sides                  50.0 to 152.1 each    -31.2 to 31.2
+========================  ====================  ====================
 
 ====================  ===========  =======
 Port                  Edge         Layer
@@ -105,25 +109,75 @@ VREF                  bottom       Metal4
 VDD, VSS              rings        Metal3, Metal2
 ====================  ===========  =======
 
-IFP and IFN rise on Metal4 from the quad's IF stripes past both bands, so the nic and the
-load can tap them, and take the CMFB sense divider on the way to the top edge. Each Cc bottom
-plate reaches its quad source stripe through a Metal5 to Metal3 stack and a 6 um Metal3 run.
-VLOBP and VLOBN of the quad are joined on Metal2 between the LO capacitors and leave as
-VLOB. VCMP stays inside the CMFB until the load is drawn.
+The nets between the blocks are wired as follows:
 
-The frame was checked with a copy of the core schematic that has no load instance and no wire
-loads. DRC is clean and LVS matches. With the planted quad fault applied, the same check
-fails LVS on the two gate nets and stays DRC clean. The frame adds 14 fF to each IF net, 2 fF
-to each source node, 3 fF to each RF and LO pin, and 5 to 13 fF to the bias nets. One
-failure was met:
+- IFP and IFN rise on Metal4 at x = -13 and +13 um from the quad's IF stripes to the top edge.
+  Each takes its own nic stripe (extended by 1 um on Metal3), its own load stripe and the top
+  of its sense resistor on the way. The risers pass just outside the nic capacitor and the
+  sense divider, so they are 98 um long and cross VDD only at the load rail, the CMFB well tie
+  and the rings.
+- VCMP drops on Metal4 along the centre line from the CMFB bus to the load's VCMP stripe. The
+  stripe runs on past the load's right end to a stack and a TopMetal1 tab on the capacitor's
+  top plate. The bottom plate reaches the CMFB's VDD strip through a Metal5 tab and a stack.
+- VBQ runs up the centre line on Metal2 from the quad's bus to the nic's bus, under the nic
+  capacitor.
+- The load rail and the CMFB well tie are fed with VDD on Metal3 from both ends. The quad
+  ring, the shared nic and load strip and the CMFB ring reach the VSS ring on Metal2.
+- Each Cc bottom plate reaches its quad source stripe through a Metal5 to Metal3 stack and a
+  6 um Metal3 run. VLOBP and VLOBN of the quad are joined on Metal2 between the LO capacitors
+  and leave as VLOB.
+
+The committed core configuration was run with ``signoff run signoff/khamix_core.toml --only
+drc,lvs,pex``. DRC is clean, and LVS matches 41 devices and 13 ports against the core
+schematic, which no longer carries wire loads. No failure was met in the assembly. With the
+planted quad fault applied to a copy of the tree, the same run stays DRC clean and LVS fails,
+with xquad/gp and xquad/gn unmatched.
+
+The table gives the wiring capacitance per net from ``signoff extract`` on the core
+(extracted layout), as each net's total to all other nets and its share to each supply.
+The P and N sides of the transconductor read the same, so one row stands for both.
+
+====================  =========  ===========  ===========  ===============================
+Net                   total fF   to VSS (fF)  to VDD (fF)  largest other (fF)
+====================  =========  ===========  ===========  ===============================
+RFP, RFN              26.5       20.4         1.2          own gates, 2.3 each
+GNP, GNN              14.8       9.6          0.0          RF pin 2.3
+GPP, GPN              16.1       5.3          5.4          RF pin 2.3
+XP, XN                34.8       16.6         12.1         source node 3.9
+SP                    76.5       32.4         0.0          IFP 16.9, IFN 10.9
+SN                    76.6       31.6         0.0          IFN 17.0, IFP 10.8
+GP                    36.0       15.8         0.0          GN 8.6, IFN 3.6
+GN                    40.2       16.0         0.0          GP 8.6, VBQ 6.6
+IFP                   110.9      12.5         39.3         SP 16.9, VCMP 9.0, IFN 8.4
+IFN                   112.4      12.5         40.4         SN 17.0, nic SN 8.6, IFP 8.4
+VCMP                  85.7       20.7         44.8         IFP 9.0, IFN 6.5
+nic SP                19.8       6.8          0.1          IFP 8.0, nic SN 3.5
+nic SN                25.7       9.8          0.0          IFN 8.6, nic SP 3.5, VBQ 1.5
+====================  =========  ===========  ===========  ===============================
+
+Most of the IF figure belongs to the blocks themselves. About 40 fF is the load's drain columns
+beside their VDD source columns, and 28 fF the quad's columns beside the source nodes. IFN sees
+2.8 fF more of the quad's gate nets than IFP, because the IFN stripe is the one next to the
+gate bars. The gate nets differ by 4 fF as on the quad alone, where GN runs next to the VBQ
+bus. The nic's SN carries 6 fF more than its SP. Of that, about 4 fF is its capacitor's bottom
+plate as on the nic alone, and 1 fF comes from VBQ, which passes under that plate. Magic
+extracts the body of each rppd and rhigh as a separate floating node, which is left out of
+these figures.
+
+.. figure:: ../khamix_core.png
+
+   The whole core from ``make layout``, rendered by ``make render`` (drawn layout). Contacts,
+   vias and implants are hidden.
+
+Before the nic and the load were placed, the frame was checked with a copy of the core
+schematic that had no load instance and no wire loads. One failure was met then:
 
 - VBT and VREF first ran down the left side on Metal4 risers 1 um apart for 125 um, which
-  coupled them by 22.5 fF. VREF now runs down the right side. The frame leaves 12 to 13 fF
-  on each, most of it to VSS, and 0.6 fF between them.
+  coupled them by 22.5 fF. VREF now runs down the right side. On the whole core they carry
+  13.3 and 15.2 fF, most of it to VSS, and 0.6 fF between them.
 
-The committed core configuration, the corner simulations of the extracted core and the render
-for the docs have not been run.
-=======
+No corner simulation has been run on the extracted core.
+
 Load, nic and CMFB revision
 ---------------------------
 
@@ -154,8 +208,7 @@ Failures met on the way:
   4 errors). One pSD box now covers each bank.
 
 Each block was checked on its own with signoff's DRC, LVS and pex, and all three are clean and
-matched. None has been through the core configuration, and no bench has been run on the
-extracted netlists.
+matched. No bench has been run on their extracted netlists.
 
 =====  ====================  ===================
 Block  Width x height (um)   Area from LVS (um2)
