@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: check test signoff convert blocks losses crossings layout render clean
+.PHONY: check test signoff convert blocks losses crossings layout extract render clean
 
 check: test signoff
 
@@ -14,7 +14,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and a failure of any of them fails the target
-signoff: layout
+signoff: extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; \
 	grep -v '^\s*\(#\|$$\)' signoff/pending; \
@@ -35,6 +35,11 @@ build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 # the drawn core blocks under build/layout, device cells from the kit's PCells
 layout:
 	$(PYTHON) layout/khamix_core.py
+
+# the core's extracted netlist, its fingers joined into the kit's multi-finger devices
+extract: layout
+	$(SIGNOFF) extract signoff/khamix_core.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/khamix_core.spice build/extracted/khamix_core_merged.spice
 
 # pictures of drawn blocks for the docs; the renderer needs KLayout's Python module
 RENDER_CELLS ?= khamix_core
