@@ -1,10 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and a second
-set of cases came from a later reading of the plan. Each finding is kept here with the run that
-now covers it. Figures are from the schematic netlists at the five corners of the locked limits
-(``signoff run signoff/khamix.toml``) unless another run is named.
+The plan was reviewed before any design work by reviewers who had no part in it, a second set
+of cases came from a later reading of the plan, and the revision after the first circuit (a
+smaller transconductor and a negative capacitance on the IF) was reviewed the same way. Each
+finding is kept here with the run that now covers it.
+
+Two runs give the figures, both at the five corners of the locked limits. "Schematic" is
+``signoff sim`` of every bench on the schematic netlists with estimated wire loads, made just
+before the core was drawn. "Extracted" is the same set of benches on the drawn core's
+extracted netlist (``make extract``), which is what ``signoff run signoff/khamix.toml``
+simulates. Another run is named where one is used.
 
 .. list-table::
    :header-rows: 1
@@ -18,23 +24,25 @@ now covers it. Figures are from the schematic netlists at the five corners of th
    * - 1
      - S11 budget of 265 fF cannot hold 50 mS: at tt and 8 GHz the gates load about 354 fF.
      - blocks s11
-     - The case holds and is worse: the kit's overlap Cgd is 0.42 fF/um, so 3.05 mA per side
-       with the gm that meets function_tt loads 487 fF. No fix keeps the main function, so the
-       s11 row is open with its attempts recorded (input capacitance note).
-     - ``sparam`` at every corner: -5.82 dB worst. ``benches/blocks/gm_ac.sp`` (term plus gm, AC)
-       prints 487 fF per side at 8 GHz, tt.
+     - The case held and was worse in the first circuit (487 fF, S11 of -5.8 dB), because the
+       kit's overlap Cgd is 0.42 fF/um. The revision gives up the 50 mS: the transconductor is
+       sized for about 280 fF (finding 13) and the gain is taken back at the IF (finding 14).
+     - ``sparam`` at every corner: -9.28 dB worst on the schematic (ss_cold), -11.09 dB
+       extracted (ff_cold). ``gm_ac`` prints 248 to 272 fF per side at 8 GHz on the schematic.
    * - 2
      - Eta at 7656 MHz is 0.45 to 0.6, not 0.65.
      - blocks conversion_gain
-     - The case holds: 0.55 at tt and 0.51 at ss_hot_bcs. Wider switches (96 um) and no
-       neutralization raised it; the shared drain (0.66 to 0.69) is the largest loss.
-     - ``losses`` bench at tt and ss_hot_bcs (gain loss chain note); ``conversion`` at every
-       corner.
+     - The case held in the first circuit (0.55 at tt). In the revision the budget carries
+       gm_eff and eta_q apart, and eta_q is 0.81 to 0.83 at 7656 MHz, near the 0.84 to 0.86 of
+       the budget.
+     - ``losses`` at tt and ss_hot_bcs, schematic (gain loss chain note); ``conversion`` at
+       every corner.
    * - 3
      - The worst gain corner, ss with bcs passives at 85 C, was not in CI.
      - blocks conversion_gain
      - Corner ss_hot_bcs is in the locked limits.
-     - ``conversion`` at ss_hot_bcs: 4.81 dB at 7656 MHz, the worst of all corners. Open.
+     - ``conversion`` at ss_hot_bcs stays the worst corner: 8.98 dB on the schematic and 9.21 dB
+       extracted, at 7656 MHz.
    * - 4
      - The plan's gain arithmetic was off by 0.4 dB.
      - minor
@@ -43,17 +51,19 @@ now covers it. Figures are from the schematic netlists at the five corners of th
    * - 5
      - IF flatness had no margin at ss_hot.
      - costs margin
-     - IF parasitic held small: the switch and load drains, and 50 fF of estimated wire per
-       side.
-     - ``conversion`` at every corner: -0.79 dB worst (ss_cold, 3432 MHz). The extracted core
-       and the model's IF impedance come later.
+     - The negative capacitance lets the pole stay near 500 MHz with Reff near 215 ohm
+       (finding 14). The IF risers of the drawn core are 98 um long and carry about 111 fF
+       per side in all.
+     - ``conversion`` at every corner: -0.68 dB worst on the schematic and -0.61 dB extracted
+       (ss_hot_bcs, 3432 MHz). ``if_port`` prints the pole, 469 to 517 MHz on the schematic.
    * - 6
      - CMFB margin set at tt does not survive ff_cold; the rhigh sense pole falls at ss_cold.
      - blocks cmfb_phase_margin
-     - 4 pF dominant pole at the OTA output, input pair in moderate inversion, sense divider
-       pole 387 MHz at ss_cold (27 times the crossover).
-     - ``cmfb`` at every corner in both quad states and both forms of the next stage: 72.7
-       degrees worst (ff_cold).
+     - 4 pF dominant pole at the OTA output, sense divider pole far above the crossover. With
+       the raised common mode the input pair is 0.5/1 um (finding 16).
+     - ``cmfb`` at every corner in both quad states and both forms of the next stage: 82.6
+       degrees worst on the schematic and 82.7 extracted (ff_cold). The loop bench is built
+       from the schematic blocks, because the loop is opened inside the core.
    * - 7
      - The 20 GHz S11 check either fails or cannot fail.
      - minor
@@ -61,7 +71,8 @@ now covers it. Figures are from the schematic netlists at the five corners of th
        at -5 mS or more by a project row. The transconductor has no neutralization (the
        neutralization note), so the planned runs at 1.0, 1.15 and 2.0 times Cgd no longer
        apply.
-     - ``sparam`` at every corner: 0.97 mS worst.
+     - ``sparam`` at every corner: 0.61 mS worst on the schematic (ss_hot), 0.52 mS
+       extracted (ss_cold).
    * - 8
      - Block decks cannot reach the LO states that the model needs.
      - blocks the model rows
@@ -73,7 +84,7 @@ now covers it. Figures are from the schematic netlists at the five corners of th
      - costs margin
      - The model will take switching and division from a periodic transient.
      - ``losses`` prints the share of the LO period with both switches of a pair under 5% of
-       the sink current: 2.2% to 8.1%. The model comes later.
+       the sink current: 0.2% to 9.0% on the revised schematic. The model comes later.
    * - 10
      - One quad state cannot stand for eta in the model.
      - blocks model_agreement
@@ -83,27 +94,82 @@ now covers it. Figures are from the schematic netlists at the five corners of th
      - The start-up bench with the LO running is the longest run.
      - costs CI time
      - Supply ramp with the LO balanced, LO on for the last 50 ns only.
-     - ``startup``: about 22,000 time points at tt. ``.ci/run`` prints its wall time.
+     - ``startup``: about 22,000 time points at tt, 488 ns worst settling extracted
+       (ss_cold). ``.ci/run`` prints its wall time.
    * - 12
      - The LO amplitude depended on a reading of 0 dBm into 100 ohm.
      - minor
      - 0.447 V peak EMF per side from 50 ohm, gates unterminated.
      - Source values of every transient bench.
-   * - 13
+   * - S1
      - The model's IIP3 leaves out the LO-driven state and the IF swing, so IIP3 could pass
        in the model and miss at ss_cold.
      - blocks iip3_model
      - The transistor two-tone now runs at every corner under a project row. The model's
        third-order terms must come from an LO-driven two-tone of gm, quad and load with CMFB
        bias and the IF load; that rule stands in its pending row.
-     - ``twotone`` at every corner: -0.75 dBm worst (ss_hot_bcs), so the case did not occur on
-       transistors. At tt a run at reltol 1e-5 and a 1 ps step gave +0.41 dBm against +0.42, so
-       the IM3 bins stand clear of numerical noise. Model not built yet.
-   * - 14
+     - ``twotone`` at every corner: -4.11 dBm worst on the schematic and -4.43 dBm extracted
+       (ss_hot), so the case did not occur on transistors. In the first circuit a tt run at
+       reltol 1e-5 and a 1 ps step gave +0.41 dBm against +0.42, so the IM3 bins stand clear
+       of numerical noise. Model not built yet.
+   * - S2
      - CMFB margin was planned without the next stage's common-mode capacitance; 2 pF per
        side to ground could take it to about 25 degrees.
      - blocks cmfb_phase_margin
      - The ``cmfb`` bench runs the floating 1 pF and 2 pF per side to ground, and reports the
        worse; a project row holds the grounded form on its own.
-     - ``cmfb``: the grounded form is the worse at every corner, 77.5 against 86.1 degrees at
-       tt and 72.7 at ff_cold. The case held in direction but not in size.
+     - ``cmfb``: the grounded form is the worse at every corner, 83.6 against 86.7 degrees at
+       tt extracted and 82.7 at ff_cold. The case held in direction but not in size.
+   * - 13
+     - The transconductor cannot reach 270 fF at 2.7 mA and keep the X headroom: at ss_cold the
+       PMOS needs about 122 um and the gate side is about 306 fF.
+     - blocks s11 or conversion_gain
+     - The PMOS is sized from the X rule first (105 um), the NMOS at 63 um, 2.14 mA per side.
+       The PMOS coupling MIM is kept whole, because a sweep gave 0.07 mS of gm_eff per fF of
+       PMOS gate against 0.03 mS per fF for a wider NMOS. The gain comes back at the IF.
+     - ``gm_ac`` at every corner, schematic: 248 to 272 fF at 8 GHz, gm_eff 22.7 to 27.6 mS at
+       7656 MHz, X 0.143 V over the NMOS Vdsat at ss_cold. ``sparam`` as in finding 1.
+   * - 14
+     - The IF pole left out the pair's own capacitance, so with a large low-density pair it
+       falls to 400 MHz.
+     - blocks if_flatness
+     - The pair is 50 um at 5 uA/um (gN 3.7 to 4.7 mS), Cs is 0.80 pF. The pole still came out
+       near 450 MHz with Reff at 240 to 260 ohm, so Reff was lowered to about 215 ohm, which
+       the gain margin allowed (IF flatness note).
+     - ``if_port`` at every corner: 469 to 517 MHz schematic, 476 to 527 MHz extracted, under
+       the plan's 500 MHz at four corners. ``conversion``: flatness as in finding 5.
+   * - 15
+     - The rule that the net conductance stays positive at every frequency cannot hold, and
+       stability does not need it.
+     - costs margin
+     - The rule is dropped. 2Cs stays under the positive capacitance per side at 70% of the
+       next stage (8% under at wcs), and a kick bench holds stability.
+     - ``kick`` at every corner under the project row ``nic_stability``: decay ratio 1.7e-7
+       worst extracted (ss_cold), and 6.9e-8 worst at the crossings (crossings note).
+   * - 16
+     - The raised IF common mode leaves the load sources and the OTA tail at the edge of
+       saturation at ss and 1.08 V.
+     - costs margin
+     - Common mode at 0.72 VDD, load sources 400/0.2 um (Vdsat 0.145 V at ss_cold, 0.19 V at
+       the hot corners), OTA input pair 0.5/1 um.
+     - ``cmfb`` at every corner (finding 6), ``twotone`` at every corner (S1). ``if_port``
+       prints VDD less the common mode less the ripple at twice the LO (41 to 49 mV peak):
+       0.26 V at ss_hot, against a Vdsat of 0.19 V. The OTA tail sits at 0.19 V at ss_cold
+       against its Vdsat of 0.15 V (``benches/blocks/cmfb_loop.sp``).
+
+Headroom at ss_cold
+-------------------
+
+Operating point of the revised circuit at ss, 1.08 V, -40 C, schematic (``gm_ac``,
+``if_port``, ``bias_op`` and ``benches/blocks/cmfb_loop.sp``).
+
+==========================  =========  ================================
+Node                        Level      Condition
+==========================  =========  ================================
+shared drain X              0.345 V    0.143 V over the NMOS Vdsat
+quad source S               0.238 V    sink saturated (0.2 V floor)
+IF common mode              0.777 V    load Vsd 0.303 V, Vdsat 0.145 V
+ripple at twice the LO      44 mV      load Vsd 0.259 V at its lowest
+nic source                  0.198 V    sink at 0.233 mA of 0.25 mA
+CMFB OTA tail               0.194 V    Vdsat 0.148 V
+==========================  =========  ================================
