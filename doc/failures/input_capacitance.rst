@@ -34,7 +34,7 @@ while the IF load was limited to about 130 ohm.
 
 Fix
 ---
-The gain is now taken at the IF (see the architecture's gain budget), so the transconductor is
+The gain is now taken at the IF (Khamix architecture, section "Gain budget"), so the transconductor is
 sized for S11 alone. The order was:
 
 - The PMOS is sized first, from the X headroom at ss_cold (1.08 V, -40 C). At 105 um and

@@ -5,77 +5,115 @@ ultra-wideband receiver on IHP SG13G2. Each RF side drives a complementary commo
 (sg13_lv NMOS and PMOS sharing one current), whose summed RF current leaves the shared drain
 through a MIM capacitor into one pair of an NMOS switching quad. The quad has its own mirrored
 sinks. The IF develops across a differential rppd load fed by PMOS sources, whose gates a
-five-transistor OTA drives to hold the IF common mode. A cascode mirror from a 100 uA reference
-biases everything.
+five-transistor OTA drives to hold the IF common mode. A cross-coupled NMOS pair with a MIM
+between its sources cancels part of the IF capacitance, so the load can be raised while the IF
+pole stays near 500 MHz. A cascode mirror from a 100 uA reference biases everything, with the
+transconductor's reference held at the level of its shared drain.
 
 ```
    RFP  RFN                                   LOP  LON
     |    |                                     |    |
  [term] rppd to VSS                      2 pF MIMs, rhigh feeds from VLOB
-    |    |  4 pF MIMs                          |    |
- [gm]  NMOS + PMOS per side, shared drain X    |    |
+    |    |  1.35 pF MIMs                       |    |
+ [gm]  NMOS 63u + PMOS 105u per side, X        |    |
     |    |  Cc 3.5 pF                          |    |
  [quad] SP, SN with sinks  <----- switches ----+----+
           \  /
        IFP    IFN  <- [load] PMOS sources, 2 x rppd across
-            |
+            |      <- [nic]  cross-coupled NMOS, 0.8 pF between the sources, sinks
  [cmfb] rhigh sense -> 5T OTA -> load gates
- [bias] IREF -> cascode mirror -> VBN VBQ VBT VLOB VREF
+ [bias] IREF -> mirror held at the X replica -> VBN VBQ VBT VLOB VREF
 ```
 
 The circuit is hand-written SPICE, one block a file under `ip/`. The levels `khamix_core` and
 `khamix` wire the blocks together, and `benches/` holds one plain ngspice deck for each bench
-that the limits name.
+that the limits name. The core (gm, quad, load, nic and CMFB) is drawn by one gdstk script,
+`layout/khamix_core.py`, from devices that the kit's PCells make one at a time. The bias block
+and the termination stay schematic.
+
+![The drawn core](doc/khamix_core.png)
 
 ## Results
 
-Schematic netlists with estimated wire loads, every row at the five corners of the locked
-limits, from `signoff run signoff/khamix.toml`. Nothing is extracted yet, and the model is not
-built. Rows marked open are in `signoff/pending`.
+Every row at the five corners of the locked limits, from two runs of every bench. The
+extracted run simulates the drawn core's extracted netlist (`make extract`) with the bias
+block and termination as schematic, which is what `signoff run signoff/khamix.toml` does. The
+schematic run is the same benches on the schematic netlists with estimated wire loads, made
+just before the core was drawn. Each figure is the worst over the corners, with its corner.
 
-| Row | Limit | Worst figure | Corner | From |
+| Row | Limit | Schematic | Extracted | From |
 |---|---|---|---|---|
-| function_tt, gain at 6072 MHz | at least 7 dB | 7.92 dB | tt | schematic |
-| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 4.81 dB (open) | ss_hot_bcs | schematic |
-| if_flatness | within 1 dB | -0.79 dB | ss_cold | schematic |
-| iip3_tt, transient two-tone | at least -14 dBm | +0.42 dBm | tt | schematic |
+| function_tt, gain at 6072 MHz | at least 7 dB | 11.19 dB (tt) | 11.48 dB (tt) | transistors |
+| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 8.98 dB (ss_hot_bcs) | 9.21 dB (ss_hot_bcs) | transistors |
+| if_flatness | within 1 dB | -0.68 dB (ss_hot_bcs) | -0.61 dB (ss_hot_bcs) | transistors |
+| iip3_tt, transient two-tone | at least -14 dBm | -1.06 dBm (tt) | -0.74 dBm (tt) | transistors |
 | iip3_model | at least -14 dBm | not built (open) | | model |
-| s11, 3.1 to 8 GHz | at most -8 dB | -5.82 dB (open) | ss_cold | schematic |
-| cmfb_phase_margin | at least 55 deg | 72.7 deg | ff_cold | schematic |
-| if_offset, 3 sigma of 30 samples | within 30 mV | -15.1 mV | tt | schematic |
+| s11, 3.1 to 8 GHz | at most -8 dB | -9.28 dB (ss_cold) | -11.09 dB (ff_cold) | transistors |
+| s11_stretch | at most -10 dB | -9.28 dB (ss_cold, missed) | -11.09 dB (ff_cold) | transistors |
+| cmfb_phase_margin | at least 55 deg | 82.6 deg (ff_cold) | 82.7 deg (ff_cold) | schematic blocks |
+| if_offset, 3 sigma of 30 samples | within 30 mV | 13.6 mV (tt) | 12.3 mV (tt) | transistors |
 | nf_dsb | at most 14 dB | not built (open) | | model |
-| power, LO applied | at most 12 mW | 10.95 mW | tt | schematic |
-| startup | at most 1000 ns | 613 ns | ss_cold | schematic |
+| power, LO applied | at most 12 mW | 9.65 mW (tt) | 9.66 mW (tt) | transistors |
+| startup | at most 1000 ns | 511 ns (ss_cold) | 488 ns (ss_cold) | transistors |
 | model_agreement | within 1 dB | not built (open) | | model |
-| gate_conductance (project) | at least -5 mS | 0.97 mS | ss_cold | schematic |
-| cmfb_margin_grounded_load (project) | at least 55 deg | 72.7 deg | ff_cold | schematic |
-| iip3_every_corner (project) | at least -14 dBm | -0.75 dBm | ss_hot_bcs | schematic |
+| gate_conductance (project) | at least -5 mS | 0.61 mS (ss_hot) | 0.52 mS (ss_cold) | transistors |
+| cmfb_margin_grounded_load (project) | at least 55 deg | 82.6 deg (ff_cold) | 82.7 deg (ff_cold) | schematic blocks |
+| iip3_every_corner (project) | at least -14 dBm | -4.11 dBm (ss_hot) | -4.43 dBm (ss_hot) | transistors |
+| nic_stability (project), kick decay ratio | at most 0.5 | 2.0e-7 (ss_cold) | 1.7e-7 (ss_cold) | transistors |
+| bias_loop_overshoot (project) | at most 15% | 8.0% (ff_cold) | 7.8% (ff_cold) | transistors |
+| bias_loop_settled (project) | at most 1% | 0.016% (ss_cold) | 0.012% (ss_cold) | transistors |
+| core_conversion (core configuration) | at least 7 dB | | 10.76 dB (tt) | extracted, Magic's fingers |
 
-The verdict is SIGNOFF OPEN. The gain at the hot corners and the input match are the open
-design rows, and the notes under `doc/` give their causes and attempts. The gain loss chain
-is in `doc/loss_chain.rst` and the design review in `doc/design_review.rst`.
+The common-mode loop is opened inside the core, so the `cmfb` bench builds the mixer from the
+schematic blocks in both runs. The offset row is held on the extracted core, with one
+mismatch draw per drawn device.
+
+Magic writes every finger of a multi-finger transistor as a device of its own, and the kit's
+models then count each finger's outer fringe capacitance once more. `make extract` joins the
+fingers back into the kit's multi-finger devices, with their junction areas and perimeters
+summed and every wire capacitance kept, and `signoff/khamix.toml` simulates that netlist. The
+core configuration's own row keeps Magic's netlist as written. At tt, 6072 MHz, the two give
+11.48 and 10.76 dB, and the input capacitance at 8 GHz is 200 and 245 fF (the
+schematic reads 264 fF with its wire loads). `doc/extraction.rst` compares them.
+
+The verdict of `signoff run signoff/khamix_core.toml` is SIGNOFF PASS: DRC clean, LVS matched,
+the core row met and the planted layout fault caught. That of `signoff/khamix.toml` is SIGNOFF
+OPEN, because the model, its rows and its planted fault and the datasheet are not built. They
+stand in `signoff/pending`. The design review is in `doc/design_review.rst`, the gain loss
+chain in `doc/loss_chain.rst`, the corner crossings in `doc/crossings.rst`, and the failure
+notes under `doc/failures/`.
 
 ## Tools
 
-- `signoff`, the sign-off command installed on the build machine. It judges the benches
-  against the locked limits, and its last line is the verdict. Only SIGNOFF PASS is signed off.
-- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with NumPy and pytest, for the bench post-processors and their tests.
+- `signoff`, the sign-off command installed on the build machine. It judges the benches, the
+  layout and the planted faults against the limits, and its last line is the verdict. Only
+  SIGNOFF PASS is signed off.
+- ngspice 45, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. The PCell script runs
+  under `$PYTHON_EXE`, which has KLayout's Python module.
+- Python 3 with NumPy, gdstk and pytest.
 
 ## Use
 
 ```
 python3 -m pip install -r requirements.txt
-make convert
 make check
 ```
 
-`make convert` runs the mixer converting 3432, 6072 and 7656 MHz to 100 and 264 MHz at the
-typical corner and prints its gain. `make check` runs the tests of the project's own
-measurement code, then `signoff run` on `signoff/khamix.toml`, and prints the open items. The
-tests run every bench's measurement on a behavioural stand-in with a known answer
-(`tests/cases/`), and the post-processors on synthetic data.
-`make blocks` runs the block decks under `benches/blocks/` at typical, and
+`make check` runs the tests of the project's own code, draws and extracts the core, runs
+`signoff run` on `signoff/khamix_core.toml` and `signoff/khamix.toml`, and prints the open
+items. The tests run every bench's measurement on a behavioural stand-in with a known answer
+(`tests/cases/`), the post-processors on synthetic data, and the finger merge on a small
+netlist.
+
+| Target | What it does |
+|---|---|
+| `make convert` | the mixer converting 3432, 6072 and 7656 MHz to 100 and 264 MHz at tt |
+| `make layout` | the drawn blocks and the core under `build/layout/` |
+| `make extract` | the core's extracted netlist, its fingers joined, under `build/extracted/` |
+| `make render` | `doc/khamix_core.png` from the drawn core |
+| `make blocks` | the block decks under `benches/blocks/` at tt, in plain ngspice |
+| `make crossings` | the benches at the three corner crossings that CI leaves out |
+
 `signoff sim signoff/khamix.toml losses --corner tt,ss_hot_bcs` gives the loss chain.
 
 ## Layout of the repository
@@ -83,9 +121,10 @@ tests run every bench's measurement on a behavioural stand-in with a known answe
 | Path | Contents |
 |---|---|
 | `ip/` | the blocks and the two levels above them |
-| `benches/` | one deck for each bench that the limits name, and the loss-chain deck |
+| `benches/` | one deck for each bench that the limits and the project rows name, the core's deck, the loss-chain deck and the crossing script |
 | `benches/blocks/` | block decks and the device characterisation |
+| `layout/` | the drawing script, the PCell script, the renderer and the finger merge |
 | `tools/` | post-processors for the two-tone, loop-gain and start-up benches |
-| `tests/` | the tests of every measurement, their stand-in cases, and the planted circuit fault |
-| `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | the design review, the loss chain and the design failure notes |
+| `tests/` | the tests of every measurement, their stand-in cases, and the planted faults |
+| `signoff/` | the two configurations, the locked limits and the open items |
+| `doc/` | the design review, the loss chain, the crossings, the extraction and the failure notes |
