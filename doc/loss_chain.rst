@@ -21,7 +21,8 @@ Results
 -------
 
 Revised circuit (transconductor for S11, negative-capacitance pair on the IF), schematic
-netlists, run ``signoff sim signoff/khamix.toml losses --corner tt,ss_hot_bcs``.
+netlists with estimated wire loads before the core was drawn, run ``signoff sim
+signoff/khamix.toml losses --corner tt,ss_hot_bcs``.
 
 ==========  ======  =====  =====  ======  =========  ============  =====  ===========  =========  ====
 Corner      RF MHz  Pin    Drain  Source  Switching  gm_eff (mS)   eta_q  Z_IF (ohm)   Gain (dB)  Gap
@@ -70,7 +71,9 @@ Input capacitance
 The term plus gm AC deck (``benches/blocks/gm_ac.sp``, the bench ``gm_ac``) drives the
 transconductor with the real bias and the quad at balanced bias, and gives the capacitance per
 side at 8 GHz from the imaginary part of the gate-side admittance, with the termination
-excluded. Run ``signoff sim signoff/khamix.toml gm_ac sparam``, schematic.
+excluded. Run ``signoff sim signoff/khamix.toml gm_ac sparam``, schematic with estimated
+wire loads, before the core was drawn. The drawn blocks have since lost their wire loads, so
+``gm_ac`` now reads 228 to 252 fF, and ``sparam`` runs on the extracted core.
 
 ===========  =======  ===================  ===============  =========  ==========
 Corner       Cin fF   gm_eff 7656 MHz, mS  X less Vdsat, V  mA a side  S11 dB

@@ -70,8 +70,7 @@ about 4 fF of each gate figure and 7 fF of the drain figure are the plates. With
 MIMs and TopMetal1 taken out of the extraction, the drain keeps 9.5 fF to VSS and 12.0 fF to
 VDD. We expect most of that to be the PCells' own drain columns beside their source columns,
 21 gaps each of 3 um (NMOS) and 5 um (PMOS), as on the quad. The drain and the PMOS gates are
-therefore about 12 and 5 fF above their wire loads, and the schematic's loads should follow
-the drawn values. Each pin also couples 2.3 fF to each gate, which only adds to the pin MIMs.
+therefore about 12 and 5 fF above their wire loads. Each pin also couples 2.3 fF to each gate, which only adds to the pin MIMs.
 
 Core
 ----
@@ -235,8 +234,9 @@ cmfb   VCMP   17.9           none
 =====  =====  =============  ======================
 
 Of the load's IF capacitance, 38.5 fF (IFP) and 39.6 fF (IFN) is to VDD, mostly between the
-drain and source columns of the 80 fingers on each side. The load schematic has no wire load, so
-none of this is in the schematic runs. IFP couples 8.9 fF to VCMP and IFN 6.3 fF, because the
+drain and source columns of the 80 fingers on each side. The load schematic had no wire load, so
+none of this was in the schematic runs made before the core was drawn. The whole mixer now runs
+on the extracted core, which carries it. IFP couples 8.9 fF to VCMP and IFN 6.3 fF, because the
 IFP stripe lies nearer the gate bar. In the nic, SN carries about 3 fF more than SP, which is the
 bottom plate's capacitance to the substrate. Both source nodes and both IF nodes of the nic are
 above the 10 fF that its schematic gives them. Magic extracts the body of each rppd and rhigh as
