@@ -24,6 +24,10 @@ signoff: extract
 convert:
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
+# the gain loss chain; it reads devices by name, which an extracted core renumbers
+losses:
+	$(SIGNOFF) sim $(CONFIG) losses --corner tt,ss_hot_bcs --schematic
+
 # block decks at typical, each in its own folder
 blocks: $(patsubst benches/blocks/%.sp,build/blocks/%.log,$(BLOCK_DECKS))
 

@@ -22,7 +22,9 @@ Results
 
 Revised circuit (transconductor for S11, negative-capacitance pair on the IF), schematic
 netlists with estimated wire loads before the core was drawn, run ``signoff sim
-signoff/khamix.toml losses --corner tt,ss_hot_bcs``.
+signoff/khamix.toml losses --corner tt,ss_hot_bcs``. The bench reads devices by name, so
+since the core was drawn it runs on the schematic alone (``make losses``, which adds
+``--schematic``).
 
 ==========  ======  =====  =====  ======  =========  ============  =====  ===========  =========  ====
 Corner      RF MHz  Pin    Drain  Source  Switching  gm_eff (mS)   eta_q  Z_IF (ohm)   Gain (dB)  Gap

@@ -114,7 +114,8 @@ netlist.
 | `make blocks` | the block decks under `benches/blocks/` at tt, in plain ngspice |
 | `make crossings` | the benches at the three corner crossings that CI leaves out |
 
-`signoff sim signoff/khamix.toml losses --corner tt,ss_hot_bcs` gives the loss chain.
+`make losses` gives the loss chain on the schematic netlists, because it reads devices by name
+and an extracted core renumbers them.
 
 ## Layout of the repository
 
