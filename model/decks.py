@@ -1,0 +1,183 @@
+# The model's ngspice decks. Each one includes the corner's header and the netlist under
+# simulation, as signoff hands them over, and the variants that model/netlist.py made from
+# that netlist (the includes, in that order). Sources: RF as one differential EMF behind
+# 50 ohm a side, LO as the benches drive it (0.447 V EMF a side behind 50 ohm), IREF 100 uA
+# from VDD, next stage 1 pF and 2 kohm differential. In the frozen decks the source, LO and
+# next-stage resistors make no noise, so that the noise runs hold the mixer's own noise only.
+import math
+
+LO_EMF = 0.447
+SETTLE_S = 8e-9
+STEP_S = 2e-12
+
+
+def include_lines(includes):
+    return [f".include {path}" for path in includes]
+
+
+def preamble(title, includes, mixer, rf_emf=0.0, f_rf=6e9, lo=True, f_lo=5.9e9):
+    lo_sine = f"sin(0 {LO_EMF} {f_lo} 0 0 0)" if lo else ""
+    lo_sine_n = f"sin(0 {LO_EMF} {f_lo} 0 0 180)" if lo else ""
+    lines = [
+        f"Khamix model: {title}",
+        *include_lines(includes),
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 100u",
+        f"vrf srfp srfn dc 0 ac 1 sin(0 {2 * rf_emf} {f_rf} 0 0 0)",
+        "rsp srfp rfp 50 noisy=0",
+        "rsn srfn rfn 50 noisy=0",
+        f"vlop slop 0 dc 0 {lo_sine}",
+        f"vlon slon 0 dc 0 {lo_sine_n}",
+        "rlop slop lop 50 noisy=0",
+        "rlon slon lon 50 noisy=0",
+        "cif ifp ifn 1p",
+        "rif ifp ifn 2k noisy=0",
+    ]
+    if mixer == "frozen":
+        lines += [
+            "xdut rfp rfn lop lon ifp ifn iref vdd 0 vlob vlobp vlobn iccp iccn qsp qsn qifp qifn khamix_frozen",
+            "* the LO frozen at a phase: half the differential gate voltage on each feed",
+            "bvlobp vlobp 0 v = v(vlob) + v(vdh)",
+            "bvlobn vlobn 0 v = v(vlob) - v(vdh)",
+            "vdh vdh 0 dc 0",
+            "itest ifn ifp dc 0 ac 0",
+        ]
+    else:
+        lines += ["xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix"]
+    return lines
+
+
+def control(body):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *body, ".endc", ".end", ""]
+
+
+def probe_window(f_lo):
+    """Probe IF, window and step for the eta transient at one LO frequency: the probe IF is
+    f_LO / N near 250 MHz, so the window of one probe IF period holds whole periods of the
+    LO and of the RF probe at f_LO + f_IF."""
+    harmonic = max(1, round(f_lo / 250e6))
+    f_probe = f_lo / harmonic
+    window = 1 / f_probe
+    count = math.ceil(window / STEP_S)
+    return f_probe, window, window / count, count
+
+
+ETA_SAVES = ["v(iccp)", "v(iccn)", "v(qsp)", "v(qsn)", "v(qifp)", "v(qifn)",
+             "v(xdut.xcore.xquad_gp)", "v(xdut.xcore.xquad_gn)"]
+
+
+def eta_deck(includes, f_lo, rf_emf):
+    """Periodic transient with the LO running and a small RF probe, IF loaded."""
+    f_probe, window, step, count = probe_window(f_lo)
+    lines = preamble(f"eta_q at LO {f_lo / 1e6:.0f} MHz", includes, "frozen",
+                     rf_emf=rf_emf, f_rf=f_lo + f_probe, f_lo=f_lo)
+    body = [f"save {' '.join(ETA_SAVES)}",
+            f"tran {step:.6e} {SETTLE_S + window:.6e} {SETTLE_S - 10 * step:.6e} {step:.6e}",
+            f"wrdata eta.txt {' '.join(ETA_SAVES)}"]
+    return "\n".join(lines + control(body))
+
+
+def frozen_deck(includes, cases, phases, noise_cases, sweep_case):
+    """Operating point, AC and noise at frozen LO phases.
+
+    cases: (name, f_rf, f_if, f_lo, gate_amplitude); noise_cases: names of cases that also
+    get the noise runs; sweep_case: the case whose IF impedance is also swept."""
+    lines = preamble("frozen LO phases", includes, "frozen", lo=False)
+    body = []
+    for name, f_rf, f_if, f_lo, amplitude in cases:
+        for k, phase in enumerate(phases):
+            tag = f"{name}_k{k}"
+            body += [
+                f"alter vdh dc = {amplitude * math.cos(phase) / 2:.6e}",
+                f"alter @vrf[acmag] = 1",
+                f"alter @itest[acmag] = 0",
+                f"ac lin 1 {f_rf} {f_rf}",
+                f"wrdata rf_{tag}.txt v(rfp)-v(rfn) v(iccp)-v(iccn) v(qsp)-v(qsn) v(qifp)-v(qifn)",
+                f"alter @vrf[acmag] = 0",
+                f"alter @itest[acmag] = 1",
+                f"ac lin 1 {f_if} {f_if}",
+                f"wrdata if_{tag}.txt (v(ifp)-v(ifn))/2",
+            ]
+            if name == sweep_case:
+                body += ["ac dec 40 10e6 2e9", f"wrdata sweep_{tag}.txt (v(ifp)-v(ifn))/2"]
+            if name in noise_cases:
+                rf_points = [f_lo + f_if, f_lo - f_if, 3 * f_lo + f_if, 3 * f_lo - f_if]
+                for n, f in enumerate(rf_points):
+                    body += [f"noise v(iccp,iccn) vrf lin 1 {f} {f} 1",
+                             f"print all > noise_rf{n}_{tag}.txt", "destroy all"]
+                body += [f"noise v(ifp,ifn) vrf lin 1 {f_if} {f_if} 1",
+                         f"print all > noise_if_{tag}.txt", "destroy all"]
+            body += ["destroy all"]
+    return "\n".join(lines + control(body))
+
+
+def offset_deck(includes, amplitude, phases, sources, step_v):
+    """IF DC at frozen phases with each transistor's gate source stepped in turn."""
+    lines = preamble("offset sensitivities", includes, "frozen", lo=False)
+    body = []
+    for k, phase in enumerate(phases):
+        body += [f"alter vdh dc = {amplitude * math.cos(phase) / 2:.6e}", "op",
+                 f"let base = v(ifp)-v(ifn)", f"wrdata offset_k{k}_base.txt base", "destroy all"]
+        for source in sources:
+            body += [f"alter @v.xdut.xcore.{source}[dc] = {step_v}", "op",
+                     f"wrdata offset_k{k}_{source}.txt v(ifp)-v(ifn)",
+                     f"alter @v.xdut.xcore.{source}[dc] = 0", "destroy all"]
+    return "\n".join(lines + control(body))
+
+
+TWO_TONE = {"f1": 6080e6, "f2": 6120e6, "f_lo": 5920e6, "settle": 30e-9, "window": 25e-9}
+
+
+def two_tone_deck(includes, amplitude):
+    """The whole mixer with two RF tones of this EMF amplitude per side and the LO running."""
+    lines = [
+        f"Khamix model: two tones of {amplitude} V a side",
+        *include_lines(includes),
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 100u",
+        f"vrf1 srfp srf1 sin(0 {2 * amplitude} {TWO_TONE['f1']} 0 0 0)",
+        f"vrf2 srf1 srfn sin(0 {2 * amplitude} {TWO_TONE['f2']} 0 0 0)",
+        "rsp srfp rfp 50",
+        "rsn srfn rfn 50",
+        f"vlop slop 0 sin(0 {LO_EMF} {TWO_TONE['f_lo']} 0 0 0)",
+        f"vlon slon 0 sin(0 {LO_EMF} {TWO_TONE['f_lo']} 0 0 180)",
+        "rlop slop lop 50",
+        "rlon slon lon 50",
+        "cif ifp ifn 1p",
+        "rif ifp ifn 2k",
+        "xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix",
+    ]
+    stop = TWO_TONE["settle"] + TWO_TONE["window"]
+    body = ["save v(ifp) v(ifn)", f"tran {STEP_S} {stop} {TWO_TONE['settle'] - 1e-9} {STEP_S}",
+            "wrdata tones.txt v(ifp)-v(ifn)"]
+    return "\n".join(lines + control(body))
+
+
+CONVERSION = {"f_rf": 6072e6, "f_if": 100e6, "settle": 30e-9, "emf": 7.95e-3}
+
+
+def conversion_deck(includes):
+    """The whole mixer converting 6072 MHz to 100 MHz, as the conversion bench drives it."""
+    f_rf, f_if = CONVERSION["f_rf"], CONVERSION["f_if"]
+    lines = [
+        "Khamix model: whole mixer at 6072 MHz",
+        *include_lines(includes),
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 100u",
+        f"vrfp srfp 0 sin(0 {CONVERSION['emf']} {f_rf} 0 0 0)",
+        f"vrfn srfn 0 sin(0 {CONVERSION['emf']} {f_rf} 0 0 180)",
+        "rsp srfp rfp 50",
+        "rsn srfn rfn 50",
+        f"vlop slop 0 sin(0 {LO_EMF} {f_rf - f_if} 0 0 0)",
+        f"vlon slon 0 sin(0 {LO_EMF} {f_rf - f_if} 0 0 180)",
+        "rlop slop lop 50",
+        "rlon slon lon 50",
+        "cif ifp ifn 1p",
+        "rif ifp ifn 2k",
+        "xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix",
+    ]
+    stop = CONVERSION["settle"] + 1 / f_if
+    body = ["save v(ifp) v(ifn) v(rfp) v(rfn)",
+            f"tran {STEP_S} {stop} {CONVERSION['settle'] - 1e-9} {STEP_S}",
+            "wrdata conversion.txt v(ifp)-v(ifn) v(rfp)-v(rfn)"]
+    return "\n".join(lines + control(body))

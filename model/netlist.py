@@ -1,0 +1,183 @@
+# The model's circuit variant, made from the netlist that signoff hands over, so that the
+# drawn core is simulated as extracted. khamix_core keeps every device and wire capacitance,
+# and gets these, and nothing else:
+# - the quad's gate feeds get ports of their own (VLOBP, VLOBN), so that a deck can freeze
+#   the LO at any phase;
+# - zero-volt current probes: from each Cc into its source node (ports ICCP, ICCN), from each
+#   source node into its switch pair (QSP, QSN), and from the switch drains into each IF
+#   side (QIFP, QIFN), each read as a voltage of 1 V per A;
+# - a zero-volt source in series with every transistor's gate, which the offset deck steps
+#   to read the IF's sensitivity to that device's threshold.
+import re
+from pathlib import Path
+
+from tools.measure import MeasureError
+
+CORE = "khamix_core"
+FROZEN_CORE = "khamix_core_frozen"
+FROZEN_MIXER = "khamix_frozen"
+GATE_NETS = {"xquad_gp": "VLOBP", "xquad_gn": "VLOBN"}
+CC_NETS = {("xgm_xp", "sp"): "p", ("xgm_xn", "sn"): "n"}
+SOURCE_NETS = {"sp": "p", "sn": "n"}
+DRAIN_NETS = {"IFP": "p", "IFN": "n"}
+PROBE_PORTS = ["ICCP", "ICCN", "QSP", "QSN", "QIFP", "QIFN"]
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix: '0.2u' is 2e-7."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def joined_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def subcircuit(text, name):
+    """The header words and the body lines of one .subckt."""
+    lines = joined_lines(text)
+    starts = [i for i, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} definitions of {name} in the netlist")
+    start = starts[0]
+    for end in range(start + 1, len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            return lines[start].split(), lines[start + 1:end]
+    raise MeasureError(f"{name} has no .ends")
+
+
+def device_nets(line, count):
+    words = line.split()
+    return words[1:1 + count]
+
+
+def frozen_core(netlist_text):
+    """khamix_core with split quad gate feeds, current probes and gate sources, and the list
+    of its transistors as (gate source, model, width, length)."""
+    header, body = subcircuit(netlist_text, CORE)
+    ports = header[2:]
+    if "VLOB" not in ports or any(port in ports for port in ["VLOBP", "VLOBN"] + PROBE_PORTS):
+        raise MeasureError(f"{CORE} ports are not as expected: {' '.join(ports)}")
+    found = {"feed": [], "cc": [], "switch": []}
+    transistors = []
+    out = []
+    for line in body:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "xX" and "rhigh" in words:
+            pair = words[1:3]
+            gate = [net for net in pair if net in GATE_NETS]
+            if gate and "VLOB" in pair:
+                found["feed"].append(gate[0])
+                words[1 + pair.index("VLOB")] = GATE_NETS[gate[0]]
+        if len(words) >= 3 and words[0][0] in "xX" and "cap_cmim" in words:
+            side = CC_NETS.get((words[1], words[2]))
+            if side:
+                found["cc"].append(side)
+                words[2] = f"model_cc{side}"
+        if len(words) >= 6 and words[0][0] in "xX" and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source = words[1:4]
+            if gate in GATE_NETS and source in DRAIN_NETS and drain in SOURCE_NETS:
+                drain, source = source, drain
+                words[1], words[3] = words[3], words[1]
+            if gate in GATE_NETS and drain in DRAIN_NETS and source in SOURCE_NETS:
+                found["switch"].append(drain + source)
+                words[1] = f"model_q{drain.lower()}"
+                words[3] = f"model_q{source}"
+            index = len(transistors)
+            words[2] = f"model_vt{index}"
+            out.append(f"vvt{index} {gate} model_vt{index} 0")
+            values = parameters(words[6:])
+            transistors.append((f"vvt{index}", words[5], spice_number(values["w"]), spice_number(values["l"])))
+        out.append(" ".join(words))
+    if sorted(found["feed"]) != ["xquad_gn", "xquad_gp"]:
+        raise MeasureError(f"quad gate feeds from VLOB not found once each: {found['feed']}")
+    if sorted(found["cc"]) != ["n", "p"]:
+        raise MeasureError(f"coupling capacitors Cc not found once each: {found['cc']}")
+    if sorted(found["switch"]) != ["IFNsn", "IFNsp", "IFPsn", "IFPsp"]:
+        raise MeasureError(f"quad switches not found once each: {found['switch']}")
+    probe_lines = [
+        "* current probes, 1 V per A: Cc into the source node, source node into its switch",
+        "* pair, switch drains into the IF side",
+        "vccp model_ccp sp 0",
+        "vccn model_ccn sn 0",
+        "vqsp sp model_qsp 0",
+        "vqsn sn model_qsn 0",
+        "vqifp model_qifp IFP 0",
+        "vqifn model_qifn IFN 0",
+        "hccp ICCP VSS vccp 1",
+        "hccn ICCN VSS vccn 1",
+        "hqsp QSP VSS vqsp 1",
+        "hqsn QSN VSS vqsn 1",
+        "hqifp QIFP VSS vqifp 1",
+        "hqifn QIFN VSS vqifn 1",
+    ]
+    new_header = [".subckt", FROZEN_CORE] + ports + ["VLOBP", "VLOBN"] + PROBE_PORTS
+    text = "\n".join([" ".join(new_header)] + out + probe_lines + [f".ends {FROZEN_CORE}", ""])
+    return text, transistors
+
+
+def frozen_mixer(top_text):
+    """The khamix top of the IP twice: with the frozen core, exposing VLOB, VLOBP, VLOBN and
+    the probes, and as it is, for the whole mixer."""
+    header, body = subcircuit(top_text, "khamix")
+    out = []
+    cores = 0
+    for line in body:
+        words = line.split()
+        if words and words[-1] == CORE:
+            cores += 1
+            words = words[:-1] + ["VLOBP", "VLOBN"] + PROBE_PORTS + [FROZEN_CORE]
+        out.append(" ".join(words))
+    if cores != 1:
+        raise MeasureError(f"the khamix top holds {cores} cores")
+    new_header = [".subckt", FROZEN_MIXER] + header[2:] + ["VLOB", "VLOBP", "VLOBN"] + PROBE_PORTS
+    mixer = [" ".join(new_header)] + out + [f".ends {FROZEN_MIXER}"]
+    plain = [" ".join(header)] + body + [".ends khamix"]
+    return "\n".join(mixer + plain + [""])
+
+
+def write_frozen(netlist_path, top_path, out_path):
+    """Writes both variants to out_path and returns the core's transistors."""
+    core, transistors = frozen_core(Path(netlist_path).read_text())
+    mixer = frozen_mixer(Path(top_path).read_text())
+    Path(out_path).write_text(
+        "* generated by model/netlist.py from the netlist under simulation; do not edit\n"
+        + core + mixer)
+    return transistors
+
+
+def core_blocks(netlist_text):
+    """The block of each of the core's devices, by lower-case name, from the labelled nets
+    that the device touches."""
+    header, body = subcircuit(netlist_text, CORE)
+    rules = [
+        ("transconductor", lambda nets: any(net.startswith("xgm_") or net in ("RFP", "RFN") for net in nets)),
+        ("quad switches", lambda nets: any(net in GATE_NETS for net in nets)),
+        ("quad sinks", lambda nets: any(net in SOURCE_NETS for net in nets)),
+        ("nic", lambda nets: any(net.startswith("xnic_") for net in nets)),
+        ("cmfb", lambda nets: any(net.startswith("xcmfb_") for net in nets)),
+        ("load", lambda nets: any(net in DRAIN_NETS for net in nets)),
+    ]
+    blocks = {}
+    for line in body:
+        words = line.split()
+        if not words or words[0][0] not in "xXmMrR":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        blocks[words[0].lower()] = next((block for block, rule in rules if rule(nets)), "core, other")
+    return blocks

@@ -1,0 +1,85 @@
+# Running the model's decks and reading what they write.
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from tools.measure import MeasureError, finite
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|"
+                        r"no such vector|cannot open|can't find", re.IGNORECASE)
+
+
+def run_deck(folder, name, text):
+    """Writes the deck into its own folder and runs ngspice on one thread; any error line fails."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=os.environ.copy()).returncode
+    lines = (folder / f"{name}.log").read_text(errors="replace").split("\n")
+    errors = [line for line in lines if ERROR_LINE.search(line)]
+    if status != 0 or errors:
+        raise MeasureError(f"ngspice failed on {name} (exit {status}): {errors[:3]}")
+    return folder
+
+
+def read_columns(path, columns):
+    """A wrdata file: one header line, then rows of exactly `columns` numbers."""
+    try:
+        lines = Path(path).read_text().strip().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{Path(path).name}: {error}") from None
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != columns:
+            raise MeasureError(f"{Path(path).name}: {len(words)} numbers where {columns} belong")
+        try:
+            rows.append([finite(float(word), Path(path).name) for word in words])
+        except ValueError:
+            raise MeasureError(f"{Path(path).name}: unreadable line {line!r}") from None
+    if not rows:
+        raise MeasureError(f"{Path(path).name}: no data")
+    return np.array(rows)
+
+
+def read_complex_point(path, vectors):
+    """The complex values of an AC run at one frequency, in the order written."""
+    rows = read_columns(path, 1 + 2 * vectors)
+    if len(rows) != 1:
+        raise MeasureError(f"{Path(path).name}: {len(rows)} frequencies where one belongs")
+    return [complex(rows[0][1 + 2 * i], rows[0][2 + 2 * i]) for i in range(vectors)]
+
+
+def read_printed(path):
+    """'name = number' lines, as ngspice's print writes them; the name may hold spaces."""
+    try:
+        lines = Path(path).read_text().strip().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{Path(path).name}: {error}") from None
+    values = {}
+    for line in lines:
+        name, equals, number = line.rpartition(" = ")
+        if not equals:
+            raise MeasureError(f"{Path(path).name}: unreadable line {line!r}")
+        try:
+            values[name.strip()] = finite(float(number), name)
+        except ValueError:
+            raise MeasureError(f"{Path(path).name}: unreadable line {line!r}") from None
+    return values
+
+
+def device_noise(printed):
+    """Output noise density of each device, V/sqrt(Hz), from a one-point noise run's vectors:
+    the whole-device entries, not their named parts."""
+    names = [name for name in printed if name.startswith("onoise_") and name != "onoise_spectrum"]
+    if "onoise_spectrum" not in printed or "inoise_spectrum" not in printed or not names:
+        raise MeasureError("the noise run wrote no spectrum or no device")
+    wholes = set(names)
+    parts = {name for name in names if any(name.startswith(other + "_") for other in wholes if other != name)}
+    return {name[len("onoise_"):]: printed[name] for name in names if name not in parts}
