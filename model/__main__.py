@@ -141,8 +141,9 @@ def two_tone(folder, includes):
         count = round(decks.TWO_TONE["window"] / step)
         out = mixer.resample(rows[:, 0], rows[:, 1], rows[-1][0] - decks.TWO_TONE["window"], step, count)
         tones = {f: abs(mixer.tone(out, step, f)) for f in (120e6, 160e6, 200e6, 240e6)}
-        fundamentals.append(min(tones[160e6], tones[200e6]))
-        intermods.append(max(tones[120e6], tones[240e6]))
+        fundamental, intermod = mixer.worst_tones(tones)
+        fundamentals.append(fundamental)
+        intermods.append(intermod)
     a1, a3 = mixer.two_tone_coefficients(TONE_EMFS, fundamentals, intermods)
     iip3 = mixer.emf_dbm(mixer.intercept_amplitude(a1, a3))
     return iip3, mixer.im3_slope(TONE_EMFS, intermods)
@@ -229,19 +230,18 @@ def main():
 
     model_gain = gains[AGREEMENT_CASE]
     nf = {row["case"]: row["nf_dsb_db"] for row in table if "nf_dsb_db" in row}
-    balanced = min(agreement["phases"], key=lambda p: abs(p["steering"] - 0.5))
-    switched = max(agreement["phases"], key=lambda p: abs(p["steering"] - 0.5))
+    balanced, switched = mixer.quad_states(agreement["phases"])
     steer = [p["steering"] for p in agreement["phases"]]
     for row in table:
         print(f"gain_{row['case']}_db = {row['gain_db']:.3f}")
-    print(f"gain_min_db = {min(gains.values()):.3f}")
+    print(f"gain_min_db = {mixer.worst(gains)[1]:.3f}")
     print(f"gain_6072_model_db = {model_gain:.3f}")
     print(f"gain_6072_transistors_db = {transistor_gain:.3f}")
     print(f"gain_error_db = {model_gain - transistor_gain:.3f}")
     print(f"iip3_dbm = {iip3:.3f}")
     print(f"im3_slope = {slope:.3f}")
     print(f"nf_dsb_db = {nf[AGREEMENT_CASE]:.3f}")
-    print(f"nf_dsb_worst_band_db = {max(nf.values()):.3f}")
+    print(f"nf_dsb_worst_band_db = {mixer.worst(nf, lowest=False)[1]:.3f}")
     print(f"offset_3sigma_mv = {3e3 * offset:.3f}")
     print(f"division_balanced = {balanced['division']:.4f}")
     print(f"division_switched = {switched['division']:.4f}")

@@ -84,6 +84,15 @@ def steering(i_if_channel, i_switched):
     return (1 + (i_if_channel / i_switched).real) / 2
 
 
+def quad_states(per_phase):
+    """The frozen phases nearest the balanced state and farthest from it, by steering."""
+    if not per_phase:
+        raise MeasureError("no frozen phases")
+    balanced = min(per_phase, key=lambda state: abs(state["steering"] - 0.5))
+    switched = max(per_phase, key=lambda state: abs(state["steering"] - 0.5))
+    return balanced, switched
+
+
 def division(i_switched, i_cc):
     """Share of the RF current through Cc that enters the switch channels."""
     return abs(i_switched) / abs(i_cc)
@@ -102,6 +111,12 @@ def two_tone_coefficients(amplitudes, fundamentals, intermods):
     a3_size = float(np.exp(np.mean(np.log(np.asarray(intermods) / (0.75 * amplitudes**3)))))
     slope, a1 = np.polyfit(amplitudes**2, np.asarray(fundamentals) / amplitudes, 1)
     return float(a1), math.copysign(a3_size, slope / 2.25 if a1 > 0 else -slope)
+
+
+def worst_tones(tones):
+    """The smaller fundamental and the larger IM3 of a two-tone spectrum, keyed by frequency:
+    tones 160 and 200 MHz, IM3 at 120 and 240 MHz."""
+    return min(tones[160e6], tones[200e6]), max(tones[120e6], tones[240e6])
 
 
 def im3_slope(amplitudes, intermods):
