@@ -33,6 +33,7 @@ ac lin 400 50e6 20e9
 * S11 against 100 ohm differential: 2 Vpin / EMF - 1
 let s11 = 2*(v(rfp)-v(rfn)) - 1
 let s11db = db(s11)
+wrdata s11.txt s11db
 meas ac s11_db max s11db from=3.1e9 to=8e9
 
 * per-side admittance of the gate side
