@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: check test signoff convert blocks losses crossings layout extract render clean
+.PHONY: check test signoff convert blocks losses crossings layout extract render plots clean
 
 check: test signoff
 
@@ -53,6 +53,11 @@ render: layout
 	for cell in $(RENDER_CELLS); do \
 		$(PYTHON_EXE) layout/render.py build/layout/$$cell.gds $$cell $(RENDER_DIR)/$$cell.png || exit 1; \
 	done
+
+# datasheet plots under doc from the model, conversion and sparam benches at every corner
+plots: extract
+	$(SIGNOFF) sim $(CONFIG) model conversion sparam --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold -j 2 --out build/signoff/plots
+	$(PYTHON) doc/plots.py build/signoff/plots doc
 
 clean:
 	rm -rf build
