@@ -1,0 +1,513 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import decks, mixer, netlist
+from model.__main__ import MISMATCH_LIB, avt_coefficients, frozen_factors, noise_estimate, switching_factors
+from model.ngspice import device_noise, read_columns, read_complex_point, read_printed, run_deck
+from tools.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
+PHASES = mixer.frozen_phases(8)
+CASE = "rf6072_if100"
+
+
+def write_point(path, values, frequency=6072e6):
+    """One AC point as wrdata writes it: a header, then the frequency and re, im of each vector."""
+    numbers = [frequency] + [part for value in values for part in (value.real, value.imag)]
+    path.write_text(" frequency  vectors\n" + " ".join(f"{number:.12e}" for number in numbers) + "\n")
+
+
+def write_printed(path, values):
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
+
+# TONES AND RESAMPLING
+
+def test_tone_gives_amplitude_and_phase_of_a_sine():
+    step = 2e-12
+    time = step * np.arange(12500)
+    wave = 0.3 * np.sin(2 * np.pi * 160e6 * time + 0.4) + 0.05 * np.cos(2 * np.pi * 200e6 * time)
+    found = mixer.tone(wave, step, 160e6)
+    assert abs(found) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(found) == pytest.approx(0.4 - np.pi / 2, abs=1e-9)
+    assert mixer.tone(wave, step, 200e6) == pytest.approx(0.05, abs=1e-12)
+
+
+def test_tone_of_a_part_period_fails():
+    step = 2e-12
+    with pytest.raises(MeasureError):
+        mixer.tone(np.ones(12400), step, 160e6)
+
+
+def test_resample_of_uneven_steps_keeps_the_tone():
+    # Alternate 0.3 and 0.7 ps, as a variable-step transient writes its points.
+    time = np.cumsum(np.tile([0.3e-12, 0.7e-12], 6000))
+    wave = 0.2 * np.cos(2 * np.pi * 1e9 * time - 1.1)
+    step = 2e-12
+    grid = mixer.resample(time, wave, 1e-9, step, 2000)
+    found = mixer.tone(grid, step, 1e9)
+    assert abs(found) == pytest.approx(0.2, rel=1e-4)
+    assert np.angle(found) == pytest.approx(-1.1, abs=1e-4)
+
+
+@pytest.mark.parametrize("start, count", [(-1e-12, 100), (0.0, 4000), (5.9e-9, 100)])
+def test_resample_outside_the_run_fails(start, count):
+    time = np.linspace(0, 6e-9, 601)
+    with pytest.raises(MeasureError):
+        mixer.resample(time, np.zeros_like(time), start, 2e-12, count)
+
+
+# PERIODIC TRANSIENT
+
+def test_switching_factors_of_a_linear_commutator():
+    # IF current = switched current times cos(LO): the LO fundamental is 1 rather than 4/pi,
+    # so eta_q is the division times pi/4.
+    f_lo = 5972e6
+    f_probe, window, step, _ = decks.probe_window(f_lo)
+    time = decks.SETTLE_S - 10 * step + np.cumsum(np.tile([0.4e-12, 0.6e-12], round(window / 1e-12) + 20))
+    lo = np.cos(2 * np.pi * f_lo * time)
+    i_cc = 2e-3 * np.cos(2 * np.pi * (f_lo + f_probe) * time + 0.3)
+    i_switched = 0.7 * i_cc
+    columns = [i_cc / 2, -i_cc / 2, i_switched / 2, -i_switched / 2,
+               i_switched * lo / 2, -i_switched * lo / 2, 0.6 + 0.4 * lo, 0.6 - 0.4 * lo]
+    found = switching_factors(np.column_stack([time] + columns), f_lo)
+    assert found["eta_q"] == pytest.approx(0.7 * np.pi / 4, rel=2e-3)
+    assert found["gate_amplitude"] == pytest.approx(0.8, rel=2e-3)
+    assert found["source_share"] == pytest.approx(0.7, rel=2e-3)
+
+
+def test_eta_q_of_an_ideal_commutator():
+    assert mixer.eta_q(2 / np.pi * 0.7e-3, -1e-3j) == pytest.approx(0.7)
+
+
+# FROZEN PHASES
+
+def write_frozen_case(folder, ratios, divisions, name=CASE):
+    """Stand-in AC points at each phase: IF over switched current, switched over Cc current."""
+    v_rf = 0.8 - 0.1j
+    for k, (ratio, division) in enumerate(zip(ratios, divisions)):
+        gm = 0.05 * np.exp(-0.3j) + 0.02j * (-1) ** k
+        i_cc = gm * v_rf
+        i_switched = division * i_cc * np.exp(-0.2j)
+        write_point(folder / f"rf_{name}_k{k}.txt", [v_rf, i_cc, i_switched, ratio * i_switched])
+        admittance = 1 / 150 + 0.002j * (-1) ** k
+        write_point(folder / f"if_{name}_k{k}.txt", [1 / admittance], frequency=100e6)
+
+
+QUAD_RATIOS = [0.92, 0.78, 0.52, 0.18, -0.18, -0.52, -0.78, -0.92]
+QUAD_DIVISIONS = [0.62, 0.66, 0.70, 0.73, 0.73, 0.70, 0.66, 0.62]
+
+
+@pytest.mark.parametrize("order", ["as run", "reversed", "rolled"])
+@pytest.mark.parametrize("swapped", [False, True])
+def test_quad_states_from_frozen_files(tmp_path, order, swapped):
+    divisions = [1.35 - d for d in QUAD_DIVISIONS] if swapped else QUAD_DIVISIONS
+    pairs = list(zip(QUAD_RATIOS, divisions))
+    pairs = {"as run": pairs, "reversed": pairs[::-1], "rolled": pairs[4:] + pairs[:4]}[order]
+    write_frozen_case(tmp_path, *zip(*pairs))
+    factors = frozen_factors(tmp_path, CASE, PHASES)
+    balanced, switched = mixer.quad_states(factors["phases"])
+    expected = (0.62, 0.73) if swapped else (0.73, 0.62)
+    assert (balanced["division"], switched["division"]) == pytest.approx(expected, abs=1e-9)
+    assert abs(balanced["steering"] - 0.5) == pytest.approx(0.09, abs=1e-9)
+    assert abs(switched["steering"] - 0.5) == pytest.approx(0.46, abs=1e-9)
+
+
+def test_frozen_averages_take_admittances_not_impedances(tmp_path):
+    write_frozen_case(tmp_path, QUAD_RATIOS, QUAD_DIVISIONS)
+    factors = frozen_factors(tmp_path, CASE, PHASES)
+    assert factors["gm_eff"] == pytest.approx(0.05, rel=1e-9)
+    assert factors["z_if"] == pytest.approx(150, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_steering_runs_from_4_to_96_percent(tmp_path, sign):
+    write_frozen_case(tmp_path, sign * np.linspace(-0.92, 0.92, 8), [0.7] * 8)
+    steering = [phase["steering"] for phase in frozen_factors(tmp_path, CASE, PHASES)["phases"]]
+    expected = np.linspace(0.04, 0.96, 8)
+    assert steering == pytest.approx(list(expected if sign > 0 else expected[::-1]), abs=1e-9)
+
+
+def test_quasi_static_eta_of_linear_and_hard_steering():
+    gm = 0.04
+    linear = [gm * math.cos(phase) for phase in PHASES]
+    assert mixer.quasi_static_eta(linear, PHASES, gm) == pytest.approx(math.pi / 4, rel=1e-12)
+    # Hard switching at eight phases: the mean of |cos| at pi/16, 3 pi/16, 5 pi/16, 7 pi/16
+    # is 0.640729, times pi/2.
+    hard = [gm * math.copysign(1, math.cos(phase)) for phase in PHASES]
+    assert mixer.quasi_static_eta(hard, PHASES, gm) == pytest.approx(1.006455, rel=1e-6)
+
+
+def test_conversion_gain_of_known_factors():
+    gain = mixer.conversion_gain(0.05, 0.8, 150)
+    assert gain == pytest.approx(3.819719, rel=1e-6)
+    assert mixer.db20(gain) == pytest.approx(11.6406, abs=1e-4)
+    with pytest.raises(MeasureError):
+        mixer.db20(0.0)
+
+
+def test_a_missing_phase_file_fails(tmp_path):
+    write_frozen_case(tmp_path, QUAD_RATIOS, QUAD_DIVISIONS)
+    (tmp_path / f"if_{CASE}_k5.txt").unlink()
+    with pytest.raises(MeasureError):
+        frozen_factors(tmp_path, CASE, PHASES)
+
+
+def test_no_phases_fails():
+    with pytest.raises(MeasureError):
+        mixer.quad_states([])
+
+
+# TWO TONES
+
+def two_tone_spectrum(a1, a3, amplitude):
+    step = decks.STEP_S
+    time = step * np.arange(round(decks.TWO_TONE["window"] / step))
+    x = amplitude * (np.cos(2 * np.pi * 160e6 * time) + np.cos(2 * np.pi * 200e6 * time))
+    y = a1 * x + a3 * x**3
+    return {f: abs(mixer.tone(y, step, f)) for f in (120e6, 160e6, 200e6, 240e6)}
+
+
+@pytest.mark.parametrize("a3", [-107.0, 107.0])
+def test_cubic_gives_its_coefficients_and_intercept(a3):
+    a1 = 3.2
+    amplitudes = [14.14e-3, 25.1e-3, 44.7e-3]
+    picks = [mixer.worst_tones(two_tone_spectrum(a1, a3, amplitude)) for amplitude in amplitudes]
+    fundamentals, intermods = zip(*picks)
+    assert intermods[0] == pytest.approx(0.75 * abs(a3) * amplitudes[0] ** 3, rel=1e-9)
+    found_a1, found_a3 = mixer.two_tone_coefficients(amplitudes, fundamentals, intermods)
+    assert found_a1 == pytest.approx(a1, rel=1e-9)
+    assert found_a3 == pytest.approx(a3, rel=1e-9)
+    assert mixer.intercept_amplitude(found_a1, found_a3) == pytest.approx(0.199688, rel=1e-5)
+    assert mixer.im3_slope(amplitudes, intermods) == pytest.approx(3, abs=1e-9)
+
+
+def test_emf_of_14_mv_a_side_is_minus_30_dbm():
+    assert mixer.emf_dbm(14.14e-3) == pytest.approx(-30, abs=0.002)
+    assert mixer.emf_dbm(2 * 14.14e-3) == pytest.approx(-30 + 6.0206, abs=0.002)
+
+
+@pytest.mark.parametrize("amplitudes", [[0.01], [0.01, 0.01, 0.02]])
+def test_two_tone_fit_needs_different_amplitudes(amplitudes):
+    with pytest.raises(MeasureError):
+        mixer.two_tone_coefficients(amplitudes, [1.0] * len(amplitudes), [1e-3] * len(amplitudes))
+
+
+def test_two_tone_fit_of_a_missing_tone_fails():
+    with pytest.raises(MeasureError):
+        mixer.two_tone_coefficients([0.01, 0.02], [1.0, 0.0], [1e-3, 8e-3])
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_worst_tones_take_each_side_in_turn(worse):
+    better, poorer = {160e6: 1.0, 120e6: 0.01}, {200e6: 0.9, 240e6: 0.02}
+    if worse == "low":
+        better, poorer = {200e6: 1.0, 240e6: 0.01}, {160e6: 0.9, 120e6: 0.02}
+    assert mixer.worst_tones({**better, **poorer}) == (0.9, 0.02)
+
+
+# WORST PICKS
+
+@pytest.mark.parametrize("values", [{"rf3432": 9.2, "rf6072": 8.1}, {"rf6072": 8.1, "rf3432": 9.2}])
+def test_worst_in_both_orders(values):
+    assert mixer.worst(values) == ("rf6072", 8.1)
+    assert mixer.worst(values, lowest=False) == ("rf3432", 9.2)
+    assert mixer.worst(values, key=lambda value: -value) == ("rf3432", 9.2)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        mixer.worst({})
+
+
+# NOISE
+
+SOURCE = 4 * 1.380649e-23 * 290 * 100
+
+
+def test_source_noise_density():
+    assert mixer.source_noise_density() == pytest.approx(1.601553e-18, rel=1e-6)
+
+
+def test_noise_figure_of_known_densities():
+    gain = 80.0
+    transfer = [9e-4, 8e-4, 0.0, 0.0]
+    assert mixer.noise_figure_dsb(gain, transfer, [0] * 4, 0.0) == pytest.approx(0, abs=1e-12)
+    added = [SOURCE * t for t in transfer]
+    assert mixer.noise_figure_dsb(gain, transfer, added, 0.0) == pytest.approx(3.0103, abs=1e-4)
+    # Wanted is 80^2 x 1.60155e-18 x 1.7e-3 = 1.74249e-17 V^2/Hz; with 5.2e-17 of IF noise the
+    # total is 3.98424 times that.
+    assert mixer.noise_figure_dsb(gain, transfer, [0] * 4, 5.2e-17) == pytest.approx(6.0035, abs=1e-4)
+    # The source at the third harmonic adds a ninth of its fundamental share.
+    assert mixer.noise_figure_dsb(gain, [1e-3] * 4, [0] * 4, 0.0) == pytest.approx(0.4576, abs=1e-4)
+
+
+def test_noise_figure_without_signal_fails():
+    with pytest.raises(MeasureError):
+        mixer.noise_figure_dsb(80.0, [0.0] * 4, [0.0] * 4, 1e-17)
+
+
+def test_resistor_noise_through_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    run = run_deck(tmp_path, "noise", (CASES / "model_noise.sp").read_text())
+    printed = read_printed(run / "noise.txt")
+    found = device_noise(printed)
+
+    # 600 ohm at the output, so r1 divides by 0.6 and the 3 kohm branches by 0.2
+    thermal = 4 * 1.380649e-23 * 300.15  # ngspice's default 27 C
+    expected = {"r1": math.sqrt(thermal * 1e3) * 0.6, "r2": math.sqrt(thermal * 3e3) * 0.2,
+                "r.xbranch.r3": math.sqrt(thermal * 1e3) * 0.2, "r.xbranch.r4": math.sqrt(thermal * 2e3) * 0.2}
+    assert found == pytest.approx(expected, rel=1e-4)
+    total = math.sqrt(sum(value**2 for value in expected.values()))
+    assert printed["onoise_spectrum"] == pytest.approx(total, rel=1e-4)
+    assert printed["inoise_spectrum"] == pytest.approx(total / 0.6, rel=1e-4)
+
+
+def test_device_noise_drops_the_kit_parts():
+    printed = {"frequency": 1e8, "inoise_spectrum": 5e-8, "onoise_spectrum": 2.6e-9,
+               "onoise_n.x1.nsg13_lv_nmos": 1.4e-9, "onoise_n.x1.nsg13_lv_nmos_idid": 1.4e-9,
+               "onoise_n.x1.nsg13_lv_nmos_flicker": 6e-11, "onoise_n.x2.nr1": 3.2e-10,
+               "onoise_n.x2.nr1_body thermal noise": 3.1e-10,
+               "onoise_n.x2.nr1_end 1 resistance thermal noise": 2.6e-11}
+    assert device_noise(printed) == {"n.x1.nsg13_lv_nmos": 1.4e-9, "n.x2.nr1": 3.2e-10}
+
+
+@pytest.mark.xfail(strict=True, reason="device_noise takes a device whose name is another device's "
+                   "name and an underscore for a part of that device, and drops it")
+def test_device_noise_keeps_a_device_named_like_a_part():
+    printed = {"inoise_spectrum": 1e-8, "onoise_spectrum": 2e-9, "onoise_r1": 1e-9, "onoise_r1_thermal": 1e-9,
+               "onoise_r1_b": 1.5e-9, "onoise_r1_b_thermal": 1.5e-9}
+    assert device_noise(printed) == {"r1": 1e-9, "r1_b": 1.5e-9}
+
+
+def write_noise_case(folder, transfers, rf_devices, if_devices):
+    for k in range(len(rf_devices)):
+        for n, transfer in enumerate(transfers):
+            printed = {"frequency": 6e9, "inoise_spectrum": 1e-9 / math.sqrt(transfer), "onoise_spectrum": 1e-9}
+            for path, density in rf_devices[k][n].items():
+                printed[f"onoise_{path}"] = math.sqrt(density)
+                printed[f"onoise_{path}_thermal"] = math.sqrt(density)
+            write_printed(folder / f"noise_rf{n}_{CASE}_k{k}.txt", printed)
+        printed = {"frequency": 1e8, "inoise_spectrum": 1e-7, "onoise_spectrum": 1e-8}
+        printed.update({f"onoise_{path}": math.sqrt(density) for path, density in if_devices[k].items()})
+        write_printed(folder / f"noise_if_{CASE}_k{k}.txt", printed)
+
+
+def test_noise_estimate_counts_each_block_where_it_converts(tmp_path):
+    phases = mixer.frozen_phases(2)
+    eta, z_if = 0.8, 150.0
+    gain = z_if * eta * 2 / math.pi
+    transfers = [1e-3, 1e-3, 9e-4, 9e-4]
+    wanted = gain**2 * SOURCE * 2e-3
+    term, gm, load, bias = "r.xdut.xterm.r1", "n.xdut.xcore.xm1.nsg13_lv_nmos", \
+        "n.xdut.xcore.xm2.nsg13_lv_pmos", "n.xdut.xbias.xm1.nsg13_lv_nmos"
+
+    # RF side: as much noise as the source at the RF and image, 0.9 of it at the harmonics;
+    # the IF devices are loud here and must not count
+    rf_devices = [[{term: 0.25 * SOURCE * t, gm: 0.5 * SOURCE * t, load: 1.0, bias: 1.0} for t in transfers],
+                  [{term: 0.25 * SOURCE * t, gm: 1.0 * SOURCE * t, load: 1.0, bias: 1.0} for t in transfers]]
+    for phase in rf_devices:
+        for n in (2, 3):
+            phase[n][term], phase[n][gm] = 0.3 * SOURCE * transfers[n], 0.6 * SOURCE * transfers[n]
+    if_devices = [{load: 1.0 * wanted, bias: 0.2 * wanted, term: 1.0, gm: 1.0},
+                  {load: 0.6 * wanted, bias: 0.2 * wanted, term: 1.0, gm: 1.0}]
+    write_noise_case(tmp_path, transfers, rf_devices, if_devices)
+
+    nf, by_block, states = noise_estimate(tmp_path, CASE, phases, {"z_if": z_if}, eta,
+                                          {"xm1": "transconductor", "xm2": "load"})
+    assert nf == pytest.approx(10 * math.log10(3.19), abs=1e-6)
+    shares = {block: value / wanted for block, value in by_block.items()}
+    assert shares == pytest.approx({"termination": 0.28, "transconductor": 0.81, "load": 0.8, "bias": 0.2,
+                                    "source, RF and image": 1.0, "source, third LO harmonic": 0.1}, rel=1e-6)
+    assert states["switched"] / wanted == pytest.approx(1.2, rel=1e-6)
+    assert states["balanced"] / wanted == pytest.approx(0.8, rel=1e-6)
+
+
+# NETLIST VARIANT
+
+CORE_TEXT = (CASES / "model_core.spice").read_text()
+
+
+def device_lines(text):
+    return {line.split()[0]: line.split() for line in text.split("\n") if line and line[0] in "xXvVhH"}
+
+
+def test_frozen_core_splits_feeds_and_probes_the_quad():
+    text, transistors = netlist.frozen_core(CORE_TEXT)
+    lines = device_lines(text)
+    header = text.split("\n")[0].split()
+    assert header[:2] == [".subckt", "khamix_core_frozen"]
+    assert header[-8:] == ["VLOBP", "VLOBN", "ICCP", "ICCN", "QSP", "QSN", "QIFP", "QIFN"]
+
+    # feeds
+    assert lines["X5"][1:3] == ["xquad_gp", "VLOBP"]
+    assert lines["X6"][1:3] == ["VLOBN", "xquad_gn"]
+    assert not [name for name, words in lines.items() if "VLOB" in words[1:]]
+
+    # Cc and their probes
+    assert lines["X3"][1:3] == ["xgm_xp", "model_ccp"]
+    assert lines["X4"][1:3] == ["xgm_xn", "model_ccn"]
+    assert lines["vccp"][1:4] == ["model_ccp", "sp", "0"]
+    assert lines["vccn"][1:4] == ["model_ccn", "sn", "0"]
+
+    # switches, drain first, between the probes; the sink and the nic stay on their nets
+    switches = {name: (lines[name][1], lines[name][3]) for name in ("XM3", "XM4", "XM5", "XM6")}
+    assert switches == {"XM3": ("model_qifp", "model_qsp"), "XM4": ("model_qifn", "model_qsp"),
+                        "XM5": ("model_qifp", "model_qsn"), "XM6": ("model_qifn", "model_qsn")}
+    assert lines["vqsp"][1:3] == ["sp", "model_qsp"] and lines["vqifn"][1:3] == ["model_qifn", "IFN"]
+    assert lines["XM7"][1:4:2] == ["VSS", "sp"]
+    assert (lines["XM9"][1], lines["XM9"][3]) == ("IFP", "xnic_sp")
+    assert lines["hqifp"][1:] == ["QIFP", "VSS", "vqifp", "1"]
+
+    # one gate source per transistor, in series with its own gate
+    gates = {"XM1": "xgm_gnp", "XM2": "xgm_gpp", "XM3": "xquad_gp", "XM4": "xquad_gn", "XM5": "xquad_gn",
+             "XM6": "xquad_gp", "XM7": "VBQ", "XM8": "vcmp", "XM9": "IFN", "XM10": "VREF"}
+    sources = [name for name in lines if name.startswith("vvt")]
+    assert len(sources) == len(transistors) == len(gates)
+    for source, model, width, length in transistors:
+        device = next(name for name, words in lines.items() if name.startswith("XM") and
+                      words[2] == f"model_vt{source[3:]}")
+        assert lines[source][1:] == [gates[device], f"model_vt{source[3:]}", "0"]
+    assert transistors[0] == ("vvt0", "sg13_lv_nmos", pytest.approx(6.3e-5), pytest.approx(0.13e-6))
+    assert transistors[1] == ("vvt1", "sg13_lv_pmos", pytest.approx(1.05e-4), pytest.approx(0.13e-6))
+    assert transistors[9] == ("vvt9", "sg13_lv_nmos", pytest.approx(5e-7), pytest.approx(1e-6))
+
+
+@pytest.mark.xfail(strict=True, reason="frozen_core turns a source-first switch over without its ad, as, "
+                   "pd and ps, so the IF side of that switch gets the source junction")
+def test_frozen_core_keeps_junctions_on_their_nets():
+    text, _ = netlist.frozen_core(CORE_TEXT)
+    words = device_lines(text)["XM6"]
+    values = netlist.parameters(words[6:])
+    drain_area = values["ad"] if words[1] == "model_qifn" else values["as"]
+    assert drain_area == "1.824e-11"
+
+
+@pytest.mark.parametrize("device", ["X5", "X6", "X3", "X4", "XM4", "XM6"])
+def test_frozen_core_without_a_feed_cc_or_switch_fails(device):
+    text = "\n".join(line for line in CORE_TEXT.split("\n") if not line.startswith(device + " "))
+    with pytest.raises(MeasureError):
+        netlist.frozen_core(text)
+
+
+def test_frozen_core_with_the_ports_already_split_fails():
+    with pytest.raises(MeasureError):
+        netlist.frozen_core(CORE_TEXT.replace("VLOB VREF", "VLOB VLOBP VREF", 1))
+
+
+def test_frozen_mixer_gets_the_probe_ports():
+    text = netlist.frozen_mixer((ROOT / "ip" / "khamix.spice").read_text())
+    lines = device_lines(text.split(".ends khamix_frozen")[0])
+    assert text.split("\n")[0].split()[-10:] == ["VSS", "VLOB", "VLOBP", "VLOBN", "ICCP", "ICCN", "QSP", "QSN",
+                                                 "QIFP", "QIFN"]
+    assert lines["xcore"][-9:] == ["VLOBP", "VLOBN", "ICCP", "ICCN", "QSP", "QSN", "QIFP", "QIFN",
+                                   "khamix_core_frozen"]
+
+
+def test_core_blocks_of_the_stand_in():
+    assert netlist.core_blocks(CORE_TEXT) == {
+        "xm1": "transconductor", "xm2": "transconductor", "x1": "transconductor", "x2": "transconductor",
+        "x3": "transconductor", "x4": "transconductor",
+        "x5": "quad switches", "x6": "quad switches", "x7": "quad switches", "xm3": "quad switches",
+        "xm4": "quad switches", "xm5": "quad switches", "xm6": "quad switches",
+        "xm7": "quad sinks", "xm8": "load", "x8": "load", "xm9": "nic", "xm10": "cmfb", "x9": "cmfb",
+        "rfloat0": "core, other"}
+
+
+# MISMATCH
+
+def test_pelgrom_sigma_and_offset():
+    assert mixer.pelgrom_sigma(0.0039, 10e-6, 0.4e-6) == pytest.approx(1.95e-3, rel=1e-12)
+    assert mixer.pelgrom_sigma(0.0022, 1.05e-4, 0.13e-6) == pytest.approx(0.0022 / math.sqrt(13.65), rel=1e-12)
+    assert mixer.offset_sigma([2.0, -3.0], [1e-3, 2e-3]) == pytest.approx(math.sqrt(40e-6), rel=1e-12)
+
+
+@pytest.mark.parametrize("sensitivities, sigmas", [([1.0], [1e-3, 2e-3]), ([], [])])
+def test_offset_without_one_sensitivity_a_device_fails(sensitivities, sigmas):
+    with pytest.raises(MeasureError):
+        mixer.offset_sigma(sensitivities, sigmas)
+
+
+def test_threshold_coefficients_from_a_stand_in_kit(tmp_path, monkeypatch):
+    library = tmp_path / MISMATCH_LIB
+    library.parent.mkdir(parents=True)
+    library.write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_nmos_factuo_mm  = 0.005\n"
+                       ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert avt_coefficients() == {"sg13_lv_nmos": 0.0039, "sg13_lv_pmos": 0.0022}
+    library.write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    with pytest.raises(MeasureError):
+        avt_coefficients()
+
+
+# SIMULATOR OUTPUT
+
+@pytest.mark.parametrize("text", [None, "t a b\n1 2 3\n1 2\n", "t a b\n1 2 3 4\n", "t a b\n1 2 x\n",
+                                  "t a b\n1 nan 3\n", "t a b\n1 inf 3\n", "", "t a b\n"])
+def test_garbled_columns_fail(tmp_path, text):
+    if text is not None:
+        (tmp_path / "data.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        read_columns(tmp_path / "data.txt", 3)
+
+
+def test_columns_read_as_written(tmp_path):
+    (tmp_path / "data.txt").write_text(" time v(a)\n 0.0e+00 1.5e-03\n 1.0e-12 -2.5e-03\n")
+    assert read_columns(tmp_path / "data.txt", 2).tolist() == [[0.0, 1.5e-3], [1e-12, -2.5e-3]]
+
+
+def test_complex_point_of_two_rows_fails(tmp_path):
+    write_point(tmp_path / "point.txt", [1 + 2j])
+    assert read_complex_point(tmp_path / "point.txt", 1) == [1 + 2j]
+    with open(tmp_path / "point.txt", "a") as file:
+        file.write("7.0e9 1.0 2.0\n")
+    with pytest.raises(MeasureError):
+        read_complex_point(tmp_path / "point.txt", 1)
+
+
+@pytest.mark.parametrize("text", [None, "frequency = 1e6\nonoise_r1 1e-9\n", "onoise_r1 = 1e-9, 2e-9\n",
+                                  "onoise_r1 = nan\n"])
+def test_garbled_printout_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "noise.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        read_printed(tmp_path / "noise.txt")
+
+
+@pytest.mark.parametrize("printed", [{"frequency": 1e6, "onoise_r1": 1e-9},
+                                     {"inoise_spectrum": 1e-9, "onoise_spectrum": 1e-9}])
+def test_noise_without_spectrum_or_device_fails(printed):
+    with pytest.raises(MeasureError):
+        device_noise(printed)
+
+
+@pytest.mark.parametrize("deck", ["model_error_vector.sp", "model_error_subckt.sp"])
+def test_ngspice_error_fails_the_run(tmp_path, monkeypatch, deck):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        run_deck(tmp_path, "broken", (CASES / deck).read_text())
+
+
+@pytest.mark.xfail(strict=True, reason="run_deck passes a run whose operating point failed gmin and "
+                   "source stepping, which ngspice replaces by a transient operating point")
+def test_failed_operating_point_fails_the_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        run_deck(tmp_path, "floating", (CASES / "model_floating_node.sp").read_text())
+
+
+def test_model_without_header_exits_with_an_error(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_HEADER"}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(CASES / "model_core.spice"))
+    done = subprocess.run([sys.executable, "-m", "model"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert not list(tmp_path.iterdir())
