@@ -5,13 +5,13 @@
 * drain sits at the X replica. xmn0 then sees the same Vgs and Vds as the transconductor
 * NMOS, whose shared drain X moves from 0.34 to 0.71 V over the corners.
 xrlink IREF DREF VSS rppd w=2u l=1u b=0                 ; keeps the pin a net of its own, 16 mV drop
-xmn0 DREF VBN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1    ; one transconductor NMOS finger, 1/21
+xmn0 DREF VBN VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 1/25.2 of the transconductor NMOS, 2.65 mA a side for the noise figure
 
 * X REPLICA
 * One finger of each transconductor device, so XR is VDD - Vsg at the transconductor
 * density. xmg lifts the PMOS drain by one Vgs to make VG, the cascode gate of the feed.
 * The lower Vds of xpr puts XR 40 to 50 mV under X at every corner, which runs the
-* transconductor 2% over the 21:1 ratio.
+* transconductor 2% over the 25.2:1 ratio of xmn0.
 xpr VG XR VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1        ; 1/21 of the transconductor PMOS
 xmg VG VG XR VSS sg13_lv_nmos w=40u l=0.13u ng=10       ; density of xmn1c
 xnr XR VBN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1       ; 1/21 of the transconductor NMOS
@@ -30,7 +30,7 @@ xsu0 VDD DREF VBN VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * PMOS FEED
 * xmn1c holds VCN at XR, so xmn1 mirrors xmn0 at the same drain voltage.
-xmn1 VCN VBN VSS VSS sg13_lv_nmos w=1.37u l=0.13u ng=1  ; 37 uA feed
+xmn1 VCN VBN VSS VSS sg13_lv_nmos w=1.14u l=0.13u ng=1  ; 37 uA feed, scaled with xmn0
 xmn1c VBP VG VCN VSS sg13_lv_nmos w=16u l=0.13u ng=4    ; 0.4 of the xmg density
 
 * Start-up. xmsu carries the feed while VG is still low.

@@ -1,7 +1,3 @@
-# The Khamix model bench: block decks on the netlist under simulation at one corner, combined
-# into the conversion gain over the bands, IIP3, the IF offset and a DSB noise estimate, and
-# compared with the whole mixer at 6072 MHz. Run by signoff as a command bench; prints
-# 'name = number' lines and exits non-zero when a simulation fails or a figure can't be read.
 import math
 import os
 import sys
@@ -10,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from model import decks, mixer, netlist
-from model.ngspice import device_noise, read_columns, read_complex_point, read_printed, run_deck
+from model.ngspice import (device_noise, operating_point, read_columns, read_complex_point, read_printed,
+                           run_deck)
 from tools.measure import MeasureError, run_folder
 
 BANDS_HZ = [3432e6 + 528e6 * n for n in range(9)]
@@ -33,11 +30,11 @@ def cases():
     return [(case_name(f_rf, f_if), f_rf, f_if, f_rf - f_if) for f_rf in BANDS_HZ for f_if in IFS_HZ]
 
 
-def lo_transients(folder, includes):
+def lo_transients(folder, includes, nodesets):
     """eta_q and the differential gate amplitude at each LO frequency."""
     found = {}
     for name, f_rf, f_if, f_lo in cases():
-        run = run_deck(folder, f"eta_{name}", decks.eta_deck(includes, f_lo, PROBE_EMF))
+        run = run_deck(folder, f"eta_{name}", decks.eta_deck(includes, f_lo, PROBE_EMF, nodesets))
         found[name] = switching_factors(read_columns(run / "eta.txt", 1 + len(decks.ETA_SAVES)), f_lo)
     return found
 
@@ -55,11 +52,11 @@ def switching_factors(rows, f_lo):
             "source_share": mixer.division(i_switched, i_cc)}
 
 
-def frozen_runs(folder, includes, transients, phases):
+def frozen_runs(folder, includes, transients, phases, nodesets):
     frozen_cases = [(name, f_rf, f_if, f_lo, transients[name]["gate_amplitude"])
                     for name, f_rf, f_if, f_lo in cases()]
     noise_cases = [case_name(f_rf, NOISE_IF_HZ) for f_rf in BANDS_HZ]
-    text = decks.frozen_deck(includes, frozen_cases, phases, noise_cases, AGREEMENT_CASE)
+    text = decks.frozen_deck(includes, frozen_cases, phases, noise_cases, AGREEMENT_CASE, nodesets)
     return run_deck(folder, "frozen", text)
 
 
@@ -175,9 +172,9 @@ def avt_coefficients():
     return values
 
 
-def offset_estimate(folder, includes, transistors, amplitude, phases):
+def offset_estimate(folder, includes, transistors, amplitude, phases, nodesets):
     sources = [source for source, *_ in transistors]
-    run = run_deck(folder, "offset", decks.offset_deck(includes, amplitude, phases, sources, OFFSET_STEP_V))
+    run = run_deck(folder, "offset", decks.offset_deck(includes, amplitude, phases, sources, OFFSET_STEP_V, nodesets))
     sensitivities = {source: [] for source in sources}
     for k in range(len(phases)):
         base = read_columns(run / f"offset_k{k}_base.txt", 2)[0][1]
@@ -201,8 +198,10 @@ def main():
     includes = [header, cells, frozen]
     phases = mixer.frozen_phases(PHASES)
 
-    transients = lo_transients(folder, includes)
-    run = frozen_runs(folder, includes, transients, phases)
+    rest = run_deck(folder, "rest", decks.operating_point_deck(includes))
+    nodesets = operating_point(read_printed(rest / "op.txt"))
+    transients = lo_transients(folder, includes, nodesets)
+    run = frozen_runs(folder, includes, transients, phases, nodesets)
     table = []
     gains = {}
     for name, f_rf, f_if, f_lo in cases():
@@ -226,7 +225,7 @@ def main():
     iip3, slope = two_tone(folder, includes)
     transistor_gain = whole_mixer_gain(folder, includes)
     offset = offset_estimate(folder, includes, transistors,
-                             transients[AGREEMENT_CASE]["gate_amplitude"], phases)
+                             transients[AGREEMENT_CASE]["gate_amplitude"], phases, nodesets)
 
     model_gain = gains[AGREEMENT_CASE]
     nf = {row["case"]: row["nf_dsb_db"] for row in table if "nf_dsb_db" in row}

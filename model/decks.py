@@ -15,7 +15,7 @@ def include_lines(includes):
     return [f".include {path}" for path in includes]
 
 
-def preamble(title, includes, mixer, rf_emf=0.0, f_rf=6e9, lo=True, f_lo=5.9e9):
+def preamble(title, includes, mixer, rf_emf=0.0, f_rf=6e9, lo=True, f_lo=5.9e9, nodesets=None):
     lo_sine = f"sin(0 {LO_EMF} {f_lo} 0 0 0)" if lo else ""
     lo_sine_n = f"sin(0 {LO_EMF} {f_lo} 0 0 180)" if lo else ""
     lines = [
@@ -44,7 +44,17 @@ def preamble(title, includes, mixer, rf_emf=0.0, f_rf=6e9, lo=True, f_lo=5.9e9):
         ]
     else:
         lines += ["xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix"]
+    if nodesets:
+        lines += ["* every node from the balanced operating point, so that each frozen state",
+                  "* converges without gmin or source stepping",
+                  *(f".nodeset v({node})={value:.6g}" for node, value in nodesets.items())]
     return lines
+
+
+def operating_point_deck(includes):
+    """The frozen mixer at rest, every node printed."""
+    lines = preamble("operating point at rest", includes, "frozen", lo=False)
+    return "\n".join(lines + control(["op", "print all > op.txt"]))
 
 
 def control(body):
@@ -66,23 +76,23 @@ ETA_SAVES = ["v(iccp)", "v(iccn)", "v(qsp)", "v(qsn)", "v(qifp)", "v(qifn)",
              "v(xdut.xcore.xquad_gp)", "v(xdut.xcore.xquad_gn)"]
 
 
-def eta_deck(includes, f_lo, rf_emf):
+def eta_deck(includes, f_lo, rf_emf, nodesets=None):
     """Periodic transient with the LO running and a small RF probe, IF loaded."""
     f_probe, window, step, count = probe_window(f_lo)
     lines = preamble(f"eta_q at LO {f_lo / 1e6:.0f} MHz", includes, "frozen",
-                     rf_emf=rf_emf, f_rf=f_lo + f_probe, f_lo=f_lo)
+                     rf_emf=rf_emf, f_rf=f_lo + f_probe, f_lo=f_lo, nodesets=nodesets)
     body = [f"save {' '.join(ETA_SAVES)}",
             f"tran {step:.6e} {SETTLE_S + window:.6e} {SETTLE_S - 10 * step:.6e} {step:.6e}",
             f"wrdata eta.txt {' '.join(ETA_SAVES)}"]
     return "\n".join(lines + control(body))
 
 
-def frozen_deck(includes, cases, phases, noise_cases, sweep_case):
+def frozen_deck(includes, cases, phases, noise_cases, sweep_case, nodesets=None):
     """Operating point, AC and noise at frozen LO phases.
 
     cases: (name, f_rf, f_if, f_lo, gate_amplitude); noise_cases: names of cases that also
     get the noise runs; sweep_case: the case whose IF impedance is also swept."""
-    lines = preamble("frozen LO phases", includes, "frozen", lo=False)
+    lines = preamble("frozen LO phases", includes, "frozen", lo=False, nodesets=nodesets)
     body = []
     for name, f_rf, f_if, f_lo, amplitude in cases:
         for k, phase in enumerate(phases):
@@ -111,9 +121,9 @@ def frozen_deck(includes, cases, phases, noise_cases, sweep_case):
     return "\n".join(lines + control(body))
 
 
-def offset_deck(includes, amplitude, phases, sources, step_v):
+def offset_deck(includes, amplitude, phases, sources, step_v, nodesets=None):
     """IF DC at frozen phases with each transistor's gate source stepped in turn."""
-    lines = preamble("offset sensitivities", includes, "frozen", lo=False)
+    lines = preamble("offset sensitivities", includes, "frozen", lo=False, nodesets=nodesets)
     body = []
     for k, phase in enumerate(phases):
         body += [f"alter vdh dc = {amplitude * math.cos(phase) / 2:.6e}", "op",

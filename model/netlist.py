@@ -94,6 +94,9 @@ def frozen_core(netlist_text):
             if gate in GATE_NETS and source in DRAIN_NETS and drain in SOURCE_NETS:
                 drain, source = source, drain
                 words[1], words[3] = words[3], words[1]
+                swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+                words[6:] = [swap.get(word.split("=")[0], word.split("=")[0]) + "=" + word.split("=", 1)[1]
+                             if "=" in word else word for word in words[6:]]
             if gate in GATE_NETS and drain in DRAIN_NETS and source in SOURCE_NETS:
                 found["switch"].append(drain + source)
                 words[1] = f"model_q{drain.lower()}"

@@ -8,8 +8,12 @@ import numpy as np
 
 from tools.measure import MeasureError, finite
 
+# A transient operating point stands in when gmin and source stepping fail, and may settle
+# in another state, so such a run fails too.
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|"
-                        r"no such vector|cannot open|can't find", re.IGNORECASE)
+                        r"no such vector|cannot open|can't find|stepping failed|transient op", re.IGNORECASE)
+NOISE_PART = re.compile(r"_(flicker|thermal|1overf|shot|id|idid|ididedge|igig|igs|igd|ibs|ibd|"
+                        r"rgate|rbulk|rdrain|rsource|rwell|rjund|rjuns)$|_[^_]* .*$")
 
 
 def run_deck(folder, name, text):
@@ -81,5 +85,13 @@ def device_noise(printed):
     if "onoise_spectrum" not in printed or "inoise_spectrum" not in printed or not names:
         raise MeasureError("the noise run wrote no spectrum or no device")
     wholes = set(names)
-    parts = {name for name in names if any(name.startswith(other + "_") for other in wholes if other != name)}
+    parts = {name for name in names if NOISE_PART.search(name) and any(
+        name.startswith(other + "_") for other in wholes if other != name)}
     return {name[len("onoise_"):]: printed[name] for name in names if name not in parts}
+
+
+def operating_point(printed):
+    """Node voltages from an operating point's printed vectors, without branch currents and
+    device-internal nodes."""
+    return {name: value for name, value in printed.items()
+            if "#" not in name and "(" not in name and not name.startswith("@")}

@@ -279,8 +279,6 @@ def test_device_noise_drops_the_kit_parts():
     assert device_noise(printed) == {"n.x1.nsg13_lv_nmos": 1.4e-9, "n.x2.nr1": 3.2e-10}
 
 
-@pytest.mark.xfail(strict=True, reason="device_noise takes a device whose name is another device's "
-                   "name and an underscore for a part of that device, and drops it")
 def test_device_noise_keeps_a_device_named_like_a_part():
     printed = {"inoise_spectrum": 1e-8, "onoise_spectrum": 2e-9, "onoise_r1": 1e-9, "onoise_r1_thermal": 1e-9,
                "onoise_r1_b": 1.5e-9, "onoise_r1_b_thermal": 1.5e-9}
@@ -380,8 +378,6 @@ def test_frozen_core_splits_feeds_and_probes_the_quad():
     assert transistors[9] == ("vvt9", "sg13_lv_nmos", pytest.approx(5e-7), pytest.approx(1e-6))
 
 
-@pytest.mark.xfail(strict=True, reason="frozen_core turns a source-first switch over without its ad, as, "
-                   "pd and ps, so the IF side of that switch gets the source junction")
 def test_frozen_core_keeps_junctions_on_their_nets():
     text, _ = netlist.frozen_core(CORE_TEXT)
     words = device_lines(text)["XM6"]
@@ -495,8 +491,6 @@ def test_ngspice_error_fails_the_run(tmp_path, monkeypatch, deck):
         run_deck(tmp_path, "broken", (CASES / deck).read_text())
 
 
-@pytest.mark.xfail(strict=True, reason="run_deck passes a run whose operating point failed gmin and "
-                   "source stepping, which ngspice replaces by a transient operating point")
 def test_failed_operating_point_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
