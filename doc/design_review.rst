@@ -10,7 +10,9 @@ Two runs give the figures, both at the five corners of the locked limits. "Schem
 ``signoff sim`` of every bench on the schematic netlists with estimated wire loads, made just
 before the core was drawn. "Extracted" is the same set of benches on the drawn core's
 extracted netlist (``make extract``), which is what ``signoff run signoff/khamix.toml``
-simulates. Another run is named where one is used.
+simulates. Another run is named where one is used. Both were made with the transconductor
+at 2.14 mA a side. The bias now sets 2.65 mA (noise figure note), and the model's figures
+below come from ``signoff sim`` of the model bench at the five corners at that current.
 
 .. list-table::
    :header-rows: 1
@@ -77,19 +79,31 @@ simulates. Another run is named where one is used.
      - Block decks cannot reach the LO states that the model needs.
      - blocks the model rows
      - The quad has two bias ports, VLOBP and VLOBN, joined in ``khamix_core``.
-     - ``cmfb`` uses them for its one-pair-on state. The model's self-tests come with the
-       model and are listed in ``signoff/pending``.
+     - ``cmfb`` uses them for its one-pair-on state. The model splits them in a copy of the
+       extracted core and freezes eight LO phases. Its steering runs from 3.9% to 96.1%
+       (ff_cold) and 4.6% to 95.4% (ss_hot), and its IF noise at the balanced phase reads
+       9.3 nV/rtHz against 10.3 nV/rtHz fully switched (tt). Its IIP3 is within 1 dB of
+       ``twotone`` at tt (-0.59 against -1.39 dBm), ss_cold and ff_cold, but 1.3 dB above at
+       ss_hot and 2.2 dB above at ss_hot_bcs, where the IM3 rises with a slope of 2.2 to 2.6
+       instead of 3 (see S1). This part of the test is missed.
    * - 9
      - The source node cannot follow the LO.
      - costs margin
      - The model will take switching and division from a periodic transient.
      - ``losses`` prints the share of the LO period with both switches of a pair under 5% of
-       the sink current: 0.2% to 9.0% on the revised schematic. The model comes later.
+       the sink current: 0.2% to 9.0% on the revised schematic. The model sets the periodic
+       transient's eta_q beside a quasi-static one from the frozen phases at 6072 MHz: 0.812
+       against 0.833 at tt and 0.765 against 0.820 at ss_hot, so the source node's lag costs
+       up to 0.6 dB at the slow, hot corners.
    * - 10
      - One quad state cannot stand for eta in the model.
      - blocks model_agreement
      - Frozen phases weighted by the switching function, or the periodic transient.
-     - With the model, listed in ``signoff/pending``.
+     - The model takes eta_q from the periodic transient and prints the division of both
+       states: 0.889 balanced and 0.904 switched at tt, 0.868 and 0.896 at ss_hot_bcs. With
+       the LO at 0.8 V differential on the gates, one switch fully on is the lower impedance,
+       so the states come out in the other order than the hand estimate, and 2 to 3% apart
+       rather than 1.45 dB. A model test swaps a stand-in quad's states and fails.
    * - 11
      - The start-up bench with the LO running is the longest run.
      - costs CI time
@@ -111,7 +125,10 @@ simulates. Another run is named where one is used.
      - ``twotone`` at every corner: -4.11 dBm worst on the schematic and -4.43 dBm extracted
        (ss_hot), so the case did not occur on transistors. In the first circuit a tt run at
        reltol 1e-5 and a 1 ps step gave +0.41 dBm against +0.42, so the IM3 bins stand clear
-       of numerical noise. Model not built yet.
+       of numerical noise. The model's IIP3 comes from the whole extracted mixer with the LO
+       running, the CMFB closed and the IF loaded, at -30, -25 and -20 dBm a tone, fitted for
+       a1 and a3: -4.12 dBm worst (ss_cold). At -35 dBm the IM3 bins also held window leakage
+       from the tones, about 72 dB under them, so that level was dropped.
    * - S2
      - CMFB margin was planned without the next stage's common-mode capacitance; 2 pF per
        side to ground could take it to about 25 degrees.
@@ -124,7 +141,8 @@ simulates. Another run is named where one is used.
      - The transconductor cannot reach 270 fF at 2.7 mA and keep the X headroom: at ss_cold the
        PMOS needs about 122 um and the gate side is about 306 fF.
      - blocks s11 or conversion_gain
-     - The PMOS is sized from the X rule first (105 um), the NMOS at 63 um, 2.14 mA per side.
+     - The PMOS is sized from the X rule first (105 um), the NMOS at 63 um, 2.14 mA per side,
+       later raised to 2.65 mA by the bias for the noise figure (noise figure note).
        The PMOS coupling MIM is kept whole, because a sweep gave 0.07 mS of gm_eff per fF of
        PMOS gate against 0.03 mS per fF for a wider NMOS. The gain comes back at the IF.
      - ``gm_ac`` at every corner, schematic: 248 to 272 fF at 8 GHz, gm_eff 22.7 to 27.6 mS at

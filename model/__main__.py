@@ -16,8 +16,7 @@ NOISE_IF_HZ = 100e6
 AGREEMENT_CASE = "rf6072_if100"
 PHASES = 8
 PROBE_EMF = 4.47e-3              # -40 dBm available, EMF per side
-TONE_EMFS = [14.14e-3, 25.1e-3, 44.7e-3]  # -30, -25 and -20 dBm available per tone; under -30 dBm
-                                          # the IM3 bins hold window leakage as well
+TONE_EMFS = [14.14e-3, 25.1e-3, 44.7e-3]  # -30, -25 and -20 dBm available per tone
 OFFSET_STEP_V = 1e-3
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
@@ -137,7 +136,7 @@ def two_tone(folder, includes):
         step = decks.STEP_S
         count = round(decks.TWO_TONE["window"] / step)
         out = mixer.resample(rows[:, 0], rows[:, 1], rows[-1][0] - decks.TWO_TONE["window"], step, count)
-        tones = {f: abs(mixer.tone(out, step, f)) for f in (120e6, 160e6, 200e6, 240e6)}
+        tones = {f: abs(mixer.windowed_tone(out, step, f)) for f in (120e6, 160e6, 200e6, 240e6)}
         fundamental, intermod = mixer.worst_tones(tones)
         fundamentals.append(fundamental)
         intermods.append(intermod)
@@ -219,7 +218,7 @@ def main():
         if name == AGREEMENT_CASE:
             agreement, noise_blocks, noise_states = factors, by_block, states
     write_table(folder / "model.csv", table)
-    write_if_sweep(folder / "if_sweep.csv", run, phases)
+    if_frequency, if_admittance = write_if_sweep(folder / "if_sweep.csv", run, phases)
     write_noise_blocks(folder / "noise_blocks.csv", noise_blocks)
 
     iip3, slope = two_tone(folder, includes)
@@ -250,6 +249,10 @@ def main():
     print(f"eta_quasi_static_6072 = {agreement['eta_quasi_static']:.4f}")
     print(f"if_noise_balanced_nv = {1e9 * math.sqrt(noise_states['balanced']):.3f}")
     print(f"if_noise_switched_nv = {1e9 * math.sqrt(noise_states['switched']):.3f}")
+    negative = [f for f, g in zip(if_frequency, if_admittance.real) if g < 0]
+    print(f"if_conductance_min_ms = {1e3 * min(if_admittance.real):.3f}")
+    if negative:
+        print(f"if_conductance_negative_from_mhz = {min(negative) / 1e6:.1f}")
 
 
 def write_table(path, rows):
@@ -276,10 +279,13 @@ def write_if_sweep(path, run, phases):
         y = 1 / (rows[:, 1] + 1j * rows[:, 2])
         admittances = y if admittances is None else admittances + y
         frequency = rows[:, 0]
-    z = 1 / (admittances / len(phases))
-    lines = ["# IF impedance per side with frozen LO phases averaged, written by the model bench",
-             "f_if_hz,z_if_ohm"] + [f"{f:.6g},{abs(v):.6g}" for f, v in zip(frequency, z)]
+    y = admittances / len(phases)
+    lines = ["# IF port per side with frozen LO phases averaged, written by the model bench",
+             "f_if_hz,z_if_ohm,g_if_ms,c_if_pf"] + [
+        f"{f:.6g},{abs(1 / v):.6g},{1e3 * v.real:.6g},{1e12 * v.imag / (2 * math.pi * f):.6g}"
+        for f, v in zip(frequency, y)]
     path.write_text("\n".join(lines) + "\n")
+    return frequency, y
 
 
 if __name__ == "__main__":

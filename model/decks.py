@@ -109,7 +109,7 @@ def frozen_deck(includes, cases, phases, noise_cases, sweep_case, nodesets=None)
                 f"wrdata if_{tag}.txt (v(ifp)-v(ifn))/2",
             ]
             if name == sweep_case:
-                body += ["ac dec 40 10e6 2e9", f"wrdata sweep_{tag}.txt (v(ifp)-v(ifn))/2"]
+                body += ["ac dec 40 10e6 10e9", f"wrdata sweep_{tag}.txt (v(ifp)-v(ifn))/2"]
             if name in noise_cases:
                 rf_points = [f_lo + f_if, f_lo - f_if, 3 * f_lo + f_if, 3 * f_lo - f_if]
                 for n, f in enumerate(rf_points):
@@ -135,7 +135,8 @@ def offset_deck(includes, amplitude, phases, sources, step_v, nodesets=None):
     return "\n".join(lines + control(body))
 
 
-TWO_TONE = {"f1": 6080e6, "f2": 6120e6, "f_lo": 5920e6, "settle": 30e-9, "window": 25e-9}
+# A record of two common periods, so that a Hann window keeps the IM3 bins two bins from the tones
+TWO_TONE = {"f1": 6080e6, "f2": 6120e6, "f_lo": 5920e6, "settle": 30e-9, "window": 50e-9}
 
 
 def two_tone_deck(includes, amplitude):

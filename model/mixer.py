@@ -39,6 +39,14 @@ def tone(samples, step, frequency):
     return 2 * np.sum(samples * phase) / count
 
 
+def windowed_tone(samples, step, frequency):
+    """Complex amplitude of one tone through a Hann window over whole periods of the record.
+    Tones two or more bins away leak nothing into it, and a slow drift little."""
+    samples = np.asarray(samples, dtype=float)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(samples)) / len(samples))
+    return tone(samples * window, step, frequency) / np.mean(window)
+
+
 def resample(time, values, start, step, count):
     """Values interpolated onto start + k step, k < count, inside the simulated span."""
     time = np.asarray(time, dtype=float)

@@ -46,6 +46,16 @@ def test_tone_of_a_part_period_fails():
         mixer.tone(np.ones(12400), step, 160e6)
 
 
+def test_windowed_tone_sees_through_a_drift_and_a_near_tone():
+    step, count = 1e-12, 50000
+    time = np.arange(count) * step
+    drift = 1e-3 * time / (count * step)
+    wave = np.cos(2 * np.pi * 160e6 * time) + 1e-3 * np.sin(2 * np.pi * 120e6 * time) + drift
+    assert abs(mixer.windowed_tone(wave, step, 120e6)) == pytest.approx(1e-3, rel=1e-3)
+    assert abs(mixer.windowed_tone(wave, step, 160e6)) == pytest.approx(1.0, rel=1e-6)
+    assert abs(mixer.tone(wave, step, 120e6)) > 1.01e-3
+
+
 def test_resample_of_uneven_steps_keeps_the_tone():
     # Alternate 0.3 and 0.7 ps, as a variable-step transient writes its points.
     time = np.cumsum(np.tile([0.3e-12, 0.7e-12], 6000))
