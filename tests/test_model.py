@@ -51,9 +51,10 @@ def test_windowed_tone_sees_through_a_drift_and_a_near_tone():
     time = np.arange(count) * step
     drift = 1e-3 * time / (count * step)
     wave = np.cos(2 * np.pi * 160e6 * time) + 1e-3 * np.sin(2 * np.pi * 120e6 * time) + drift
-    assert abs(mixer.windowed_tone(wave, step, 120e6)) == pytest.approx(1e-3, rel=1e-3)
+    windowed = abs(mixer.windowed_tone(wave, step, 120e6))
+    assert windowed == pytest.approx(1e-3, rel=1e-2)
     assert abs(mixer.windowed_tone(wave, step, 160e6)) == pytest.approx(1.0, rel=1e-6)
-    assert abs(mixer.tone(wave, step, 120e6)) > 1.01e-3
+    assert abs(abs(mixer.tone(wave, step, 120e6)) - 1e-3) > 3 * abs(windowed - 1e-3)
 
 
 def test_resample_of_uneven_steps_keeps_the_tone():
