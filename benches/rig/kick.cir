@@ -15,9 +15,11 @@ rlon lon 0 50
 xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix
 
 * NEXT STAGE AT 70% OF ITS CAPACITANCE, floating or grounded
-cfloat ifp ifn {0.7p*(1-form)+1a}
-cgndp ifp 0 {1.4p*form+1a}
-cgndn ifn 0 {1.4p*form+1a}
+* cnext is the floating form's value; the datasheet's smallest load comes from runs with less
+.param cnext=0.7p
+cfloat ifp ifn {cnext*(1-form)+1a}
+cgndp ifp 0 {2*cnext*form+1a}
+cgndn ifn 0 {2*cnext*form+1a}
 rif ifp ifn 2k
 
 * KICK
