@@ -56,7 +56,7 @@ render: layout
 
 # datasheet plots under doc from the model, conversion and sparam benches at every corner
 plots: extract
-	$(SIGNOFF) sim $(CONFIG) model conversion sparam --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold -j 2 --out build/signoff/plots
+	$(SIGNOFF) sim $(CONFIG) model conversion sparam --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold -j 5 --out build/signoff/plots
 	$(PYTHON) doc/plots.py build/signoff/plots doc
 
 clean:

@@ -160,30 +160,55 @@ def whole_mixer_gain(folder, includes):
     return mixer.db20(abs(mixer.tone(v_if, step, f_if)) / abs(mixer.tone(v_rf, rf_step, f_rf)))
 
 
-def avt_coefficients():
+def mismatch_coefficients():
+    """The kit's one-sigma mismatch parameters of the 1.2 V devices, by model and name."""
     text = Path(os.environ["PDK_ROOT"], MISMATCH_LIB).read_text()
     values = {}
     for kind in ("nmos", "pmos"):
-        words = [line.split() for line in text.split("\n") if f"sg13g2_lv_{kind}_delvto_mm" in line]
-        if len(words) != 1 or words[0][-2] != "=":
-            raise MeasureError(f"no threshold mismatch coefficient for lv {kind} in the kit")
-        values[f"sg13_lv_{kind}"] = float(words[0][-1])
+        for name in ("delvto", "factuo", "dw", "dl"):
+            words = [line.split() for line in text.split("\n") if f"sg13g2_lv_{kind}_{name}_mm " in line]
+            if len(words) != 1 or words[0][-2] != "=":
+                raise MeasureError(f"no {name} mismatch coefficient for lv {kind} in the kit")
+            values.setdefault(f"sg13_lv_{kind}", {})[name] = float(words[0][-1])
     return values
 
 
+def mismatch_steps(transistors, coefficients):
+    """One-sigma steps of every transistor's threshold (its gate source), length, width and
+    mobility factor, as (name, sigma, apply, undo)."""
+    steps = []
+    for source, model, width, length, instance in transistors:
+        kit = coefficients[model]
+        device = f"@n.xdut.xcore.{instance}.n{model}"
+        mobility = mixer.pelgrom_sigma(kit["factuo"], width, length)
+        steps += [
+            (f"{instance}_vt", mixer.pelgrom_sigma(kit["delvto"], width, length),
+             f"alter @v.xdut.xcore.{source}[dc] = {mixer.pelgrom_sigma(kit['delvto'], width, length):.6e}",
+             f"alter @v.xdut.xcore.{source}[dc] = 0"),
+            (f"{instance}_l", kit["dl"], f"alter {device}[l] = {length + kit['dl']:.6e}",
+             f"alter {device}[l] = {length:.6e}"),
+            (f"{instance}_w", kit["dw"], f"alter {device}[w] = {width + kit['dw']:.6e}",
+             f"alter {device}[w] = {width:.6e}"),
+            (f"{instance}_mobility", mobility, f"alter {device}[factuo] = {1 + mobility:.6e}",
+             f"alter {device}[factuo] = 1"),
+        ]
+    return steps
+
+
 def offset_estimate(folder, includes, transistors, amplitude, phases, nodesets):
-    sources = [source for source, *_ in transistors]
-    run = run_deck(folder, "offset", decks.offset_deck(includes, amplitude, phases, sources, OFFSET_STEP_V, nodesets))
-    sensitivities = {source: [] for source in sources}
+    """One sigma of the IF offset: the root sum of each device's threshold, length, width and
+    mobility sigma times the IF's sensitivity to it, averaged over the frozen phases."""
+    steps = mismatch_steps(transistors, mismatch_coefficients())
+    text = decks.offset_deck(includes, amplitude, phases, [(name, apply, undo) for name, _, apply, undo in steps],
+                             nodesets)
+    run = run_deck(folder, "offset", text)
+    shifts = {name: [] for name, *_ in steps}
     for k in range(len(phases)):
         base = read_columns(run / f"offset_k{k}_base.txt", 2)[0][1]
-        for source in sources:
-            stepped = read_columns(run / f"offset_k{k}_{source}.txt", 2)[0][1]
-            sensitivities[source].append((stepped - base) / OFFSET_STEP_V)
-    avt = avt_coefficients()
-    sigmas = [mixer.pelgrom_sigma(avt[model], w, l) for _, model, w, l in transistors]
-    mean_sensitivity = [mixer.time_average(sensitivities[source]) for source in sources]
-    return mixer.offset_sigma(mean_sensitivity, sigmas)
+        for name in shifts:
+            shifts[name].append(read_columns(run / f"offset_k{k}_{name}.txt", 2)[0][1] - base)
+    sensitivities = [mixer.time_average(shifts[name]) / sigma for name, sigma, *_ in steps]
+    return mixer.offset_sigma(sensitivities, [sigma for _, sigma, *_ in steps])
 
 
 def main():

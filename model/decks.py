@@ -121,17 +121,16 @@ def frozen_deck(includes, cases, phases, noise_cases, sweep_case, nodesets=None)
     return "\n".join(lines + control(body))
 
 
-def offset_deck(includes, amplitude, phases, sources, step_v, nodesets=None):
-    """IF DC at frozen phases with each transistor's gate source stepped in turn."""
+def offset_deck(includes, amplitude, phases, steps, nodesets=None):
+    """IF DC at frozen phases with each mismatch step applied in turn; steps are (name, the
+    alter that applies it, the alter that takes it back)."""
     lines = preamble("offset sensitivities", includes, "frozen", lo=False, nodesets=nodesets)
     body = []
     for k, phase in enumerate(phases):
         body += [f"alter vdh dc = {amplitude * math.cos(phase) / 2:.6e}", "op",
-                 f"let base = v(ifp)-v(ifn)", f"wrdata offset_k{k}_base.txt base", "destroy all"]
-        for source in sources:
-            body += [f"alter @v.xdut.xcore.{source}[dc] = {step_v}", "op",
-                     f"wrdata offset_k{k}_{source}.txt v(ifp)-v(ifn)",
-                     f"alter @v.xdut.xcore.{source}[dc] = 0", "destroy all"]
+                 "let base = v(ifp)-v(ifn)", f"wrdata offset_k{k}_base.txt base", "destroy all"]
+        for name, apply, undo in steps:
+            body += [apply, "op", f"wrdata offset_k{k}_{name}.txt v(ifp)-v(ifn)", undo, "destroy all"]
     return "\n".join(lines + control(body))
 
 

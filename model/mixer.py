@@ -169,9 +169,9 @@ def noise_figure_dsb(if_gain, rf_transfer, rf_added, if_added, harmonic_weight=1
     return 10 * math.log10(total / wanted)
 
 
-def pelgrom_sigma(coefficient_v_um, width_m, length_m):
-    """Threshold mismatch of one device, coefficient over the root of its area in um^2."""
-    return coefficient_v_um / math.sqrt(width_m * length_m * 1e12)
+def pelgrom_sigma(coefficient_um, width_m, length_m):
+    """Mismatch of one device, the kit's coefficient over the root of its area in um^2."""
+    return coefficient_um / math.sqrt(width_m * length_m * 1e12)
 
 
 def offset_sigma(sensitivities, sigmas):

@@ -68,7 +68,7 @@ def device_nets(line, count):
 
 def frozen_core(netlist_text):
     """khamix_core with split quad gate feeds, current probes and gate sources, and the list
-    of its transistors as (gate source, model, width, length)."""
+    of its transistors as (gate source, model, width, length, instance)."""
     header, body = subcircuit(netlist_text, CORE)
     ports = header[2:]
     if "VLOB" not in ports or any(port in ports for port in ["VLOBP", "VLOBN"] + PROBE_PORTS):
@@ -105,7 +105,8 @@ def frozen_core(netlist_text):
             words[2] = f"model_vt{index}"
             out.append(f"vvt{index} {gate} model_vt{index} 0")
             values = parameters(words[6:])
-            transistors.append((f"vvt{index}", words[5], spice_number(values["w"]), spice_number(values["l"])))
+            transistors.append((f"vvt{index}", words[5], spice_number(values["w"]), spice_number(values["l"]),
+                                words[0].lower()))
         out.append(" ".join(words))
     if sorted(found["feed"]) != ["xquad_gn", "xquad_gp"]:
         raise MeasureError(f"quad gate feeds from VLOB not found once each: {found['feed']}")

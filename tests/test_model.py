@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from model import decks, mixer, netlist
-from model.__main__ import MISMATCH_LIB, avt_coefficients, frozen_factors, noise_estimate, switching_factors
+from model.__main__ import (MISMATCH_LIB, frozen_factors, mismatch_coefficients, mismatch_steps, noise_estimate,
+                            switching_factors)
 from model.ngspice import device_noise, read_columns, read_complex_point, read_printed, run_deck
 from tools.measure import MeasureError
 
@@ -380,13 +381,14 @@ def test_frozen_core_splits_feeds_and_probes_the_quad():
              "XM6": "xquad_gp", "XM7": "VBQ", "XM8": "vcmp", "XM9": "IFN", "XM10": "VREF"}
     sources = [name for name in lines if name.startswith("vvt")]
     assert len(sources) == len(transistors) == len(gates)
-    for source, model, width, length in transistors:
+    for source, model, width, length, instance in transistors:
         device = next(name for name, words in lines.items() if name.startswith("XM") and
                       words[2] == f"model_vt{source[3:]}")
         assert lines[source][1:] == [gates[device], f"model_vt{source[3:]}", "0"]
-    assert transistors[0] == ("vvt0", "sg13_lv_nmos", pytest.approx(6.3e-5), pytest.approx(0.13e-6))
-    assert transistors[1] == ("vvt1", "sg13_lv_pmos", pytest.approx(1.05e-4), pytest.approx(0.13e-6))
-    assert transistors[9] == ("vvt9", "sg13_lv_nmos", pytest.approx(5e-7), pytest.approx(1e-6))
+        assert device.lower() == instance
+    assert transistors[0] == ("vvt0", "sg13_lv_nmos", pytest.approx(6.3e-5), pytest.approx(0.13e-6), "xm1")
+    assert transistors[1] == ("vvt1", "sg13_lv_pmos", pytest.approx(1.05e-4), pytest.approx(0.13e-6), "xm2")
+    assert transistors[9] == ("vvt9", "sg13_lv_nmos", pytest.approx(5e-7), pytest.approx(1e-6), "xm10")
 
 
 def test_frozen_core_keeps_junctions_on_their_nets():
@@ -442,16 +444,35 @@ def test_offset_without_one_sensitivity_a_device_fails(sensitivities, sigmas):
         mixer.offset_sigma(sensitivities, sigmas)
 
 
-def test_threshold_coefficients_from_a_stand_in_kit(tmp_path, monkeypatch):
+def test_mismatch_coefficients_from_a_stand_in_kit(tmp_path, monkeypatch):
     library = tmp_path / MISMATCH_LIB
     library.parent.mkdir(parents=True)
-    library.write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_nmos_factuo_mm  = 0.005\n"
-                       ".param sg13g2_lv_pmos_delvto_mm  = 0.0022\n")
+    lines = [f".param sg13g2_lv_{kind}_{name}_mm  = {value}" for kind, values in
+             (("nmos", (0.0039, 0.005, 4e-9, 2e-9)), ("pmos", (0.0022, 0.0033, 5e-9, 3e-9)))
+             for name, value in zip(("delvto", "factuo", "dw", "dl"), values)]
+    library.write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert avt_coefficients() == {"sg13_lv_nmos": 0.0039, "sg13_lv_pmos": 0.0022}
-    library.write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    found = mismatch_coefficients()
+    assert found["sg13_lv_nmos"] == {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9}
+    assert found["sg13_lv_pmos"] == {"delvto": 0.0022, "factuo": 0.0033, "dw": 5e-9, "dl": 3e-9}
+    library.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(MeasureError):
-        avt_coefficients()
+        mismatch_coefficients()
+
+
+def test_mismatch_steps_are_one_sigma_of_each_parameter():
+    coefficients = {"sg13_lv_nmos": {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9},
+                    "sg13_lv_pmos": {"delvto": 0.0022, "factuo": 0.0033, "dw": 4e-9, "dl": 2e-9}}
+    steps = mismatch_steps([("vvt3", "sg13_lv_pmos", 10e-6, 1e-6, "xm7")], coefficients)
+    by_name = {name: (sigma, apply, undo) for name, sigma, apply, undo in steps}
+    assert sorted(by_name) == ["xm7_l", "xm7_mobility", "xm7_vt", "xm7_w"]
+    assert by_name["xm7_vt"][0] == pytest.approx(0.0022 / math.sqrt(10))
+    assert by_name["xm7_vt"][1] == f"alter @v.xdut.xcore.vvt3[dc] = {0.0022 / math.sqrt(10):.6e}"
+    assert by_name["xm7_vt"][2] == "alter @v.xdut.xcore.vvt3[dc] = 0"
+    assert by_name["xm7_l"][0] == 2e-9
+    assert by_name["xm7_l"][1] == "alter @n.xdut.xcore.xm7.nsg13_lv_pmos[l] = 1.002000e-06"
+    assert by_name["xm7_l"][2] == "alter @n.xdut.xcore.xm7.nsg13_lv_pmos[l] = 1.000000e-06"
+    assert by_name["xm7_mobility"][1].endswith(f"[factuo] = {1 + 0.0033 / math.sqrt(10):.6e}")
 
 
 # SIMULATOR OUTPUT
