@@ -3,7 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from model import decks, mixer, netlist
 from model.ngspice import (device_noise, operating_point, read_columns, read_complex_point, read_printed,
@@ -17,7 +16,6 @@ AGREEMENT_CASE = "rf6072_if100"
 PHASES = 8
 PROBE_EMF = 4.47e-3              # -40 dBm available, EMF per side
 TONE_EMFS = [14.14e-3, 25.1e-3, 44.7e-3]  # -30, -25 and -20 dBm available per tone
-OFFSET_STEP_V = 1e-3
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
 

@@ -101,12 +101,12 @@ def frozen_deck(includes, cases, phases, noise_cases, sweep_case, nodesets=None)
             tag = f"{name}_k{k}"
             body += [
                 f"alter vdh dc = {amplitude * math.cos(phase) / 2:.6e}",
-                f"alter @vrf[acmag] = 1",
-                f"alter @itest[acmag] = 0",
+                "alter @vrf[acmag] = 1",
+                "alter @itest[acmag] = 0",
                 f"ac lin 1 {f_rf} {f_rf}",
                 f"wrdata rf_{tag}.txt v(rfp)-v(rfn) v(iccp)-v(iccn) v(qsp)-v(qsn) v(qifp)-v(qifn)",
-                f"alter @vrf[acmag] = 0",
-                f"alter @itest[acmag] = 1",
+                "alter @vrf[acmag] = 0",
+                "alter @itest[acmag] = 1",
                 f"ac lin 1 {f_if} {f_if}",
                 f"wrdata if_{tag}.txt (v(ifp)-v(ifn))/2",
             ]

@@ -90,7 +90,7 @@ notes under `doc/failures/`.
   SIGNOFF PASS is signed off.
 - ngspice 45, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. The PCell script runs
   under `$PYTHON_EXE`, which has KLayout's Python module.
-- Python 3 with NumPy, gdstk and pytest.
+- Python 3 with NumPy, gdstk, matplotlib and pytest.
 
 ## Use
 
@@ -113,6 +113,7 @@ netlist.
 | `make render` | `doc/khamix_core.png` from the drawn core |
 | `make blocks` | the block decks under `benches/blocks/` at tt, in plain ngspice |
 | `make crossings` | the benches at the three corner crossings that CI leaves out |
+| `make plots` | the model, conversion and sparam benches at the five corners, and the datasheet's plots from them |
 
 `make losses` gives the loss chain on the schematic netlists, because it reads devices by name
 and an extracted core renumbers them.
@@ -125,7 +126,8 @@ and an extracted core renumbers them.
 | `benches/` | one deck for each bench that the limits and the project rows name, the core's deck, the loss-chain deck and the crossing script |
 | `benches/blocks/` | block decks and the device characterisation |
 | `layout/` | the drawing script, the PCell script, the renderer and the finger merge |
+| `model/` | the Python model, a command bench of signoff |
 | `tools/` | post-processors for the two-tone, loop-gain and start-up benches |
 | `tests/` | the tests of every measurement, their stand-in cases, and the planted faults |
 | `signoff/` | the two configurations, the locked limits and the open items |
-| `doc/` | the design review, the loss chain, the crossings, the extraction and the failure notes |
+| `doc/` | the datasheet and its plot script, the model, the design review, the loss chain, the crossings, the extraction and the failure notes |
