@@ -1,7 +1,7 @@
 .subckt khamix_gm RFP RFN SP SN VBN VDD VSS
 
 * P SIDE
-xmnp XP GNP VSS VSS sg13_lv_nmos w=63u l=0.13u ng=21  ; 21 copies of the 3 um reference finger, 2.1 mA at 33 uA/um for fT
+xmnp XP GNP VSS VSS sg13_lv_nmos w=63u l=0.13u ng=21  ; 25.2 times the 2.5 um reference, 2.65 mA at 42 uA/um for fT
 xmpp XP GPP VDD VDD sg13_lv_pmos w=105u l=0.13u ng=21 ; wide enough that X stays 0.1 V over the NMOS Vdsat at ss_cold
 xcgnp GNP RFP cap_cmim w=30u l=30u                    ; 1.35 pF, 0.92 of the pin reaches the gate
 xcgpp GPP RFP cap_cmim w=30u l=30u                    ; 1.35 pF, 0.89 of the pin reaches the gate
