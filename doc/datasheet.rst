@@ -6,10 +6,10 @@ ultra-wideband receiver, on IHP SG13G2 with its 1.2 V devices only. It converts 
 centres from 3432 to 7656 MHz to an IF of up to 264 MHz with a low-side LO, and it drives a
 next stage of 1 pF and 2 kohm differential directly.
 
-- Conversion gain of 9 dB or more at every corner and band, 11.5 dB typical at 6072 MHz
+- Conversion gain of 9 dB or more at every corner and band, 12.4 dB typical at 6072 MHz
 - IF flat within 1 dB from 100 to 264 MHz
 - Input matched to 100 ohm differential, S11 under -8 dB from 3.1 to 8 GHz
-- IIP3 of 0 dBm typical
+- IIP3 near 0 dBm typical
 - 11 mW from 1.2 V with the LO applied
 - No inductors: the core is 323 by 153 um
 
@@ -72,28 +72,159 @@ LO drive                        0.447 V peak EMF a side from 50 ohm, sine, the t
                                 180 degrees apart, low side (f_LO = f_RF - f_IF); the gates
                                 are not terminated
 IF load                         1 pF and 2 kohm differential
-Smallest IF load capacitance    0.7 pF differential, or 1.4 pF from each side to ground
+Smallest IF load capacitance    none: stable with the 2 kohm alone
 ==============================  ===============================================================
 
-The nic is checked for stability with the next stage at 70% of its capacitance. A differential
-current kick at the IF decays at every corner and at the three crossings of fast devices, low
-supply, heat and passive corners (``kick``). A next stage with less capacitance than that is
-not covered. The IF port's net conductance per side, next stage included, turns negative above
-about XXX GHz and reaches XXX mS (model, tt, frozen LO phases averaged). A next stage that
-adds no conductance of its own at those frequencies keeps the port stable, because the net
-capacitance stays positive there.
+The nic's stability is held by a differential current kick at the IF, which must decay. The
+sign-off row runs it with the next stage at 70% of its capacitance, at every corner, and it
+was run once with no next-stage capacitance at all, the 2 kohm kept (``signoff sim
+signoff/khamix.toml kick --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold --at cnext=1f``). From
+10 to 15 ns after the kick the ring is 6e-9 to 1.3e-8 of its first peak at every corner, so
+the nic needs no load capacitance. The IF port's net conductance per side, next stage included, stays
+positive up to 10 GHz at every corner but ff_cold, where the nic is strongest: there it turns
+negative above 2.66 GHz and reaches -0.066 mS (model, frozen LO phases averaged). The port
+stays stable there because its net capacitance stays positive, so a next stage must not add
+negative conductance of its own at those frequencies.
 
 Electrical characteristics
 --------------------------
 
 The conditions above apply, and every row of the specification is listed. Worst is the worst
-over the five corners of the locked limits, with its corner. Typical is tt (1.2 V, 27 C). The
-source says whether the figure is a transistor simulation of the extracted core (the drawn
-core's extracted netlist with the bias block and termination as schematic) or the Python
-model, which runs its own block decks on that same netlist. Every figure comes from one run,
-XXX.
+over the five corners of the locked limits, with its corner, and typical is tt (1.2 V, 27 C).
+The source is the extracted core simulated as transistors (the drawn core's extracted netlist,
+with the bias block and the termination as schematic), the CMFB bench's mixer built from the
+schematic blocks, or the Python model, which runs its own block decks on the extracted core.
+Every figure comes from the sign-off run that ``make check`` makes (``signoff run
+signoff/khamix.toml``).
 
-XXX TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 20 10 14
+
+   * - Parameter (row)
+     - Conditions
+     - Limit
+     - Worst
+     - Typical
+     - Source
+   * - Conversion gain (function_tt)
+     - 6072 MHz, IF 100 MHz, tt only
+     - >= 7 dB
+     - 12.45 dB (tt)
+     - 12.45 dB
+     - extracted
+   * - Conversion gain (conversion_gain)
+     - 3432, 6072 and 7656 MHz, IF 100 MHz
+     - >= 7 dB
+     - 10.03 dB (ss_hot_bcs, 7656 MHz)
+     - 11.91 dB
+     - extracted
+   * - IF flatness (if_flatness)
+     - gain at IF 264 less IF 100 MHz, same three bands
+     - within 1 dB
+     - -0.59 dB (ss_hot_bcs, 3432 MHz)
+     - -0.33 dB
+     - extracted
+   * - IIP3 (iip3_model)
+     - tones 6080 and 6120 MHz, LO 5920 MHz
+     - >= -14 dBm
+     - -3.36 dBm (ss_cold)
+     - +0.47 dBm
+     - model
+   * - IIP3, transient two-tone (iip3_tt)
+     - as above, -30 dBm a tone, tt only
+     - >= -14 dBm
+     - -1.39 dBm (tt)
+     - -1.39 dBm
+     - extracted
+   * - Input match (s11)
+     - 3.1 to 8 GHz, balanced quad bias
+     - <= -8 dB
+     - -10.89 dB (ff_cold)
+     - -11.18 dB
+     - extracted
+   * - Input match, stretch (s11_stretch)
+     - as above
+     - <= -10 dB
+     - -10.89 dB (ff_cold), met
+     - -11.18 dB
+     - extracted
+   * - CMFB phase margin (cmfb_phase_margin)
+     - both quad states, next stage floating or grounded
+     - >= 55 deg
+     - 82.7 deg (ff_cold)
+     - 83.7 deg
+     - schematic blocks
+   * - IF offset (if_offset)
+     - LO applied, 3 sigma of 30 mismatch samples
+     - within 30 mV
+     - 13.05 mV (ff_cold)
+     - 12.38 mV
+     - extracted
+   * - DSB noise figure (nf_dsb)
+     - 6072 MHz, IF 100 MHz
+     - <= 14 dB
+     - 13.51 dB (ss_hot_bcs)
+     - 11.68 dB
+     - model
+   * - DSB noise figure, stretch (nf_dsb_stretch)
+     - as above
+     - <= 12 dB
+     - 13.51 dB (ss_hot_bcs), missed at ss_hot and ss_hot_bcs
+     - 11.68 dB
+     - model
+   * - Power (power)
+     - 1.2 V, LO applied, IREF included, tt only
+     - <= 12 mW
+     - 10.97 mW (tt)
+     - 10.97 mW
+     - extracted
+   * - Start-up (startup)
+     - supply at 90% to IF common mode and bias settled
+     - <= 1000 ns
+     - 486 ns (ss_cold)
+     - 329 ns
+     - extracted
+   * - Model agreement (model_agreement)
+     - model less transistors, 6072 MHz, IF 100 MHz
+     - within 1 dB
+     - -0.27 dB (ss_hot)
+     - -0.16 dB
+     - model and extracted
+
+The project holds four more characteristics under rows of its own, in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 25 20
+
+   * - Characteristic (row)
+     - Limit
+     - Worst
+     - Typical
+   * - IIP3 of the two-tone at every corner (iip3_every_corner)
+     - >= -14 dBm
+     - -4.89 dBm (ss_hot)
+     - -1.39 dBm
+   * - Gate-side conductance, 0.1 to 20 GHz (gate_conductance)
+     - >= -5 mS
+     - 0.56 mS (ss_cold)
+     - 0.67 mS
+   * - Kick decay ratio, next stage at 70% (nic_stability)
+     - <= 0.5
+     - 1.5e-7 (ss_cold)
+     - 1.7e-8
+   * - Bias loop overshoot after a 5% IREF step (bias_loop_overshoot)
+     - <= 15%
+     - 8.3% (ff_cold)
+     - under 0.001%
+
+Power at ff_cold (1.32 V, -40 C) is 12.28 mW, outside the row, which states 1.2 V. Over the
+nine band centres the model gives 9.07 dB of gain at worst (ss_hot_bcs, 7656 MHz, IF 264 MHz)
+and a noise figure of up to 14.01 dB (ss_hot_bcs, 7656 MHz), which the specification does not
+bound there. Its offset estimate, 9.0 to 12.9 mV at 3 sigma, is within 3.2 mV of the
+mismatch samples at every corner. The model's IIP3 reads 0.5 to 5 dB above the transient two-tone, which holds the
+leakage of a slow drift in its one rectangular period (model note).
 
 Gain
 ----
@@ -126,7 +257,7 @@ model runs ``.noise`` at eight frozen LO phases over half a period, with the qua
 split to hold each phase. The termination and the transconductor count at the RF and image
 frequencies and, at a ninth of the power, at the third LO harmonic. Every other block counts at
 the IF, averaged over the phases. At tt, 6072 MHz, the load's PMOS sources give the most noise
-(XXX times the source's own), then the transconductor (XXX) and the quad sinks (XXX). Made by
+(6.5 times the source's own), then the transconductor (3.3) and the quad sinks (1.9). Made by
 ``make plots``.
 
 Layout

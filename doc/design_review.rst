@@ -146,7 +146,9 @@ below come from ``signoff sim`` of the model bench at the five corners at that c
        The PMOS coupling MIM is kept whole, because a sweep gave 0.07 mS of gm_eff per fF of
        PMOS gate against 0.03 mS per fF for a wider NMOS. The gain comes back at the IF.
      - ``gm_ac`` at every corner, schematic: 248 to 272 fF at 8 GHz, gm_eff 22.7 to 27.6 mS at
-       7656 MHz, X 0.143 V over the NMOS Vdsat at ss_cold. ``sparam`` as in finding 1.
+       7656 MHz, X 0.143 V over the NMOS Vdsat at ss_cold. At 2.65 mA (``signoff sim`` of
+       ``gm_ac``, the drawn blocks' schematic without wire loads): 236 to 261 fF, gm_eff 26.1 to
+       32.3 mS, X 0.100 V over the Vdsat at ss_cold. ``sparam`` as in finding 1.
    * - 14
      - The IF pole left out the pair's own capacitance, so with a large low-density pair it
        falls to 400 MHz.
