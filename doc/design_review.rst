@@ -12,7 +12,7 @@ before the core was drawn. "Extracted" is the same set of benches on the drawn c
 extracted netlist (``make extract``), which is what ``signoff run signoff/khamix.toml``
 simulates. Another run is named where one is used. Both were made with the transconductor
 at 2.14 mA a side. The bias now sets 2.65 mA (noise figure note), and the model's figures
-below come from ``signoff sim`` of the model bench at the five corners at that current.
+below come from the model bench at the five corners at that current, run by ``make plots``.
 
 .. list-table::
    :header-rows: 1
@@ -83,18 +83,20 @@ below come from ``signoff sim`` of the model bench at the five corners at that c
        extracted core and freezes eight LO phases. Its steering runs from 3.9% to 96.1%
        (ff_cold) and 4.6% to 95.4% (ss_hot), and its IF noise at the balanced phase reads
        9.3 nV/rtHz against 10.3 nV/rtHz fully switched (tt). Its IIP3 is within 1 dB of
-       ``twotone`` at tt (-0.59 against -1.39 dBm), ss_cold and ff_cold, but 1.3 dB above at
-       ss_hot and 2.2 dB above at ss_hot_bcs, where the IM3 rises with a slope of 2.2 to 2.6
-       instead of 3 (see S1). This part of the test is missed.
+       ``twotone`` only at ff_cold (1.76 against 1.28 dBm), and 1.1 to 5.0 dB above it at the
+       other corners (ss_hot_bcs: 0.71 against -4.27 dBm). The model's IM3 rises with a slope
+       of 2.98 to 3.21, while the bench's one rectangular period also holds the leakage of a
+       slow drift in its IM3 bins (see S1). This part of the test is missed. Both meet the
+       -14 dBm row with 9 dB or more to spare.
    * - 9
      - The source node cannot follow the LO.
      - costs margin
      - The model will take switching and division from a periodic transient.
      - ``losses`` prints the share of the LO period with both switches of a pair under 5% of
        the sink current: 0.2% to 9.0% on the revised schematic. The model sets the periodic
-       transient's eta_q beside a quasi-static one from the frozen phases at 6072 MHz: 0.812
-       against 0.833 at tt and 0.765 against 0.820 at ss_hot, so the source node's lag costs
-       up to 0.6 dB at the slow, hot corners.
+       transient's eta_q beside a quasi-static one from the frozen phases at 6072 MHz: 0.817
+       against 0.833 at tt and 0.778 against 0.820 at ss_hot, so the source node's lag costs
+       up to 0.5 dB at the slow, hot corners.
    * - 10
      - One quad state cannot stand for eta in the model.
      - blocks model_agreement
@@ -126,9 +128,11 @@ below come from ``signoff sim`` of the model bench at the five corners at that c
        (ss_hot), so the case did not occur on transistors. In the first circuit a tt run at
        reltol 1e-5 and a 1 ps step gave +0.41 dBm against +0.42, so the IM3 bins stand clear
        of numerical noise. The model's IIP3 comes from the whole extracted mixer with the LO
-       running, the CMFB closed and the IF loaded, at -30, -25 and -20 dBm a tone, fitted for
-       a1 and a3: -4.12 dBm worst (ss_cold). At -35 dBm the IM3 bins also held window leakage
-       from the tones, about 72 dB under them, so that level was dropped.
+       running, the CMFB closed and the IF loaded, at -30, -25 and -20 dBm a tone, each read
+       over two 25 ns periods through a Hann window and fitted for a1 and a3: -3.36 dBm worst
+       (ss_cold). Read as the bench reads it, one rectangular period after 55 ns, the IM3 at
+       ss_hot_bcs and -30 dBm came out 50% higher than through the window, from the leakage
+       of a slow drift, so ``twotone`` reads low at the hot corners.
    * - S2
      - CMFB margin was planned without the next stage's common-mode capacitance; 2 pF per
        side to ground could take it to about 25 degrees.

@@ -41,6 +41,26 @@ gm (NMOS plus PMOS at rest, per side) is 34.5 mS at tt and 31.6 mS at ss_hot_bcs
 column is at IF 264 MHz, and (2/pi) gm_eff eta_q Z_IF reproduces it to 0.01 dB. The
 ``conversion`` bench at IF 100 MHz reads 0.2 to 0.7 dB more.
 
+The bias now runs the transconductor at 2.65 mA a side instead of 2.14 mA (noise figure
+note). ``make losses`` at that current, on the schematic netlists whose drawn blocks no longer
+carry estimated wire loads:
+
+==========  ======  =====  =====  ======  =========  ============  =====  ===========  =========  ====
+Corner      RF MHz  Pin    Drain  Source  Switching  gm_eff (mS)   eta_q  Z_IF (ohm)   Gain (dB)  Gap
+==========  ======  =====  =====  ======  =========  ============  =====  ===========  =========  ====
+tt          3432    0.89   0.81   0.92    0.98       28.2          0.91   266          12.76      0.0%
+tt          6072    0.89   0.76   0.85    1.08       26.6          0.92   267          12.33      6.6%
+tt          7656    0.90   0.75   0.86    1.03       26.4          0.89   267          12.00      7.7%
+ss_hot_bcs  3432    0.89   0.77   0.91    1.02       24.1          0.92   245          10.82      0.0%
+ss_hot_bcs  6072    0.89   0.73   0.83    1.09       23.1          0.90   247          10.27      5.1%
+ss_hot_bcs  7656    0.90   0.72   0.83    1.04       23.0          0.87   247          9.91       6.2%
+==========  ======  =====  =====  ======  =========  ============  =====  ===========  =========  ====
+
+gm is 39.2 mS at tt and 35.4 mS at ss_hot_bcs, and gm_eff is 8 to 13% higher than at
+2.14 mA. These runs lack the wire loads that the first table had, so the quad's factors and
+the gap of the two tables differ for that reason too. The budget comparison below is the one
+made at 2.14 mA.
+
 Against the gain budget
 -----------------------
 

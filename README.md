@@ -35,53 +35,55 @@ and the termination stay schematic.
 
 ## Results
 
-Every row at the five corners of the locked limits, from two runs of every bench. The
-extracted run simulates the drawn core's extracted netlist (`make extract`) with the bias
-block and termination as schematic, which is what `signoff run signoff/khamix.toml` does. The
-schematic run is the same benches on the schematic netlists with estimated wire loads, made
-just before the core was drawn. Each figure is the worst over the corners, with its corner.
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, every row of the
+specification with its worst and typical figure, and the main curves. Every row is met at the
+five corners of the locked limits in the sign-off run of `make check`. The transistor rows
+simulate the drawn core's extracted netlist (`make extract`) with the bias block and the
+termination as schematic. The model rows come from the Python model, which runs its own block
+decks on that same netlist (`doc/model.rst`).
 
-| Row | Limit | Schematic | Extracted | From |
+| Row | Limit | Worst | Typical (tt) | From |
 |---|---|---|---|---|
-| function_tt, gain at 6072 MHz | at least 7 dB | 11.19 dB (tt) | 11.48 dB (tt) | transistors |
-| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 8.98 dB (ss_hot_bcs) | 9.21 dB (ss_hot_bcs) | transistors |
-| if_flatness | within 1 dB | -0.68 dB (ss_hot_bcs) | -0.61 dB (ss_hot_bcs) | transistors |
-| iip3_tt, transient two-tone | at least -14 dBm | -1.06 dBm (tt) | -0.74 dBm (tt) | transistors |
-| iip3_model | at least -14 dBm | not built (open) | | model |
-| s11, 3.1 to 8 GHz | at most -8 dB | -9.28 dB (ss_cold) | -11.09 dB (ff_cold) | transistors |
-| s11_stretch | at most -10 dB | -9.28 dB (ss_cold, missed) | -11.09 dB (ff_cold) | transistors |
-| cmfb_phase_margin | at least 55 deg | 82.6 deg (ff_cold) | 82.7 deg (ff_cold) | schematic blocks |
-| if_offset, 3 sigma of 30 samples | within 30 mV | 13.6 mV (tt) | 12.3 mV (tt) | transistors |
-| nf_dsb | at most 14 dB | not built (open) | | model |
-| power, LO applied | at most 12 mW | 9.65 mW (tt) | 9.66 mW (tt) | transistors |
-| startup | at most 1000 ns | 511 ns (ss_cold) | 488 ns (ss_cold) | transistors |
-| model_agreement | within 1 dB | not built (open) | | model |
-| gate_conductance (project) | at least -5 mS | 0.61 mS (ss_hot) | 0.52 mS (ss_cold) | transistors |
-| cmfb_margin_grounded_load (project) | at least 55 deg | 82.6 deg (ff_cold) | 82.7 deg (ff_cold) | schematic blocks |
-| iip3_every_corner (project) | at least -14 dBm | -4.11 dBm (ss_hot) | -4.43 dBm (ss_hot) | transistors |
-| nic_stability (project), kick decay ratio | at most 0.5 | 2.0e-7 (ss_cold) | 1.7e-7 (ss_cold) | transistors |
-| bias_loop_overshoot (project) | at most 15% | 8.0% (ff_cold) | 7.8% (ff_cold) | transistors |
-| bias_loop_settled (project) | at most 1% | 0.016% (ss_cold) | 0.012% (ss_cold) | transistors |
-| core_conversion (core configuration) | at least 7 dB | | 10.76 dB (tt) | extracted, Magic's fingers |
+| function_tt, gain at 6072 MHz | at least 7 dB | 12.45 dB (tt) | 12.45 dB | transistors |
+| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 10.03 dB (ss_hot_bcs) | 11.91 dB | transistors |
+| if_flatness | within 1 dB | -0.59 dB (ss_hot_bcs) | -0.33 dB | transistors |
+| iip3_model | at least -14 dBm | -3.36 dBm (ss_cold) | +0.47 dBm | model |
+| iip3_tt, transient two-tone | at least -14 dBm | -1.39 dBm (tt) | -1.39 dBm | transistors |
+| s11, 3.1 to 8 GHz | at most -8 dB | -10.89 dB (ff_cold) | -11.18 dB | transistors |
+| s11_stretch | at most -10 dB | -10.89 dB (ff_cold) | -11.18 dB | transistors |
+| cmfb_phase_margin | at least 55 deg | 82.7 deg (ff_cold) | 83.7 deg | schematic blocks |
+| if_offset, 3 sigma of 30 samples | within 30 mV | 13.05 mV (ff_cold) | 12.38 mV | transistors |
+| nf_dsb, 6072 MHz | at most 14 dB | 13.51 dB (ss_hot_bcs) | 11.68 dB | model |
+| nf_dsb_stretch | at most 12 dB | 13.51 dB (ss_hot_bcs, missed) | 11.68 dB | model |
+| power, LO applied | at most 12 mW | 10.97 mW (tt) | 10.97 mW | transistors |
+| startup | at most 1000 ns | 486 ns (ss_cold) | 329 ns | transistors |
+| model_agreement | within 1 dB | -0.27 dB (ss_hot) | -0.16 dB | model and transistors |
+| gate_conductance (project) | at least -5 mS | 0.56 mS (ss_cold) | 0.67 mS | transistors |
+| cmfb_margin_grounded_load (project) | at least 55 deg | 82.7 deg (ff_cold) | 83.7 deg | schematic blocks |
+| iip3_every_corner (project) | at least -14 dBm | -4.89 dBm (ss_hot) | -1.39 dBm | transistors |
+| nic_stability (project), kick decay ratio | at most 0.5 | 1.5e-7 (ss_cold) | 1.7e-8 | transistors |
+| bias_loop_overshoot (project) | at most 15% | 8.3% (ff_cold) | under 0.001% | transistors |
+| bias_loop_settled (project) | at most 1% | 0.016% (ss_cold) | 0.0015% | transistors |
+| core_conversion (core configuration) | at least 7 dB | 11.74 dB (tt) | 11.74 dB | extracted, Magic's fingers |
 
 The common-mode loop is opened inside the core, so the `cmfb` bench builds the mixer from the
-schematic blocks in both runs. The offset row is held on the extracted core, with one
-mismatch draw per drawn device.
+schematic blocks. The offset row runs on the extracted core with one mismatch draw per drawn
+device. The model's noise figure first read 14.17 dB at ss_hot_bcs, and the transconductor
+now runs at 2.65 mA a side instead of 2.14 mA (`doc/failures/noise_figure.rst`). The bias
+block is schematic, so the drawn core did not change.
 
 Magic writes every finger of a multi-finger transistor as a device of its own, and the kit's
 models then count each finger's outer fringe capacitance once more. `make extract` joins the
 fingers back into the kit's multi-finger devices, with their junction areas and perimeters
 summed and every wire capacitance kept, and `signoff/khamix.toml` simulates that netlist. The
-core configuration's own row keeps Magic's netlist as written. At tt, 6072 MHz, the two give
-11.48 and 10.76 dB, and the input capacitance at 8 GHz is 200 and 245 fF (the
-schematic reads 264 fF with its wire loads). `doc/extraction.rst` compares them.
+core configuration's own row keeps Magic's netlist as written (`doc/extraction.rst`).
 
-The verdict of `signoff run signoff/khamix_core.toml` is SIGNOFF PASS: DRC clean, LVS matched,
-the core row met and the planted layout fault caught. That of `signoff/khamix.toml` is SIGNOFF
-OPEN, because the model, its rows and its planted fault and the datasheet are not built. They
-stand in `signoff/pending`. The design review is in `doc/design_review.rst`, the gain loss
-chain in `doc/loss_chain.rst`, the corner crossings in `doc/crossings.rst`, and the failure
-notes under `doc/failures/`.
+`signoff run` ends SIGNOFF PASS on both configurations, `signoff/khamix_core.toml` (DRC
+clean, LVS matched, the core row met, the planted layout fault caught) and
+`signoff/khamix.toml` (every row met, both planted faults caught), and `signoff/pending` holds
+no item. The design review is in `doc/design_review.rst`, the gain loss chain in
+`doc/loss_chain.rst`, the corner crossings in `doc/crossings.rst`, and the failure notes under
+`doc/failures/`.
 
 ## Tools
 
@@ -102,8 +104,9 @@ make check
 `make check` runs the tests of the project's own code, draws and extracts the core, runs
 `signoff run` on `signoff/khamix_core.toml` and `signoff/khamix.toml`, and prints the open
 items. The tests run every bench's measurement on a behavioural stand-in with a known answer
-(`tests/cases/`), the post-processors on synthetic data, and the finger merge on a small
-netlist.
+(`tests/cases/`), the post-processors on synthetic data, the finger merge on a small
+netlist, each step of the model on a stand-in with a known answer, and the plot script on
+small inputs.
 
 | Target | What it does |
 |---|---|
