@@ -196,12 +196,19 @@ def draw_gain_against_rf(data, path):
         colour = COLOURS[corner]
         axes.plot(BANDS_MHZ, data[corner]["model"]["gain"], color=colour, linewidth=1.6, marker=".")
         measured = data[corner]["conversion"]
-        axes.plot(CONVERSION_BANDS_MHZ, [measured[band][0] for band in CONVERSION_BANDS_MHZ], color=colour,
-                  marker="D", markersize=6, markeredgecolor="white", linestyle="none")
-    limit(axes, GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")
+        transistor_markers(axes, CONVERSION_BANDS_MHZ, [measured[band][0] for band in CONVERSION_BANDS_MHZ], colour)
     axes.set_xticks(BANDS_MHZ[::2])
+    finish_gain(figure, axes, path, f"Conversion gain, IF {IF_MHZ} MHz")
+
+
+def transistor_markers(axes, frequency, gain, colour):
+    axes.plot(frequency, gain, color=colour, marker="D", markersize=6, markeredgecolor="white", linestyle="none")
+
+
+def finish_gain(figure, axes, path, title):
+    limit(axes, GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")
     axes.set_ylim(bottom=min(GAIN_MIN_DB - 1, axes.get_ylim()[0]))
-    axes.set_title(f"Conversion gain, IF {IF_MHZ} MHz", fontsize=10)
+    axes.set_title(title, fontsize=10)
     save(figure, axes, path, GAIN_SOURCE, corner_handles(axes, "conversion bench"))
 
 
@@ -213,15 +220,11 @@ def draw_gain_against_if(data, path):
         gain = gain_against_if(data[corner]["model"]["gain"][BANDS_MHZ.index(IF_BAND_MHZ)], frequency, impedance)
         shown = (frequency >= IF_AXIS_HZ[0]) & (frequency <= IF_AXIS_HZ[1])
         axes.plot(frequency[shown] / 1e6, gain[shown], color=colour, linewidth=1.6)
-        axes.plot([IF_MHZ, SECOND_IF_MHZ], data[corner]["conversion"][IF_BAND_MHZ], color=colour, marker="D",
-                  markersize=6, markeredgecolor="white", linestyle="none")
-    limit(axes, GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")
+        transistor_markers(axes, [IF_MHZ, SECOND_IF_MHZ], data[corner]["conversion"][IF_BAND_MHZ], colour)
     axes.set_xscale("log")
     axes.set_xlim(IF_AXIS_HZ[0] / 1e6, IF_AXIS_HZ[1] / 1e6)
     axes.set_xticks(IF_TICKS_MHZ, [str(tick) for tick in IF_TICKS_MHZ])
-    axes.set_ylim(bottom=min(GAIN_MIN_DB - 1, axes.get_ylim()[0]))
-    axes.set_title(f"Conversion gain, RF {IF_BAND_MHZ} MHz", fontsize=10)
-    save(figure, axes, path, GAIN_SOURCE, corner_handles(axes, "conversion bench"))
+    finish_gain(figure, axes, path, f"Conversion gain, RF {IF_BAND_MHZ} MHz")
 
 
 def draw_s11(data, path):
