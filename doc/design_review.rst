@@ -169,7 +169,8 @@ below come from the model bench at the five corners at that current, run by ``ma
      - The rule is dropped. 2Cs stays under the positive capacitance per side at 70% of the
        next stage (8% under at wcs), and a kick bench holds stability.
      - ``kick`` at every corner under the project row ``nic_stability``: decay ratio 1.7e-7
-       worst extracted (ss_cold), and 6.9e-8 worst at the crossings (crossings note).
+       worst extracted (ss_cold), and 6.9e-8 worst at the crossings (1.1e-7 at 2.65 mA,
+       crossings note).
    * - 16
      - The raised IF common mode leaves the load sources and the OTA tail at the edge of
        saturation at ss and 1.08 V.
