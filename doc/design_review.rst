@@ -81,8 +81,8 @@ below come from the model bench at the five corners at that current, run by ``ma
      - The quad has two bias ports, VLOBP and VLOBN, joined in ``khamix_core``.
      - ``cmfb`` uses them for its one-pair-on state. The model splits them in a copy of the
        extracted core and freezes eight LO phases. Its steering runs from 3.9% to 96.1%
-       (ff_cold) and 4.6% to 95.4% (ss_hot), and its IF noise at the balanced phase reads
-       9.3 nV/rtHz against 10.3 nV/rtHz fully switched (tt). Its IIP3 is within 1 dB of
+       (ff_cold) and 4.6% to 95.4% (ss_hot), and its IF noise at the phase next to the LO
+       crossing reads 9.3 nV/rtHz against 10.3 nV/rtHz fully switched (tt). Its IIP3 is within 1 dB of
        ``twotone`` only at ff_cold (1.76 against 1.28 dBm), and 1.1 to 5.0 dB above it at the
        other corners (ss_hot_bcs: 0.71 against -4.27 dBm). The model's IM3 rises with a slope
        of 2.98 to 3.21, while the bench's one rectangular period also holds the leakage of a

@@ -1,9 +1,3 @@
-# The model's ngspice decks. Each one includes the corner's header and the netlist under
-# simulation, as signoff hands them over, and the variants that model/netlist.py made from
-# that netlist (the includes, in that order). Sources: RF as one differential EMF behind
-# 50 ohm a side, LO as the benches drive it (0.447 V EMF a side behind 50 ohm), IREF 100 uA
-# from VDD, next stage 1 pF and 2 kohm differential. In the frozen decks the source, LO and
-# next-stage resistors make no noise, so that the noise runs hold the mixer's own noise only.
 import math
 
 LO_EMF = 0.447
@@ -18,6 +12,9 @@ def include_lines(includes):
 
 
 def preamble(title, includes, mixer, rf_emf=0.0, f_rf=6e9, lo=True, f_lo=5.9e9, nodesets=None):
+    """Title, includes (header, netlist, variants), supply, reference, RF as one differential
+    EMF and LO as the benches drive them, and the next stage. The source, LO and next-stage
+    resistors make no noise, so that a noise run holds the mixer's own noise only."""
     lo_sine = f"sin(0 {LO_EMF} {f_lo} 0 0 0)" if lo else ""
     lo_sine_n = f"sin(0 {LO_EMF} {f_lo} 0 0 180)" if lo else ""
     lines = [

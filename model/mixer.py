@@ -1,10 +1,11 @@
-# The mixer's equations. Currents and voltages are differential (P side less N side) unless
-# a name says per side; impedances are per side.
 import math
 
 import numpy as np
 
 from tools.measure import MeasureError
+
+# Currents and voltages are differential (P side less N side) unless a name says per side,
+# and impedances are per side.
 
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0

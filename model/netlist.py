@@ -1,13 +1,3 @@
-# The model's circuit variant, made from the netlist that signoff hands over, so that the
-# drawn core is simulated as extracted. khamix_core keeps every device and wire capacitance,
-# and gets these, and nothing else:
-# - the quad's gate feeds get ports of their own (VLOBP, VLOBN), so that a deck can freeze
-#   the LO at any phase;
-# - zero-volt current probes: from each Cc into its source node (ports ICCP, ICCN), from each
-#   source node into its switch pair (QSP, QSN), and from the switch drains into each IF
-#   side (QIFP, QIFN), each read as a voltage of 1 V per A;
-# - a zero-volt source in series with every transistor's gate, which the offset deck steps
-#   to read the IF's sensitivity to that device's threshold.
 import re
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-# Running the model's decks and reading what they write.
 import os
 import re
 import subprocess
