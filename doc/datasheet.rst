@@ -8,7 +8,7 @@ next stage of 1 pF and 2 kohm differential directly.
 
 - Conversion gain of 9 dB or more at every corner and band, 12.4 dB typical at 6072 MHz
 - IF flat within 1 dB from 100 to 264 MHz
-- Input matched to 100 ohm differential, S11 under -8 dB from 3.1 to 8 GHz
+- Input matched to 100 ohm differential, S11 under -10 dB from 3.1 to 8 GHz
 - IIP3 near 0 dBm typical
 - 11 mW from 1.2 V with the LO applied
 - No inductors: the core is 323 by 153 um
@@ -33,11 +33,11 @@ Block diagram
 
 Each RF side drives a complementary common-source pair whose summed RF current leaves the
 shared drain through Cc into one pair of the NMOS quad. The IF develops across the rppd load,
-whose PMOS sources are held at the IF common mode of 0.72 VDD by the OTA. The cross-coupled
-pair cancels part of the IF capacitance, so the load can be raised while the IF pole stays near
-500 MHz. Every bias comes from the 100 uA reference through a cascode mirror. The
-transconductor's reference transistor is held at the level of its shared drain, so its
-current (2.65 mA a side) holds within 1% over the corners.
+and the OTA drives the gates of its PMOS sources to hold the IF common mode at 0.72 VDD. The
+cross-coupled pair cancels part of the IF capacitance, so the load can be raised while the
+IF pole stays near 500 MHz. Every bias comes from the 100 uA reference through a cascode
+mirror. The transconductor's reference transistor is held at the level of its shared drain,
+so its current (2.65 mA a side) holds within 1% over the corners.
 
 Pins
 ----
@@ -80,11 +80,13 @@ sign-off row runs it with the next stage at 70% of its capacitance, at every cor
 was run once with no next-stage capacitance at all, the 2 kohm kept (``signoff sim
 signoff/khamix.toml kick --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold --at cnext=1f``). From
 10 to 15 ns after the kick the ring is 6e-9 to 1.3e-8 of its first peak at every corner, so
-the nic needs no load capacitance. The IF port's net conductance per side, next stage included, stays
-positive up to 10 GHz at every corner but ff_cold, where the nic is strongest: there it turns
-negative above 2.66 GHz and reaches -0.066 mS (model, frozen LO phases averaged). The port
-stays stable there because its net capacitance stays positive, so a next stage must not add
-negative conductance of its own at those frequencies.
+the nic needs no load capacitance.
+
+The IF port's net conductance per side, next stage included, stays positive up to 10 GHz at
+every corner but ff_cold, where the nic is strongest. There it turns negative above 2.66 GHz
+and reaches -0.066 mS, while the port's net capacitance stays near 2.5 pF per side (model,
+frozen LO phases averaged), and the kick still decays. A next stage must not add negative
+conductance of its own at those frequencies.
 
 Electrical characteristics
 --------------------------
