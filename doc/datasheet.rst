@@ -158,9 +158,9 @@ signoff/khamix.toml``).
      - 83.7 deg
      - schematic blocks
    * - IF offset (if_offset)
-     - LO applied, 3 sigma of 30 mismatch samples
+     - LO applied, 3 sigma of 30 mismatch samples, tt
      - within 30 mV
-     - 13.05 mV (ff_cold)
+     - 12.38 mV (tt)
      - 12.38 mV
      - extracted
    * - DSB noise figure (nf_dsb)
@@ -224,8 +224,8 @@ The project holds four more characteristics under rows of its own, in the same r
 Power at ff_cold (1.32 V, -40 C) is 12.28 mW, outside the row, which states 1.2 V. Over the
 nine band centres the model gives 9.07 dB of gain at worst (ss_hot_bcs, 7656 MHz, IF 264 MHz)
 and a noise figure of up to 14.01 dB (ss_hot_bcs, 7656 MHz), which the specification does not
-bound there. Its offset estimate, 9.0 to 12.9 mV at 3 sigma, is within 3.2 mV of the
-mismatch samples at every corner. The model's IIP3 reads 0.5 to 5 dB above the transient two-tone, which holds the
+bound there. Its offset estimate at tt, 12.79 mV at 3 sigma, agrees with the mismatch
+samples, and it reads 9.0 to 12.9 mV over the corners. The model's IIP3 reads 0.5 to 5 dB above the transient two-tone, which holds the
 leakage of a slow drift in its one rectangular period (model note).
 
 Gain

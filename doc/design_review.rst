@@ -198,3 +198,7 @@ ripple at twice the LO      44 mV      load Vsd 0.259 V at its lowest
 nic source                  0.198 V    sink at 0.233 mA of 0.25 mA
 CMFB OTA tail               0.194 V    Vdsat 0.148 V
 ==========================  =========  ================================
+
+With the transconductor at 2.65 mA, X sits 0.100 V over the NMOS Vdsat at ss_cold (``gm_ac``,
+drawn blocks without wire loads). The bias feed that sets the other rows was scaled with the
+reference transistor, and those rows were not rerun.

@@ -52,7 +52,7 @@ decks on that same netlist (`doc/model.rst`).
 | s11, 3.1 to 8 GHz | at most -8 dB | -10.89 dB (ff_cold) | -11.18 dB | transistors |
 | s11_stretch | at most -10 dB | -10.89 dB (ff_cold) | -11.18 dB | transistors |
 | cmfb_phase_margin | at least 55 deg | 82.7 deg (ff_cold) | 83.7 deg | schematic blocks |
-| if_offset, 3 sigma of 30 samples | within 30 mV | 13.05 mV (ff_cold) | 12.38 mV | transistors |
+| if_offset, 3 sigma of 30 samples at tt | within 30 mV | 12.38 mV (tt) | 12.38 mV | transistors |
 | nf_dsb, 6072 MHz | at most 14 dB | 13.51 dB (ss_hot_bcs) | 11.68 dB | model |
 | nf_dsb_stretch | at most 12 dB | 13.51 dB (ss_hot_bcs, missed) | 11.68 dB | model |
 | power, LO applied | at most 12 mW | 10.97 mW (tt) | 10.97 mW | transistors |
