@@ -58,8 +58,9 @@ Linearity, offset and noise
 Agreement and checks
 --------------------
 
-``gain_error_db`` is the model's gain at 6072 MHz, IF 100 MHz less that of the whole mixer in a
-transient of the extracted core at the same corner. A deck that prints an ngspice error, or
+``gain_error_db`` is the model's gain at 6072 MHz, IF 100 MHz less that of the whole mixer at
+the same corner, which the model simulates through the ``conversion`` bench's own rig narrowed
+to that pair, on the extracted core. A deck that prints an ngspice error, or
 whose operating point needs gmin or source stepping, fails the bench. Every frozen deck starts
 from node sets of the balanced operating point, which the ss_cold corner needs. The model's
 own code has tests with stand-ins of known answer (``tests/test_model.py``).

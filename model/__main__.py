@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ from pathlib import Path
 from model import decks, mixer, netlist
 from model.ngspice import (device_noise, operating_point, read_columns, read_complex_point, read_printed,
                            run_deck)
-from tools.measure import MeasureError, run_folder
+from tools.measure import MeasureError, finite, run_folder
 
 BANDS_HZ = [3432e6 + 528e6 * n for n in range(9)]
 IFS_HZ = [100e6, 264e6]
@@ -144,18 +145,27 @@ def two_tone(folder, includes):
 
 
 def whole_mixer_gain(folder, includes):
-    run = run_deck(folder, "conversion", decks.conversion_deck(includes))
-    rows = read_columns(run / "conversion.txt", 3)
-    f_rf, f_if = decks.CONVERSION["f_rf"], decks.CONVERSION["f_if"]
-    step = decks.STEP_S / 2
-    end = rows[-1][0]
-    if_count = round(1 / f_if / step)
-    rf_periods = math.floor(f_rf / f_if)
-    rf_count = round(rf_periods / f_rf / step)
-    rf_step = rf_periods / f_rf / rf_count
-    v_if = mixer.resample(rows[:, 0], rows[:, 1], end - if_count * step, step, if_count)
-    v_rf = mixer.resample(rows[:, 0], rows[:, 2], end - rf_count * rf_step, rf_step, rf_count)
-    return mixer.db20(abs(mixer.tone(v_if, step, f_if)) / abs(mixer.tone(v_rf, rf_step, f_rf)))
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise MeasureError("SIGNOFF_VDD must be set")
+    rig = Path(decks.CONVERSION_RIG).resolve()
+    run = run_deck(folder, "conversion", decks.conversion_deck(includes, rig, vdd))
+    return read_figure(run / "conversion.log", "gain_6072_db")
+
+
+def read_figure(path, name):
+    """The one 'name = number' line that a deck printed under this name."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{Path(path).name}: {error}") from None
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{Path(path).name}: {len(found)} lines of {name} where one belongs")
+    try:
+        return finite(float(found[0]), name)
+    except ValueError:
+        raise MeasureError(f"{Path(path).name}: {found[0]!r} is not a number") from None
 
 
 def mismatch_coefficients():

@@ -162,31 +162,23 @@ def two_tone_deck(includes, amplitude):
     return "\n".join(lines + control(body))
 
 
-CONVERSION = {"f_rf": 6072e6, "f_if": 100e6, "settle": 30e-9, "emf": 7.95e-3}
+CONVERSION_RIG = "benches/rig/conversion.cir"
 
 
-def conversion_deck(includes):
-    """The whole mixer converting 6072 MHz to 100 MHz, as the conversion bench drives it."""
-    f_rf, f_if = CONVERSION["f_rf"], CONVERSION["f_if"]
+def conversion_deck(includes, rig, vdd):
+    """The whole mixer converting 6072 MHz to 100 MHz, through the conversion bench's own rig
+    narrowed to that pair, as the core's deck narrows it."""
     lines = [
         "Khamix model: whole mixer at 6072 MHz",
         *include_lines(includes),
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 100u",
-        f"vrfp srfp 0 sin(0 {CONVERSION['emf']} {f_rf} 0 0 0)",
-        f"vrfn srfn 0 sin(0 {CONVERSION['emf']} {f_rf} 0 0 180)",
-        "rsp srfp rfp 50",
-        "rsn srfn rfn 50",
-        f"vlop slop 0 sin(0 {LO_EMF} {f_rf - f_if} 0 0 0)",
-        f"vlon slon 0 sin(0 {LO_EMF} {f_rf - f_if} 0 0 180)",
-        "rlop slop lop 50",
-        "rlon slon lon 50",
-        "cif ifp ifn 1p",
-        "rif ifp ifn 2k",
-        "xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix",
+        ".control",
+        "set rf_list = ( 6072e6 )",
+        "set if_list = ( 100e6 )",
+        ".endc",
+        f".include {rig}",
+        "* the rig sets the typical supply, and the corner's follows it",
+        f".param vdd={vdd}",
+        ".end",
+        "",
     ]
-    stop = CONVERSION["settle"] + 1 / f_if
-    body = ["save v(ifp) v(ifn) v(rfp) v(rfn)",
-            f"tran {STEP_S} {stop} {CONVERSION['settle'] - 1e-9} {STEP_S}",
-            "wrdata conversion.txt v(ifp)-v(ifn) v(rfp)-v(rfn)"]
-    return "\n".join(lines + control(body))
+    return "\n".join(lines)

@@ -9,7 +9,7 @@ import pytest
 
 from model import decks, mixer, netlist
 from model.__main__ import (MISMATCH_LIB, frozen_factors, mismatch_coefficients, mismatch_steps, noise_estimate,
-                            switching_factors)
+                            read_figure, switching_factors)
 from model.ngspice import device_noise, read_columns, read_complex_point, read_printed, run_deck
 from tools.measure import MeasureError
 
@@ -476,6 +476,22 @@ def test_mismatch_steps_are_one_sigma_of_each_parameter():
 
 
 # SIMULATOR OUTPUT
+
+def test_read_figure_takes_the_one_printed_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis\ngain_6072_db = 12.4489\ngain_6072_dbx = 3\n")
+    assert read_figure(log, "gain_6072_db") == pytest.approx(12.4489)
+
+
+@pytest.mark.parametrize("text", [None, "", "gain_6072_db = 1\ngain_6072_db = 2\n", "gain_6072_db = x\n",
+                                  "gain_6072_db = nan\n"])
+def test_read_figure_of_a_missing_twice_or_garbled_line_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    if text is not None:
+        log.write_text(text)
+    with pytest.raises(MeasureError):
+        read_figure(log, "gain_6072_db")
+
 
 @pytest.mark.parametrize("text", [None, "t a b\n1 2 3\n1 2\n", "t a b\n1 2 3 4\n", "t a b\n1 2 x\n",
                                   "t a b\n1 nan 3\n", "t a b\n1 inf 3\n", "", "t a b\n"])
