@@ -37,7 +37,8 @@ and the termination stay schematic.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, every row of the
 specification with its worst and typical figure, and the main curves. Every row is met at the
-five corners of the locked limits in the sign-off run of `make check`. The transistor rows
+five corners of the locked limits in the sign-off run of `make check`, apart from the stretch
+row nf_dsb_stretch, which gates nothing. The transistor rows
 simulate the drawn core's extracted netlist (`make extract`) with the bias block and the
 termination as schematic. The model rows come from the Python model, which runs its own block
 decks on that same netlist (`doc/model.rst`).
