@@ -85,7 +85,7 @@ the nic needs no load capacitance.
 The IF port's net conductance per side, next stage included, stays positive up to 10 GHz at
 every corner but ff_cold, where the nic is strongest. There it turns negative above 2.66 GHz
 and reaches -0.066 mS, while the port's net capacitance stays near 2.5 pF per side (model,
-frozen LO phases averaged), and the kick still decays. A next stage must not add negative
+frozen LO phases averaged, ``make plots``), and the kick still decays. A next stage must not add negative
 conductance of its own at those frequencies.
 
 Electrical characteristics
@@ -221,12 +221,13 @@ The project holds four more characteristics under rows of its own, in the same r
      - 8.3% (ff_cold)
      - under 0.001%
 
-Power at ff_cold (1.32 V, -40 C) is 12.28 mW, outside the row, which states 1.2 V. Over the
-nine band centres the model gives 9.07 dB of gain at worst (ss_hot_bcs, 7656 MHz, IF 264 MHz)
-and a noise figure of up to 14.01 dB (ss_hot_bcs, 7656 MHz), which the specification does not
-bound there. Its offset estimate at tt, 12.79 mV at 3 sigma, agrees with the mismatch
-samples, and it reads 9.0 to 12.9 mV over the corners. The model's IIP3 reads 0.5 to 5 dB above the transient two-tone, which holds the
-leakage of a slow drift in its one rectangular period (model note).
+Power at ff_cold (1.32 V, -40 C) is 12.28 mW (``signoff sim`` of the ``power`` bench at that
+corner), outside the row, which states 1.2 V. Over the nine band centres the model gives
+9.07 dB of gain at worst (ss_hot_bcs, 7656 MHz, IF 264 MHz) and a noise figure of up to
+14.01 dB (ss_hot_bcs, 7656 MHz), which the specification does not bound there. Its offset
+estimate at tt, 12.79 mV at 3 sigma, agrees with the mismatch samples, and it reads 9.0 to
+12.9 mV over the corners. The model's IIP3 reads 0.5 to 5 dB above the transient two-tone,
+which holds the leakage of a slow drift in its one rectangular period (model note).
 
 Gain
 ----
