@@ -190,8 +190,8 @@ signoff/khamix.toml``).
    * - Model agreement (model_agreement)
      - model less transistors, 6072 MHz, IF 100 MHz
      - within 1 dB
-     - -0.27 dB (ss_hot)
-     - -0.16 dB
+     - -0.28 dB (ss_hot)
+     - -0.17 dB
      - model and extracted
 
 The project holds four more characteristics under rows of its own, in the same run.

@@ -58,7 +58,7 @@ decks on that same netlist (`doc/model.rst`).
 | nf_dsb_stretch | at most 12 dB | 13.51 dB (ss_hot_bcs, missed) | 11.68 dB | model |
 | power, LO applied | at most 12 mW | 10.97 mW (tt) | 10.97 mW | transistors |
 | startup | at most 1000 ns | 486 ns (ss_cold) | 329 ns | transistors |
-| model_agreement | within 1 dB | -0.27 dB (ss_hot) | -0.16 dB | model and transistors |
+| model_agreement | within 1 dB | -0.28 dB (ss_hot) | -0.17 dB | model and transistors |
 | gate_conductance (project) | at least -5 mS | 0.56 mS (ss_cold) | 0.67 mS | transistors |
 | cmfb_margin_grounded_load (project) | at least 55 deg | 82.7 deg (ff_cold) | 83.7 deg | schematic blocks |
 | iip3_every_corner (project) | at least -14 dBm | -4.89 dBm (ss_hot) | -1.39 dBm | transistors |
