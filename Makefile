@@ -20,8 +20,9 @@ signoff: extract
 	grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 
-# the mixer converting 6072 MHz to 100 MHz at the typical corner
-convert:
+# the mixer converting 3432, 6072 and 7656 MHz to 100 and 264 MHz at the typical corner, on
+# the extracted core
+convert: extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # the gain loss chain; it reads devices by name, which an extracted core renumbers
@@ -64,6 +65,6 @@ clean:
 
 # benches at the corner crossings that CI leaves out, run once by hand
 CROSSING_BENCHES ?= gm_ac bias_op if_port cmfb sparam kick conversion
-crossings:
+crossings: extract
 	@mkdir -p build
 	bash -o pipefail -c "bash benches/crossings.sh $(CROSSING_BENCHES) | tee build/crossings.txt"

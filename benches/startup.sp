@@ -3,5 +3,7 @@ Khamix start-up from a dead supply
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+* live operating point: about 9 mA from VDD at tt, the IF common mode at VREF
+.param idd_design=9m cm_ratio=0.72
 .include rig/startup.cir
 .end

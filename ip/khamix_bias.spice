@@ -5,6 +5,7 @@
 * drain sits at the X replica. xmn0 then sees the same Vgs and Vds as the transconductor
 * NMOS, whose shared drain X moves from 0.34 to 0.71 V over the corners.
 xrlink IREF DREF VSS rppd w=2u l=1u b=0                 ; keeps the pin a net of its own, 16 mV drop
+xcin IREF VSS cap_cmim w=18u l=18u                      ; 0.5 pF, so the reference's wiring adds to a known pole
 xmn0 DREF VBN VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 1/25.2 of the transconductor NMOS, 2.65 mA a side for the noise figure
 
 * X REPLICA
@@ -64,7 +65,8 @@ xcrt VREF VDD cap_cmim w=37.1u l=37.1u                  ; 2.06 pF, 18/7 of the l
 xcrb VREF VSS cap_cmim w=23u l=23u                      ; 0.8 pF
 
 * DECOUPLING
-xcbn VBN VSS cap_cmim w=36.5u l=36.5u                   ; 2 pF
+xrzn VBN VBNZ VSS rppd w=1u l=34u b=0                  ; 9 kohm, a zero near 9 MHz against the pin's pole
+xcbn VBNZ VSS cap_cmim w=36.5u l=36.5u                  ; 2 pF
 xcbq VBQ VSS cap_cmim w=36.5u l=36.5u                   ; 2 pF
 xclo VLOB VSS cap_cmim w=36.5u l=36.5u                  ; 2 pF
 xcbt VBT VSS cap_cmim w=26u l=26u                       ; 1 pF

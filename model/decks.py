@@ -1,5 +1,7 @@
 import math
 
+from model.mixer import frozen_gate_drive
+
 LO_EMF = 0.447
 # eta_q settles with a time constant near 12 ns after the LO starts (the gate feeds), so
 # 30 ns leaves it within 0.3% of its periodic value
@@ -97,7 +99,7 @@ def frozen_deck(includes, cases, phases, noise_cases, sweep_case, nodesets=None)
         for k, phase in enumerate(phases):
             tag = f"{name}_k{k}"
             body += [
-                f"alter vdh dc = {amplitude * math.cos(phase) / 2:.6e}",
+                f"alter vdh dc = {frozen_gate_drive(amplitude, phase) / 2:.6e}",
                 "alter @vrf[acmag] = 1",
                 "alter @itest[acmag] = 0",
                 f"ac lin 1 {f_rf} {f_rf}",
@@ -126,7 +128,7 @@ def offset_deck(includes, amplitude, phases, steps, nodesets=None):
     lines = preamble("offset sensitivities", includes, "frozen", lo=False, nodesets=nodesets)
     body = []
     for k, phase in enumerate(phases):
-        body += [f"alter vdh dc = {amplitude * math.cos(phase) / 2:.6e}", "op",
+        body += [f"alter vdh dc = {frozen_gate_drive(amplitude, phase) / 2:.6e}", "op",
                  "let base = v(ifp)-v(ifn)", f"wrdata offset_k{k}_base.txt base", "destroy all"]
         for name, apply, undo in steps:
             body += [apply, "op", f"wrdata offset_k{k}_{name}.txt v(ifp)-v(ifn)", undo, "destroy all"]

@@ -182,10 +182,10 @@ def offset_sigma(sensitivities, sigmas):
     return math.sqrt(sum((s * sigma) ** 2 for s, sigma in zip(sensitivities, sigmas)))
 
 
-def worst(values, key=None, lowest=True):
+def worst(values, lowest=True):
     """The lowest (or highest) of named values, as (name, value)."""
     items = list(values.items())
     if not items:
         raise MeasureError("no values to choose from")
     pick = min if lowest else max
-    return pick(items, key=lambda item: item[1] if key is None else key(item[1]))
+    return pick(items, key=lambda item: item[1])

@@ -51,11 +51,6 @@ def subcircuit(text, name):
     raise MeasureError(f"{name} has no .ends")
 
 
-def device_nets(line, count):
-    words = line.split()
-    return words[1:1 + count]
-
-
 def frozen_core(netlist_text):
     """khamix_core with split quad gate feeds, current probes and gate sources, and the list
     of its transistors as (gate source, model, width, length, instance)."""

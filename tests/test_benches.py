@@ -9,16 +9,23 @@ import numpy as np
 import pytest
 
 from tools import settle, tian, twotone
+from tools.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 VALUE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S+)", re.M)
 
 
-def run_bench(deck, folder):
-    """Run a case deck in its own folder and return every 'name = number' it printed."""
+def run_bench(deck, folder, kit=False):
+    """Run a case deck in its own folder and return every 'name = number' it printed. With kit,
+    the kit's ngspice set-up is read, so the deck can use its models."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    if kit:
+        if not os.environ.get("PDK_ROOT"):
+            raise RuntimeError("PDK_ROOT is not set")
+        environment.update(SPICE_USERINIT_DIR=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice"),
+                           PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=600)
     text = done.stdout + done.stderr
@@ -97,6 +104,39 @@ def test_startup_settling_of_the_slower_signal(tmp_path, monkeypatch, capsys, de
     printed = post(settle, tmp_path, monkeypatch, capsys)
     assert printed["settle_ns"] == pytest.approx(expected * 1e9, abs=1.0)
     assert printed["cm_final_v"] == pytest.approx(0.8, abs=1e-3)
+    assert printed["cm_op_v"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_startup_of_a_live_two_state_mixer(tmp_path, monkeypatch, capsys):
+    run_bench("bench_startup_live.sp", tmp_path)
+    printed = post(settle, tmp_path, monkeypatch, capsys)
+    assert printed["settle_ns"] == pytest.approx(lag_settle(50e-9, 0.8, 0) * 1e9, abs=1.0)
+
+
+def test_startup_of_a_mixer_that_stays_dead_misses(tmp_path, monkeypatch, capsys):
+    run_bench("bench_startup_dead.sp", tmp_path)
+    printed = post(settle, tmp_path, monkeypatch, capsys)
+    assert printed["settle_ns"] == pytest.approx(1010, abs=0.5)
+    assert printed["settle_ns"] > 1000
+    assert printed["idd_final_ma"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_startup_whose_operating_point_is_dead_fails(tmp_path, monkeypatch, capsys):
+    run_bench("bench_startup_dead_op.sp", tmp_path)
+    with pytest.raises(MeasureError):
+        post(settle, tmp_path, monkeypatch, capsys)
+
+
+def test_late_reference_settling_counts_from_its_arrival(tmp_path, monkeypatch, capsys):
+    # The reference mirror is the kit's PMOS, so this case runs with the kit's models. Its
+    # diode node adds a few ns to the 10 ns edge through the 100 ns lag.
+    found = run_bench("bench_startup_late.sp", tmp_path, kit=True)
+    printed = post(settle, tmp_path, monkeypatch, capsys)
+    share = 100e-9 / 10e-9 * (1 - math.exp(-10e-9 / 100e-9))
+    expected = 10e-9 + 100e-9 * math.log(share / 0.01) - 9e-9
+    assert printed["settle_ns"] == pytest.approx(expected * 1e9, abs=6)
+    assert printed["idd_op_ma"] == pytest.approx(1.2, rel=0.02)
+    assert found["iref_pin_v"][0] == pytest.approx(0.1, rel=0.02)
 
 
 def test_sparam_of_known_admittances(tmp_path):

@@ -157,6 +157,20 @@ def test_quasi_static_eta_of_linear_and_hard_steering():
     assert mixer.quasi_static_eta(hard, PHASES, gm) == pytest.approx(1.006455, rel=1e-6)
 
 
+@pytest.mark.parametrize("phase, drive", [(0, 0.4), (math.pi / 3, 0.2), (math.pi / 2, 0), (math.pi, -0.4)])
+def test_frozen_gate_drive_follows_the_lo_phase(phase, drive):
+    assert mixer.frozen_gate_drive(0.4, phase) == pytest.approx(drive, abs=1e-12)
+
+
+@pytest.mark.parametrize("make", [
+    lambda phases: decks.frozen_deck(["core.spice"], [("rf6072", 6072e6, 100e6, 5972e6, 0.4)], phases, [], None),
+    lambda phases: decks.offset_deck(["core.spice"], 0.4, phases, [])])
+def test_frozen_and_offset_decks_drive_half_the_gate_voltage_each_side(make):
+    text = make([0, math.pi / 3, math.pi])
+    drives = [float(line.split("=")[1]) for line in text.split("\n") if line.startswith("alter vdh dc")]
+    assert drives == pytest.approx([0.2, 0.1, -0.2], abs=1e-6)
+
+
 def test_conversion_gain_of_known_factors():
     gain = mixer.conversion_gain(0.05, 0.8, 150)
     assert gain == pytest.approx(3.819719, rel=1e-6)
@@ -231,7 +245,6 @@ def test_worst_tones_take_each_side_in_turn(worse):
 def test_worst_in_both_orders(values):
     assert mixer.worst(values) == ("rf6072", 8.1)
     assert mixer.worst(values, lowest=False) == ("rf3432", 9.2)
-    assert mixer.worst(values, key=lambda value: -value) == ("rf3432", 9.2)
 
 
 def test_worst_of_nothing_fails():

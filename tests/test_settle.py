@@ -21,6 +21,10 @@ def supply():
     return np.minimum(TIME / RAMP, 1) * 1.2
 
 
+def targets_of(cm=0.8, idd=9e-3):
+    return {"cm": cm, "idd": idd}
+
+
 def known_settle(tau):
     # After the ramp the error is final (tau/RAMP)(1 - exp(-RAMP/tau)) exp(-(t - RAMP)/tau).
     share = tau / RAMP * (1 - np.exp(-RAMP / tau))
@@ -29,12 +33,10 @@ def known_settle(tau):
 
 def test_known_settling_of_a_lag():
     signals = {"cm": ramp_through_rc(100e-9, 0.8), "idd": ramp_through_rc(10e-9, 9e-3)}
-    seconds, slowest, finals = settle.settle(TIME, supply(), signals, 1100e-9, 1000e-9)
-    # The window mean sits 0.01% under the asymptote, which moves the band edge by 0.8 ns.
-    assert seconds == pytest.approx(known_settle(100e-9), abs=1e-9)
-    assert seconds == pytest.approx(424.6e-9, abs=1e-9)
+    seconds, slowest = settle.settle(TIME, supply(), signals, targets_of(), 1100e-9)
+    assert seconds == pytest.approx(known_settle(100e-9), abs=0.1e-9)
+    assert seconds == pytest.approx(424.6e-9, abs=0.1e-9)
     assert slowest == "cm"
-    assert finals["cm"] == pytest.approx(0.8, rel=1e-4)
 
 
 @pytest.mark.parametrize("slow", ["cm", "idd"])
@@ -42,7 +44,7 @@ def test_slowest_signal_in_either_place(slow):
     taus = {"cm": 20e-9, "idd": 20e-9}
     taus[slow] = 60e-9
     signals = {"cm": ramp_through_rc(taus["cm"], 0.8), "idd": ramp_through_rc(taus["idd"], 9e-3)}
-    seconds, slowest, _ = settle.settle(TIME, supply(), signals, 1100e-9, 1000e-9)
+    seconds, slowest = settle.settle(TIME, supply(), signals, targets_of(), 1100e-9)
     assert slowest == slow
     assert seconds == pytest.approx(known_settle(60e-9), abs=0.2e-9)
 
@@ -51,7 +53,7 @@ def test_a_late_excursion_counts():
     cm = ramp_through_rc(20e-9, 0.8)
     cm[(TIME > 700e-9) & (TIME < 710e-9)] += 0.05
     idd = ramp_through_rc(20e-9, 9e-3)
-    seconds, slowest, _ = settle.settle(TIME, supply(), {"cm": cm, "idd": idd}, 1100e-9, 1000e-9)
+    seconds, slowest = settle.settle(TIME, supply(), {"cm": cm, "idd": idd}, targets_of(), 1100e-9)
     assert slowest == "cm"
     assert seconds == pytest.approx(710e-9 - 90e-9, abs=0.1e-9)
 
@@ -60,12 +62,47 @@ def test_the_lo_window_is_not_judged():
     cm = ramp_through_rc(20e-9, 0.8)
     cm[TIME > 1100e-9] -= 0.1
     idd = ramp_through_rc(20e-9, 9e-3)
-    seconds, _, _ = settle.settle(TIME, supply(), {"cm": cm, "idd": idd}, 1100e-9, 1000e-9)
+    seconds, _ = settle.settle(TIME, supply(), {"cm": cm, "idd": idd}, targets_of(), 1100e-9)
     assert seconds < 200e-9
 
 
-def write_run(folder, text_timing="lo_start 1100e-9\nfinal_from 1000e-9\n", waves=None):
+def test_a_dead_mixer_reads_the_whole_run():
+    # the waves of a mixer that never starts: the reference current alone and a low common mode
+    cm = ramp_through_rc(20e-9, 0.68)
+    idd = ramp_through_rc(20e-9, 0.104e-3)
+    seconds, _ = settle.settle(TIME, supply(), {"cm": cm, "idd": idd}, targets_of(0.864, 8.8e-3), 1100e-9)
+    assert seconds == pytest.approx(1100e-9 - 90e-9, abs=0.1e-9)
+    assert seconds > 1000e-9
+
+
+@pytest.mark.parametrize("elsewhere", ["cm", "idd"])
+def test_a_mixer_settled_in_another_state_reads_the_whole_run(elsewhere):
+    finals = {"cm": 0.8, "idd": 9e-3}
+    finals[elsewhere] *= 1.03
+    signals = {name: ramp_through_rc(20e-9, value) for name, value in finals.items()}
+    seconds, slowest = settle.settle(TIME, supply(), signals, targets_of(), 1100e-9)
+    assert slowest == elsewhere
+    assert seconds == pytest.approx(1010e-9, abs=0.1e-9)
+
+
+def test_settling_counts_from_a_late_start_wave():
+    # the reference arrives at 500 ns with a 10 ns edge; the mixer follows through a 50 ns lag
+    arrival = np.clip((TIME - 500e-9) / 10e-9, 0, 1) * 100e-6
+    after = np.clip(TIME - 500e-9, 0, None)
+    share = 50e-9 / 10e-9 * (1 - np.exp(-10e-9 / 50e-9))
+    lag = np.where(after < 10e-9, (after - 50e-9 * (1 - np.exp(-after / 50e-9))) / 10e-9,
+                   1 - share * np.exp(-(after - 10e-9) / 50e-9))
+    signals = {"cm": 0.8 * lag, "idd": 9e-3 * lag}
+    seconds, _ = settle.settle(TIME, arrival, signals, targets_of(), 1100e-9)
+    assert seconds == pytest.approx(10e-9 + 50e-9 * np.log(share / settle.BAND) - 9e-9, abs=0.1e-9)
+
+
+LIVE_TARGET = "idd_op 9e-3\ncm_op 0.8\nidd_design 9e-3\ncm_design 0.8\n"
+
+
+def write_run(folder, text_timing="lo_start 1100e-9\nfinal_from 1000e-9\n", waves=None, target=LIVE_TARGET):
     (folder / "timing.txt").write_text(text_timing)
+    (folder / "target.txt").write_text(target)
     if waves is None:
         waves = np.column_stack([TIME, supply(), ramp_through_rc(100e-9, 0.8), ramp_through_rc(10e-9, 9e-3)])
     np.savetxt(folder / "startup.txt", waves)
@@ -84,6 +121,27 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
                                     "lo_start 1000e-9\nfinal_from 1100e-9\n", "lo_start 1100e-9\nfinal_from 1000e-9\nextra 1\n"])
 def test_bad_timing_fails(tmp_path, monkeypatch, timing):
     write_run(tmp_path, text_timing=timing)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        settle.main()
+
+
+@pytest.mark.parametrize("target", ["idd_op 0.1e-3\ncm_op 0.8\nidd_design 9e-3\ncm_design 0.8\n",
+                                    "idd_op 9e-3\ncm_op 0.6\nidd_design 9e-3\ncm_design 0.8\n",
+                                    "idd_op 20e-3\ncm_op 0.8\nidd_design 9e-3\ncm_design 0.8\n",
+                                    "idd_op 9e-3\ncm_op 0.8\nidd_design 0\ncm_design 0.8\n",
+                                    "idd_op 9e-3\ncm_op 0.8\nidd_design 9e-3\n",
+                                    "idd_op 9e-3\ncm_op high\nidd_design 9e-3\ncm_design 0.8\n", ""])
+def test_a_dead_or_garbled_target_fails(tmp_path, monkeypatch, target):
+    write_run(tmp_path, target=target)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        settle.main()
+
+
+def test_a_missing_target_fails(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    (tmp_path / "target.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         settle.main()

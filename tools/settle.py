@@ -7,6 +7,11 @@ from tools.measure import MeasureError, read_named_values, run_folder
 BAND = 0.01
 SIGNALS = ("cm", "idd")
 TIMING = ("lo_start", "final_from")
+TARGET = ("idd_op", "cm_op", "idd_design", "cm_design")
+
+# how far the operating point may sit from the design values and still be the live state
+LIVE_CURRENT = (0.5, 1.5)
+LIVE_CM = 0.1
 
 
 def read_timing(path):
@@ -16,13 +21,28 @@ def read_timing(path):
     return found
 
 
+def read_target(path):
+    """The operating point that settling must reach, once it is shown to be the live one."""
+    found = read_named_values(path, TARGET)
+    if found["idd_design"] <= 0 or found["cm_design"] <= 0:
+        raise MeasureError(f"{path.name}: the design values must be positive")
+    share = found["idd_op"] / found["idd_design"]
+    if not LIVE_CURRENT[0] <= share <= LIVE_CURRENT[1]:
+        raise MeasureError(f"{path.name}: the operating point draws {share:.3f} of the design current, "
+                           "so it is not the live state")
+    if abs(found["cm_op"] / found["cm_design"] - 1) > LIVE_CM:
+        raise MeasureError(f"{path.name}: the operating point's IF common mode is {found['cm_op']:.4f} V "
+                           f"against {found['cm_design']:.4f} V, so it is not the live state")
+    return {"cm": found["cm_op"], "idd": found["idd_op"]}
+
+
 def read_waves(path):
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path.name}: {error}") from None
     if table.shape[1] != 1 + 1 + len(SIGNALS) or table.shape[0] < 3:
-        raise MeasureError(f"{path.name}: expected time, supply and {len(SIGNALS)} signals, found {table.shape}")
+        raise MeasureError(f"{path.name}: expected time, start wave and {len(SIGNALS)} signals, found {table.shape}")
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path.name}: times must rise and every value must be finite")
     return table[:, 0], table[:, 1], dict(zip(SIGNALS, table[:, 2:].T))
@@ -32,7 +52,7 @@ def crossing(time, wave, level):
     """First time the wave rises through the level, interpolated."""
     above = np.nonzero(wave >= level)[0]
     if above.size == 0 or above[0] == 0:
-        raise MeasureError(f"the supply never rises through {level:g} V")
+        raise MeasureError(f"the start wave never rises through {level:g}")
     index = above[0]
     share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
     return time[index - 1] + share * (time[index] - time[index - 1])
@@ -45,25 +65,35 @@ def window_mean(time, wave, start, stop):
     return np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def settle(time, supply, signals, lo_start, final_from):
-    """(seconds from 90% of the supply to the last excursion, the signal that set it, final values)."""
-    start = crossing(time, supply, 0.9 * supply.max())
-    early = time < lo_start
-    finals, lasts = {}, {}
+def settle(time, start_wave, signals, targets, lo_start):
+    """(seconds from 90% of the start wave until every signal stays within its band of the
+    target, the signal that set it). A signal still outside at lo_start reads the whole run."""
+    start = crossing(time, start_wave, 0.9 * start_wave.max())
+    judged = time < lo_start
+    if np.count_nonzero(judged & (time > start)) < 2:
+        raise MeasureError("no samples between the start and the LO")
+    lasts = {}
     for name, wave in signals.items():
-        finals[name] = final = window_mean(time, wave, final_from, lo_start)
-        outside = early & (np.abs(wave - final) > BAND * abs(final))
-        lasts[name] = max(time[outside].max(), start) if outside.any() else start
+        target = targets[name]
+        outside = judged & (np.abs(wave - target) > BAND * abs(target))
+        if outside[judged][-1]:
+            lasts[name] = lo_start
+        else:
+            lasts[name] = max(time[outside].max(), start) if outside.any() else start
     slowest = max(lasts, key=lasts.get)
-    return lasts[slowest] - start, slowest, finals
+    return lasts[slowest] - start, slowest
 
 
 def main():
     folder = run_folder()
     timing = read_timing(folder / "timing.txt")
-    time, supply, signals = read_waves(folder / "startup.txt")
-    seconds, slowest, finals = settle(time, supply, signals, timing["lo_start"], timing["final_from"])
+    targets = read_target(folder / "target.txt")
+    time, start_wave, signals = read_waves(folder / "startup.txt")
+    seconds, slowest = settle(time, start_wave, signals, targets, timing["lo_start"])
+    finals = {name: window_mean(time, wave, timing["final_from"], timing["lo_start"]) for name, wave in signals.items()}
     print(f"settle_ns = {seconds * 1e9:.2f}")
+    print(f"cm_op_v = {targets['cm']:.4f}")
+    print(f"idd_op_ma = {targets['idd'] * 1e3:.4f}")
     print(f"cm_final_v = {finals['cm']:.4f}")
     print(f"idd_final_ma = {finals['idd'] * 1e3:.4f}")
 

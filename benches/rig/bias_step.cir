@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 * REFERENCE STEP
 * 5% more reference current with a 1 ns edge, from the operating point
 iref vdd iref pwl(0 100u {tstep} 100u {tstep+1n} 105u)
+cpin iref 0 0.5p                                        ; pin and wiring, as in the late-reference start-up
 
 rrfp rfp 0 50
 rrfn rfn 0 50

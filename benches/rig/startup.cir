@@ -1,9 +1,11 @@
 .param vdd=1.2
 .param alo=0.447 flo=5972e6 tlo=1100n
+.csparam idd_design={idd_design}
+.csparam cm_design={cm_ratio*vdd}
 .option method=gear reltol=1e-4
 
-* 100 ns supply ramp with the reference present throughout
-vdd vdd 0 pwl(0 0 100n {vdd})
+* 100 ns supply ramp with the reference present throughout; the operating point sees full VDD
+vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 iref vdd iref 100u
 
 rrfp rfp 0 50
@@ -22,13 +24,26 @@ rif ifp ifn 2k
 .control
 set num_threads=1
 set wr_singlescale
+
+* TARGET
+* the live operating point at full VDD, which the post-processor checks against the design values
+op
+let cm_op = (v(ifp)+v(ifn))/2
+let idd_op = -i(vdd)
+echo "idd_op $&idd_op" > target.txt
+echo "cm_op $&cm_op" >> target.txt
+echo "idd_design $&idd_design" >> target.txt
+echo "cm_design $&cm_design" >> target.txt
+destroy all
+
+* RAMP
 save v(vdd) v(ifp) v(ifn) i(vdd)
 tran 0.1n 1150n
 let cm = (v(ifp)+v(ifn))/2
 let idd = -i(vdd)
 meas tran cm_lo_v avg cm from=1110n to=1150n
 
-* the post-processor takes the final values over the last 100 ns before tlo
+* the post-processor judges up to tlo and prints the means over the last 100 ns before it
 echo "lo_start 1100e-9" > timing.txt
 echo "final_from 1000e-9" >> timing.txt
 wrdata startup.txt v(vdd) cm idd

@@ -1,0 +1,66 @@
+.param vdd=1.2
+.param alo=0.447 flo=5972e6 tref=1100n tlo=2200n
+.csparam idd_design={idd_design}
+.csparam cm_design={cm_ratio*vdd}
+.option method=gear reltol=1e-4
+
+* 100 ns supply ramp; the operating point sees full VDD and the reference
+vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+vmix vdd vddmix 0
+
+* REFERENCE
+* A PMOS mirror at VDD, as a reference generator delivers it, so the pin can never rise above
+* VDD. Its input current arrives 1 us after the supply with a 10 ns edge.
+xmr0 rd rd vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+xmr1 iref rd vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+vsense rd rdsink 0
+isink rdsink 0 dc 100u pwl(0 0 {tref} 0 {tref+10n} 100u)
+cpin iref 0 0.5p
+
+* Without a start near the pin's level the operating point at ss_cold fails every stepping.
+.nodeset v(iref)=0.4
+
+rrfp rfp 0 50
+rrfn rfn 0 50
+
+* LO balanced until tlo, then running for the last 50 ns
+vlop slop 0 sin(0 {alo} {flo} {tlo} 0 0)
+vlon slon 0 sin(0 {alo} {flo} {tlo} 0 180)
+rlop slop lop 50
+rlon slon lon 50
+
+xdut rfp rfn lop lon ifp ifn iref vddmix 0 khamix
+cif ifp ifn 1p
+rif ifp ifn 2k
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* TARGET
+* the live operating point with the reference present; the mixer's own supply current alone
+op
+let cm_op = (v(ifp)+v(ifn))/2
+let idd_op = i(vmix)
+let iref_pin = v(iref)
+let iref_ua = 1e6*i(vsense)
+echo "iref_pin_v = $&iref_pin"
+echo "idd_op $&idd_op" > target.txt
+echo "cm_op $&cm_op" >> target.txt
+echo "idd_design $&idd_design" >> target.txt
+echo "cm_design $&cm_design" >> target.txt
+destroy all
+
+* RAMP, THEN THE REFERENCE
+save v(ifp) v(ifn) v(iref) i(vmix) i(vsense)
+tran 0.1n 2250n
+let cm = (v(ifp)+v(ifn))/2
+let idd = i(vmix)
+let isrc = i(vsense)
+meas tran iref_pin_peak_v max v(iref) from=1100n to=2200n
+
+* settling counts from the reference's arrival, judged up to tlo
+echo "lo_start 2200e-9" > timing.txt
+echo "final_from 2100e-9" >> timing.txt
+wrdata startup.txt isrc cm idd
+.endc
