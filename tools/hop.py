@@ -1,0 +1,84 @@
+import sys
+
+import numpy as np
+
+from tools.measure import MeasureError, read_named_values, run_folder
+
+GUARD = 9.47e-9  # MB-OFDM guard interval
+SETTLED_PERIODS = 4
+FLOOR = 1e-3  # 18 dB of conversion loss at -35 dBm
+GROUPS = ("bg1", "bg3")
+TIMING = ("hop_at", "stop_at", "if_hz")
+
+
+def windows(timing):
+    """(start of the window after the hop, start of the settled window, IF period)."""
+    if timing["if_hz"] <= 0:
+        raise MeasureError("the IF frequency must be positive")
+    period = 1 / timing["if_hz"]
+    after = timing["hop_at"] + GUARD
+    settled = timing["stop_at"] - SETTLED_PERIODS * period
+    if timing["hop_at"] <= 0 or after + period > settled:
+        raise MeasureError("the window after the hop must start after it and end before the settled window")
+    return after, settled, period
+
+
+def read_wave(path):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 3:
+        raise MeasureError(f"{path.name}: expected time and the differential IF, found {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path.name}: times must rise and every value must be finite")
+    return table[:, 0], table[:, 1]
+
+
+def amplitude(time, wave, start, frequency, periods):
+    """Amplitude of the carrier at frequency over whole periods from start, by I/Q demodulation."""
+    period = 1 / frequency
+    stop = start + periods * period
+    # Allow a picosecond of rounding in the simulator's last time point.
+    if start < time[0] or stop > time[-1] + 1e-12:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the wave")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    if np.diff(grid).max() > period / 100:
+        raise MeasureError("the wave is sampled too coarsely for the IF")
+    values = np.interp(grid, time, wave)
+    phasor = np.trapezoid(values * np.exp(-2j * np.pi * frequency * grid), grid) * 2 / (stop - start)
+    return abs(phasor)
+
+
+def hop_error(time, wave, timing):
+    """(error of the IF amplitude after the guard interval against the settled one in dB, settled amplitude)."""
+    after_start, settled_start, _ = windows(timing)
+    frequency = timing["if_hz"]
+    settled = amplitude(time, wave, settled_start, frequency, SETTLED_PERIODS)
+    if settled < FLOOR:
+        raise MeasureError(f"{settled * 1e3:.3g} mV of IF at the new band, below {FLOOR * 1e3:g} mV")
+    after = amplitude(time, wave, after_start, frequency, 1)
+    if after == 0:
+        raise MeasureError("no IF at all after the hop")
+    return 20 * np.log10(after / settled), settled
+
+
+def main():
+    folder = run_folder()
+    timing = read_named_values(folder / "hop_timing.txt", TIMING)
+    for group in GROUPS:
+        time, wave = read_wave(folder / f"hop_{group}.txt")
+        try:
+            error_db, settled = hop_error(time, wave, timing)
+        except MeasureError as error:
+            raise MeasureError(f"hop in {group}: {error}") from None
+        print(f"hop_error_db = {error_db:.4f}")
+        print(f"hop_if_mv = {settled * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"hop: {error}")
