@@ -42,16 +42,21 @@ def error_after_lag(gain_from, gain_to, tau, hop_at):
     return demodulated_error(settled, decaying, tau, hop_at), 1e3 * abs(settled)
 
 
+def printed(capsys):
+    """(every hop_error_db, every hop_if_mv) that tools.hop printed, in order."""
+    hop.main()
+    lines = [line.split(" = ") for line in capsys.readouterr().out.strip().split("\n")]
+    return ([float(value) for name, value in lines if name == "hop_error_db"],
+            [float(value) for name, value in lines if name == "hop_if_mv"])
+
+
 def test_known_lag_in_both_band_groups(tmp_path, monkeypatch, capsys):
     run_bench("bench_hop.sp", tmp_path)
     hop_at = read_named_values(tmp_path / "hop_timing.txt", hop.TIMING)["hop_at"]
     falling = error_after_lag(5, 4, 4e-9, hop_at)
     rising = error_after_lag(4, 5, 4e-9, hop_at)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    hop.main()
-    lines = [line.split(" = ") for line in capsys.readouterr().out.strip().split("\n")]
-    errors = [float(value) for name, value in lines if name == "hop_error_db"]
-    amplitudes = [float(value) for name, value in lines if name == "hop_if_mv"]
+    errors, amplitudes = printed(capsys)
     assert errors == pytest.approx([falling[0], rising[0]], abs=0.001)
     assert amplitudes == pytest.approx([falling[1], rising[1]], rel=1e-3)
 
@@ -104,10 +109,7 @@ def test_each_group_reads_its_own_wave(tmp_path, monkeypatch, capsys, slow):
     waves[slow] = lagged_if(0.5, 4e-9, settled=0.02 + 0.01 * slow)
     write_run(tmp_path, *waves)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    hop.main()
-    lines = [line.split(" = ") for line in capsys.readouterr().out.strip().split("\n")]
-    errors = [float(value) for name, value in lines if name == "hop_error_db"]
-    amplitudes = [float(value) for name, value in lines if name == "hop_if_mv"]
+    errors, amplitudes = printed(capsys)
     assert errors[slow] == pytest.approx(envelope_error(0.5, 4e-9), abs=1e-3)
     assert errors[1 - slow] == pytest.approx(0, abs=0.001)
     assert errors[slow] > 0.1
