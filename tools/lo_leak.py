@@ -12,8 +12,9 @@ SOURCE_OHMS = 50
 
 # differential EMF of the rig's LO, 0.447 V per side 180 degrees apart
 LO_EMF = 0.894
-# The LO pins read 0.977, 0.932 and 0.896 of the EMF at 3332, 5972 and 7556 MHz on tt. Pins
-# that carry no gate load read above 0.999, and shorted gates or a missing LO far below 0.8.
+# The LO pins read 0.977, 0.932 and 0.896 of the EMF at 3332, 5972 and 7556 MHz on tt, and
+# 0.893 to 0.978 at the other corners. With no gate behind them the 30 fF wire load alone
+# leaves above 0.997, while shorted gates or a missing LO read far below 0.8.
 LO_BAND = (0.80, 0.99)
 
 

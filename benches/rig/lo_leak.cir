@@ -33,7 +33,7 @@ end
 
 * Settle for 10 ns only, to keep three transients within the CPU budget. The differential
 * leakage moves by less than 0.05 dB from 6 ns to 55 ns. The common mode, which no row
-* judges, still creeps up by about 1 dB over that time.
+* judges, still creeps up by 1 to 2 dB over that time.
 set settle = 10e-9
 set periods = 20
 
