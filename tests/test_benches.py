@@ -63,15 +63,20 @@ def test_conversion_narrowed_to_one_band(tmp_path):
 
 def test_twotone_intercept_of_a_cubic(tmp_path, monkeypatch, capsys):
     run_bench("bench_twotone.sp", tmp_path)
-    amplitude, cubic = 14.14e-3, 20
+    amplitude, second, cubic = 14.14e-3, 25.15e-3, 20
     fundamental = amplitude - cubic * 9 / 4 * amplitude**3
     intermod = cubic * 3 / 4 * amplitude**3
     low = -30 + 10 * math.log10(fundamental * if_response(160e6) / (intermod * if_response(120e6)))
     high = -30 + 10 * math.log10(fundamental * if_response(200e6) / (intermod * if_response(240e6)))
+    # A pure cubic's IM3 rises exactly 3 dB a dB; the amplitudes are 5.002 dB apart.
+    slope = 3 * 20 * math.log10(second / amplitude) / 5
     printed = post(twotone, tmp_path, monkeypatch, capsys)
     assert printed["iip3_low_dbm"] == pytest.approx(low, abs=0.05)
     assert printed["iip3_high_dbm"] == pytest.approx(high, abs=0.05)
     assert printed["iip3_dbm"] == pytest.approx(min(low, high), abs=0.05)
+    for name in ("im3_slope", "im3_slope_low", "im3_slope_high"):
+        assert printed[name] == pytest.approx(slope, abs=0.002)
+    assert printed["im3_change_pct"] < 0.1 and printed["im3_change_second_pct"] < 0.1
 
 
 def test_power_of_a_known_load(tmp_path):
