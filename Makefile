@@ -8,14 +8,22 @@ BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
 .PHONY: check test signoff convert blocks losses crossings layout extract render plots clean
 
-check: test signoff
+# the tests run beside the layout and the sign-off, to save CI time
+check:
+	$(MAKE) -j2 test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and a failure of any of them fails the target
+# every configuration runs, side by side to save CI time, and a failure of any of them fails
+# the target; each one's output is printed whole when it ends
 signoff: extract
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "Open items (signoff/pending):"; \
 	grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status

@@ -99,6 +99,7 @@ def test_error_of_a_known_envelope():
 
 def write_run(folder, first, second, timing="hop_at 50e-9\nstop_at 100e-9\nif_hz 264e6\n"):
     (folder / "hop_timing.txt").write_text(timing)
+    (folder / "hop_groups.txt").write_text("bg1\nbg3\n")
     for group, wave in zip(hop.GROUPS, (first, second)):
         np.savetxt(folder / f"hop_{group}.txt", np.column_stack([TIME, wave]))
 
@@ -114,6 +115,27 @@ def test_each_group_reads_its_own_wave(tmp_path, monkeypatch, capsys, slow):
     assert errors[1 - slow] == pytest.approx(0, abs=0.001)
     assert errors[slow] > 0.1
     assert amplitudes == pytest.approx([20, 30], rel=1e-3)
+
+
+def test_one_listed_group_reads_one_figure(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, lagged_if(0.5, 1e-9, settled=0.02), lagged_if(0.5, 4e-9, settled=0.03))
+    (tmp_path / "hop_groups.txt").write_text("bg3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    errors, amplitudes = printed(capsys)
+    assert errors == pytest.approx([envelope_error(0.5, 4e-9)], abs=1e-3)
+    assert amplitudes == pytest.approx([30], rel=1e-3)
+
+
+@pytest.mark.parametrize("groups", ["", "bg2\n", "bg3\nbg3\n", "bg1 bg3\n", None])
+def test_a_bad_or_missing_group_list_fails(tmp_path, monkeypatch, groups):
+    write_run(tmp_path, lagged_if(0.5, 1e-9), lagged_if(0.5, 1e-9))
+    if groups is None:
+        (tmp_path / "hop_groups.txt").unlink()
+    else:
+        (tmp_path / "hop_groups.txt").write_text(groups)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        hop.main()
 
 
 @pytest.mark.parametrize("timing", [

@@ -64,10 +64,21 @@ def hop_error(time, wave, timing):
     return 20 * np.log10(after / settled), settled
 
 
+def read_groups(path):
+    """The band groups that the deck hopped across, one a line, each once."""
+    try:
+        groups = [line.strip() for line in path.read_text().split("\n") if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    if not groups or any(group not in GROUPS for group in groups) or len(set(groups)) != len(groups):
+        raise MeasureError(f"{path.name}: expected one or more of {', '.join(GROUPS)}, each once, found {groups}")
+    return groups
+
+
 def main():
     folder = run_folder()
     timing = read_named_values(folder / "hop_timing.txt", TIMING)
-    for group in GROUPS:
+    for group in read_groups(folder / "hop_groups.txt"):
         time, wave = read_wave(folder / f"hop_{group}.txt")
         try:
             error_db, settled = hop_error(time, wave, timing)

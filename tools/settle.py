@@ -86,8 +86,8 @@ def settle(time, start_wave, signals, targets, lo_start):
 
 def main():
     folder = run_folder()
-    timing = read_timing(folder / "timing.txt")
     targets = read_target(folder / "target.txt")
+    timing = read_timing(folder / "timing.txt")
     time, start_wave, signals = read_waves(folder / "startup.txt")
     seconds, slowest = settle(time, start_wave, signals, targets, timing["lo_start"])
     finals = {name: window_mean(time, wave, timing["final_from"], timing["lo_start"]) for name, wave in signals.items()}

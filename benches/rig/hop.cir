@@ -38,8 +38,12 @@ echo "stop_at $&stop_at" >> hop_timing.txt
 echo "if_hz $&if_hz" >> hop_timing.txt
 set stop = "$&stop_at"
 
-* one hop across each band group, from the operating point
-foreach group 1 3
+* one hop across each band group listed, from the operating point; a deck may narrow the list
+if $?group_list = 0
+  set group_list = ( 1 3 )
+end
+set first = 1
+foreach group $group_list
   if $group = 1
     alterparam rf_from = 4488e6
     alterparam rf_to = 3432e6
@@ -52,6 +56,12 @@ foreach group 1 3
   tran 2p $stop 0 2p
   let vdiff = v(ifp) - v(ifn)
   wrdata hop_bg{$group}.txt vdiff
+  if $first = 1
+    echo "bg$group" > hop_groups.txt
+  else
+    echo "bg$group" >> hop_groups.txt
+  end
+  set first = 0
   destroy all
 end
 .endc

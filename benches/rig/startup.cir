@@ -34,17 +34,21 @@ echo "idd_op $&idd_op" > target.txt
 echo "cm_op $&cm_op" >> target.txt
 echo "idd_design $&idd_design" >> target.txt
 echo "cm_design $&cm_design" >> target.txt
-destroy all
 
 * RAMP
-save v(vdd) v(ifp) v(ifn) i(vdd)
-tran 0.1n 1150n
-let cm = (v(ifp)+v(ifn))/2
-let idd = -i(vdd)
-meas tran cm_lo_v avg cm from=1110n to=1150n
+* not run from a dead target, which the post-processor fails anyway
+if idd_op < 0.5*idd_design
+  echo "the operating point is dead, no ramp run"
+else
+  save v(vdd) v(ifp) v(ifn) i(vdd)
+  tran 0.1n 1150n
+  let cm = (v(ifp)+v(ifn))/2
+  let idd = -i(vdd)
+  meas tran cm_lo_v avg cm from=1110n to=1150n
 
-* the post-processor judges up to tlo and prints the means over the last 100 ns before it
-echo "lo_start 1100e-9" > timing.txt
-echo "final_from 1000e-9" >> timing.txt
-wrdata startup.txt v(vdd) cm idd
+  * the post-processor judges up to tlo and prints the means over the last 100 ns before it
+  echo "lo_start 1100e-9" > timing.txt
+  echo "final_from 1000e-9" >> timing.txt
+  wrdata startup.txt v(vdd) cm idd
+end
 .endc
