@@ -6,9 +6,11 @@ ultra-wideband receiver, on IHP SG13G2 with its 1.2 V devices only. It converts 
 centres from 3432 to 7656 MHz to an IF of up to 264 MHz with a low-side LO, and it drives a
 next stage of 1 pF and 2 kohm differential directly.
 
-- Conversion gain of 9 dB or more at every corner and band, 12.4 dB typical at 6072 MHz
+- Conversion gain of 10 dB or more at every corner and band (9.1 dB finger by finger), 12.4 dB
+  typical at 6072 MHz
 - IF flat within 1 dB from 100 to 264 MHz
-- Input matched to 100 ohm differential, S11 under -10 dB from 3.1 to 8 GHz
+- Input matched to 100 ohm differential from 3.1 to 8 GHz, S11 under -10.8 dB on the joined
+  extracted netlist and under -9.6 dB on Magic's finger by finger netlist
 - IIP3 near 0 dBm typical
 - 11 mW from 1.2 V with the LO applied
 - No inductors: the core is 323 by 153 um
@@ -51,7 +53,7 @@ LOP     input      LO, positive side, capacitively coupled to the switch gates
 LON     input      LO, negative side
 IFP     output     IF, positive side, common mode 0.72 VDD
 IFN     output     IF, negative side
-IREF    input      100 uA reference current from VDD
+IREF    input      100 uA reference current from a source at VDD, 1 pF at most on the pin
 VDD     supply     1.2 V
 VSS     ground
 ======  =========  ==============================================================
@@ -66,7 +68,9 @@ Condition                       Value
 ==============================  ===============================================================
 Supply VDD                      1.08 to 1.32 V, 1.2 V typical
 Temperature                     -40 to 85 C
-Reference current IREF          100 uA into IREF from a source at VDD
+Reference current IREF          100 uA into IREF from a source at VDD, such as a PMOS mirror,
+                                with up to 0.5 pF of wiring on the pin; it may arrive after
+                                the supply
 RF source                       50 ohm a side, 100 ohm differential
 LO drive                        0.447 V peak EMF a side from 50 ohm, sine, the two sides
                                 180 degrees apart, low side (f_LO = f_RF - f_IF); the gates
@@ -97,7 +101,8 @@ The source is the extracted core simulated as transistors (the drawn core's extr
 with the bias block and the termination as schematic), the CMFB bench's mixer built from the
 schematic blocks, or the Python model, which runs its own block decks on the extracted core.
 Every figure comes from the sign-off run that ``make check`` makes (``signoff run
-signoff/khamix.toml``).
+signoff/khamix.toml``), except the finger by finger figures, which come from the comparison
+of extracted netlists (extraction note) and bound the design from below.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +123,8 @@ signoff/khamix.toml``).
    * - Conversion gain (conversion_gain)
      - 3432, 6072 and 7656 MHz, IF 100 MHz
      - >= 7 dB
-     - 10.03 dB (ss_hot_bcs, 7656 MHz)
-     - 11.91 dB
+     - 10.03 dB (ss_hot_bcs, 7656 MHz); finger by finger 9.12 dB
+     - 11.91 dB; finger by finger 11.01 dB
      - extracted
    * - IF flatness (if_flatness)
      - gain at IF 264 less IF 100 MHz, same three bands
@@ -130,25 +135,26 @@ signoff/khamix.toml``).
    * - IIP3 (iip3_model)
      - tones 6080 and 6120 MHz, LO 5920 MHz
      - >= -14 dBm
-     - -3.36 dBm (ss_cold)
-     - +0.47 dBm
+     - -3.37 dBm (ss_cold)
+     - +0.46 dBm
      - model
    * - IIP3, transient two-tone (iip3_tt)
      - as above, -30 dBm a tone, tt only
      - >= -14 dBm
-     - -1.39 dBm (tt)
-     - -1.39 dBm
+     - +0.48 dBm (tt)
+     - +0.48 dBm
      - extracted
    * - Input match (s11)
      - 3.1 to 8 GHz, balanced quad bias
      - <= -8 dB
-     - -10.89 dB (ff_cold)
-     - -11.18 dB
+     - -10.89 dB (ff_cold); finger by finger -9.67 dB (ss_cold)
+     - -11.18 dB; finger by finger -9.91 dB
      - extracted
    * - Input match, stretch (s11_stretch)
      - as above
      - <= -10 dB
-     - -10.89 dB (ff_cold), met
+     - -10.89 dB (ff_cold), met on the joined netlist only; finger by finger -9.67 dB
+       (ss_cold), missed at four corners
      - -11.18 dB
      - extracted
    * - CMFB phase margin (cmfb_phase_margin)
@@ -160,8 +166,8 @@ signoff/khamix.toml``).
    * - IF offset (if_offset)
      - LO applied, 3 sigma of 30 mismatch samples, tt
      - within 30 mV
-     - 12.38 mV (tt)
-     - 12.38 mV
+     - 13.13 mV (tt)
+     - 13.13 mV
      - extracted
    * - DSB noise figure (nf_dsb)
      - 6072 MHz, IF 100 MHz
@@ -182,10 +188,10 @@ signoff/khamix.toml``).
      - 10.97 mW
      - extracted
    * - Start-up (startup)
-     - supply at 90% to IF common mode and bias settled
+     - supply at 90% to IF common mode and supply current within 1% of the live operating point
      - <= 1000 ns
-     - 486 ns (ss_cold)
-     - 329 ns
+     - 481 ns (ss_cold)
+     - 323 ns
      - extracted
    * - Model agreement (model_agreement)
      - model less transistors, 6072 MHz, IF 100 MHz
@@ -194,7 +200,7 @@ signoff/khamix.toml``).
      - -0.17 dB
      - model and extracted
 
-The project holds four more characteristics under rows of its own, in the same run.
+The project holds more characteristics under rows of its own, in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +212,8 @@ The project holds four more characteristics under rows of its own, in the same r
      - Typical
    * - IIP3 of the two-tone at every corner (iip3_every_corner)
      - >= -14 dBm
-     - -4.89 dBm (ss_hot)
-     - -1.39 dBm
+     - -3.08 dBm (ss_cold)
+     - +0.48 dBm
    * - Gate-side conductance, 0.1 to 20 GHz (gate_conductance)
      - >= -5 mS
      - 0.56 mS (ss_cold)
@@ -216,18 +222,67 @@ The project holds four more characteristics under rows of its own, in the same r
      - <= 0.5
      - 1.5e-7 (ss_cold)
      - 1.7e-8
-   * - Bias loop overshoot after a 5% IREF step (bias_loop_overshoot)
+   * - Bias loop overshoot after a 5% IREF step, 0.5 pF on the pin (bias_loop_overshoot)
      - <= 15%
-     - 8.3% (ff_cold)
-     - under 0.001%
+     - 7.56% (ff_cold)
+     - 2.27%
+   * - Start-up with the reference 1 us late from a PMOS mirror (startup_late_reference)
+     - <= 1000 ns
+     - 745 ns (ss_cold)
+     - 433 ns
+   * - IF amplitude 9.47 ns after a hop from 6600 to 7656 MHz (hop_settling)
+     - within 0.1 dB
+     - +0.0064 dB (ss_hot_bcs)
+     - -0.0007 dB
+   * - Differential LO power into the RF source, 7556 MHz, 30 mismatch samples at tt (lo_leakage)
+     - <= -50 dBm
+     - -70.57 dBm (sample 1)
+     - -102 to -71 dBm over the samples
 
 Power at ff_cold (1.32 V, -40 C) is 12.28 mW (``signoff sim`` of the ``power`` bench at that
 corner), outside the row, which states 1.2 V. Over the nine band centres the model gives
 9.07 dB of gain at worst (ss_hot_bcs, 7656 MHz, IF 264 MHz) and a noise figure of up to
 14.01 dB (ss_hot_bcs, 7656 MHz), which the specification does not bound there. Its offset
 estimate at tt, 12.79 mV at 3 sigma, agrees with the mismatch samples, and it reads 9.0 to
-12.9 mV over the corners. The model's IIP3 reads 0.5 to 5 dB above the transient two-tone,
-which holds the leakage of a slow drift in its one rectangular period (model note).
+12.9 mV over the corners. The model's IIP3 lies within 0.3 dB of the transient two-tone at
+every corner, and the two-tone's IM3 rises with a slope of 2.99 to 3.11 from -30 to -25 dBm a
+tone.
+
+Receiver operation
+------------------
+
+The reference may come from a PMOS mirror at VDD and arrive after the supply. The bias block
+puts 0.5 pF on its own pin, so that up to 0.5 pF of wiring only adds to a pole that the bias
+loop is compensated for. In operation the bias asks the following pin voltage of the source.
+During start-up the pin rises to VDD for about 40 ns after the reference arrives, until the
+start-up follower lifts the mirror's gate, so the source must tolerate its pin at VDD.
+
+==========  ============  ==================================================
+Corner      IREF pin      Start-up with the reference 1 us after the supply
+==========  ============  ==================================================
+tt          0.50 V        433 ns
+ss_cold     0.31 V        745 ns
+ss_hot      0.35 V        668 ns
+ss_hot_bcs  0.34 V        544 ns
+ff_cold     0.66 V        304 ns
+==========  ============  ==================================================
+
+A band hop is phase-continuous in both the LO and the RF, with the IF at 264 MHz. From 6600 to
+7656 MHz the IF amplitude over the first IF period after the 9.47 ns guard interval lies within
+0.0064 dB of its settled value at every corner, and from 4488 to 3432 MHz within 0.0118 dB.
+At the hot corners most of that is the bench's own start-up, which runs with a time constant
+near 20 ns.
+
+The LO leaks out of the RF pins mostly as common mode. Over 30 mismatch samples at tt, with
+the LO at 3332, 5972 and 7556 MHz, the differential LO power delivered into the RF source is
+-70.57 dBm at worst and the common-mode power -67.06 dBm at worst, both at 7556 MHz, which was
+the worst frequency in every sample. The common-mode figure is read 10 ns after the LO starts
+and still rises by 1 to 2 dB over the next 40 ns. An LNA ahead of the mixer isolates both
+further.
+
+The figures above come from ``signoff run signoff/khamix.toml --only spec`` on this revision,
+with the hop bench then running both band groups and the leakage bench all three LO
+frequencies. The sign-off run now reads band group 3 and 7556 MHz alone.
 
 Gain
 ----

@@ -82,12 +82,10 @@ below come from the model bench at the five corners at that current, run by ``ma
      - ``cmfb`` uses them for its one-pair-on state. The model splits them in a copy of the
        extracted core and freezes eight LO phases. Its steering runs from 3.9% to 96.1%
        (ff_cold) and 4.6% to 95.4% (ss_hot), and its IF noise at the phase next to the LO
-       crossing reads 9.3 nV/rtHz against 10.3 nV/rtHz fully switched (tt). Its IIP3 is within 1 dB of
-       ``twotone`` only at ff_cold (1.76 against 1.28 dBm), and 1.1 to 5.0 dB above it at the
-       other corners (ss_hot_bcs: 0.71 against -4.27 dBm). The model's IM3 rises with a slope
-       of 2.98 to 3.21, while the bench's one rectangular period also holds the leakage of a
-       slow drift in its IM3 bins (see S1). This part of the test is missed. Both meet the
-       -14 dBm row with 9 dB or more to spare.
+       crossing reads 9.3 nV/rtHz against 10.3 nV/rtHz fully switched (tt). Its IIP3 now lies
+       within 0.3 dB of ``twotone`` at every corner (finding 22): -3.37 against -3.08 dBm at
+       ss_cold and 0.71 against 0.58 dBm at ss_hot_bcs. Both IM3 slopes lie between 2.98 and
+       3.21, and both meet the -14 dBm row with 10.9 dB or more to spare.
    * - 9
      - The source node cannot follow the LO.
      - costs margin
@@ -110,8 +108,8 @@ below come from the model bench at the five corners at that current, run by ``ma
      - The start-up bench with the LO running is the longest run.
      - costs CI time
      - Supply ramp with the LO balanced, LO on for the last 50 ns only.
-     - ``startup``: about 22,000 time points at tt, 488 ns worst settling extracted
-       (ss_cold). ``.ci/run`` prints its wall time.
+     - ``startup``: about 22,000 time points at tt, 481 ns worst settling extracted
+       (ss_cold, finding 17). ``.ci/run`` prints its wall time.
    * - 12
      - The LO amplitude depended on a reading of 0 dBm into 100 ohm.
      - minor
@@ -125,14 +123,13 @@ below come from the model bench at the five corners at that current, run by ``ma
        third-order terms must come from an LO-driven two-tone of gm, quad and load with CMFB
        bias and the IF load; that rule stands in its pending row.
      - ``twotone`` at every corner: -4.11 dBm worst on the schematic and -4.43 dBm extracted
-       (ss_hot), so the case did not occur on transistors. In the first circuit a tt run at
-       reltol 1e-5 and a 1 ps step gave +0.41 dBm against +0.42, so the IM3 bins stand clear
-       of numerical noise. The model's IIP3 comes from the whole extracted mixer with the LO
-       running, the CMFB closed and the IF loaded, at -30, -25 and -20 dBm a tone, each read
-       over two 25 ns periods through a Hann window and fitted for a1 and a3: -3.36 dBm worst
-       (ss_cold). Read as the bench reads it, one rectangular period after 55 ns, the IM3 at
-       ss_hot_bcs and -30 dBm came out 50% higher than through the window, from the leakage
-       of a slow drift, so ``twotone`` reads low at the hot corners.
+       (ss_hot) when the bench read one period after 30 ns of settling, so the case did not
+       occur on transistors. In the first circuit a tt run at reltol 1e-5 and a 1 ps step gave
+       +0.41 dBm against +0.42, so the IM3 bins stand clear of numerical noise. The model's
+       IIP3 comes from the whole extracted mixer with the LO running, the CMFB closed and the
+       IF loaded, at -30, -25 and -20 dBm a tone, each read over two 25 ns periods through a
+       Hann window and fitted for a1 and a3: -3.37 dBm worst (ss_cold). The bench now settles
+       before its period (finding 22) and reads -3.08 dBm worst (ss_cold).
    * - S2
      - CMFB margin was planned without the next stage's common-mode capacitance; 2 pF per
        side to ground could take it to about 25 degrees.
@@ -181,6 +178,97 @@ below come from the model bench at the five corners at that current, run by ``ma
        prints VDD less the common mode less the ripple at twice the LO (41 to 49 mV peak):
        0.26 V at ss_hot, against a Vdsat of 0.19 V. The OTA tail sits at 0.19 V at ss_cold
        against its Vdsat of 0.15 V (``benches/blocks/cmfb_loop.sp``).
+
+Review of the signed-off mixer
+------------------------------
+
+The signed-off mixer was read again as a receiver uses it, and each finding was run before it
+was kept. The figures below come from ``signoff run signoff/khamix.toml --only spec`` at the
+five corners, on the extracted core with its fingers joined and the bias block and the
+termination as schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 17
+     - The start-up row passed a dead mixer. With xsu0 deleted the row read 101.85 ns at tt,
+       with 0.104 mA of supply current and the IF common mode at 0.68 V, because each signal
+       was compared only with its own final mean.
+     - blocks startup
+     - The deck computes the operating point at full VDD (the supply's DC value) before the
+       ramp. The post-processor fails unless that point draws 0.5 to 1.5 times the design
+       current (9 mA) with its common mode within 10% of 0.72 VDD, and then judges the supply
+       current and the IF common mode within 1% of it. A signal still outside at the end of
+       the judged run reads the whole run, 1010 ns. A dead target skips the ramp.
+     - ``startup``: 323 ns at tt, 481 ns worst (ss_cold). A stand-in whose operating point is
+       live and whose transient stays dead reads 1010 ns, and one whose operating point is
+       dead fails (``tests/test_benches.py``); synthetic dead waves read the whole run
+       (``tests/test_settle.py``). The planted fault ``startup_follower_left_out`` deletes
+       xsu0: the operating point at tt then draws 0.012 of the design current and the run
+       fails (``signoff sim`` at tt with the patch applied).
+   * - 18
+     - The bias was only started by an ideal reference present before the supply.
+     - risks startup in use
+     - A project row with the reference from a PMOS mirror at VDD, 0.5 pF on the pin,
+       arriving 1 us after the supply. With that pin capacitance the bias loop rang (39% of
+       VBN overshoot at tt and 55% at ff_cold in ``bias_step``), so the block gained 0.5 pF on
+       its pin and 9 kohm in series with the VBN decoupling (bias reference pin note).
+     - ``startup_late`` under ``startup_late_reference``: 433 ns at tt, 745 ns worst
+       (ss_cold). ``bias_step`` with 0.5 pF on the pin: 7.56% worst (ff_cold), 2.27% at tt.
+       The pin sits at 0.31 to 0.66 V in operation and reaches VDD for about 40 ns after the
+       reference arrives, before xsu0 lifts VBN.
+   * - 19
+     - No bench hopped the LO, which MB-OFDM does every 312.5 ns.
+     - guards a figure that users need
+     - A bench that hops the LO and the RF tone together, phase-continuously, IF 264 MHz,
+       and a project row on the IF amplitude one IF period after the 9.47 ns guard interval.
+       The sign-off run hops across band group 3 (6600 to 7656 MHz), and the rig also hops
+       across band group 1 (4488 to 3432 MHz).
+     - ``hop`` under ``hop_settling``: band group 3 reads -0.0007 dB at tt and 0.0064 dB worst
+       (ss_hot_bcs), band group 1 0.0118 dB worst (ss_hot_bcs). Runs with the frequencies
+       held read +0.0116 and +0.0099 dB in the same windows at ss_hot_bcs, so most of the
+       figure there is the bench's own start-up, and the hop adds at most 0.0035 dB.
+   * - 21
+     - The headline S11 and gain rested on the joined netlist.
+     - s11_stretch met on one netlist only
+     - Both figures are stated wherever S11 or the worst gain is given (extraction note).
+     - ``sparam`` at the five corners on Magic's finger by finger netlist: -9.67 dB worst
+       (ss_cold), -9.91 dB at tt, against -10.89 dB (ff_cold) and -11.18 dB joined.
+       ``conversion`` at 7656 MHz, ss_hot_bcs: 9.12 dB finger by finger, 10.03 dB joined.
+       s11_stretch is met on the joined netlist only.
+   * - 22
+     - The two-tone bench read drift. When the LO starts, the quad sources pull the IF
+       common mode down by about 0.25 V, and the CMFB restores it with a time constant of
+       11 ns at tt and 17 to 19 ns at the hot corners, so the tones change in amplitude
+       inside the window and leak into the IM3 bins.
+     - costs accuracy of a locked row
+     - The tones run from the start, the window is the rectangular 25 ns period from 150 ns,
+       and the post-processor fails unless the IM3 bins of the last two periods agree within
+       5%, which leaves at most 2% of IM3 from the drift. A second level of -25 dBm from
+       175 ns gives the IM3 slope.
+     - ``twotone`` and the model side by side in the table below.
+
+======================  =============  =============  =============  =============
+Corner                  Bench before   Bench now      IM3 slope      Model
+======================  =============  =============  =============  =============
+tt                      -1.39 dBm      +0.48 dBm      3.04           +0.46 dBm
+ss_cold                 -4.47 dBm      -3.08 dBm      3.11           -3.37 dBm
+ss_hot                  -4.89 dBm      -1.95 dBm      3.04           -1.81 dBm
+ss_hot_bcs              -4.27 dBm      +0.58 dBm      2.99           +0.71 dBm
+ff_cold                 +1.28 dBm      +1.74 dBm      3.02           +1.76 dBm
+======================  =============  =============  =============  =============
+
+"Bench before" is the bench with 30 ns of settling, run at the five corners from the previous
+revision of its rig. The IM3 of the last two periods agreed within 0.15% to 1.22% at -30 dBm
+and 0.36% to 1.46% at -25 dBm. Finding 20, the model's parameters from block benches, is not
+done in this revision: the model still takes eta_q and its third-order terms from
+whole-mixer transients.
 
 Headroom at ss_cold
 -------------------

@@ -44,8 +44,8 @@ Linearity, offset and noise
 - IIP3 comes from the whole mixer with the LO running, the CMFB closed and the IF loaded, at
   -30, -25 and -20 dBm a tone. Each record is two 25 ns common periods after 30 ns of settling,
   read through a Hann window, and a1 and a3 are fitted over the three levels. The ``twotone``
-  bench reads one rectangular 25 ns period at -30 dBm, whose IM3 bins also hold the leakage of a
-  slow drift, so it reads lower at the hot corners.
+  bench reads one rectangular 25 ns period at -30 dBm after 150 ns of settling and agrees
+  with the model within 0.3 dB at every corner (design review, finding 22).
 - The offset is the root sum of one-sigma steps of each transistor's threshold, length, width
   and mobility factor, with the kit's mismatch coefficients, each read as the change of the IF
   DC averaged over the frozen phases.

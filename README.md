@@ -46,25 +46,28 @@ decks on that same netlist (`doc/model.rst`).
 | Row | Limit | Worst | Typical (tt) | From |
 |---|---|---|---|---|
 | function_tt, gain at 6072 MHz | at least 7 dB | 12.45 dB (tt) | 12.45 dB | transistors |
-| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 10.03 dB (ss_hot_bcs) | 11.91 dB | transistors |
+| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 10.03 dB (ss_hot_bcs); 9.12 dB finger by finger | 11.91 dB | transistors |
 | if_flatness | within 1 dB | -0.59 dB (ss_hot_bcs) | -0.33 dB | transistors |
-| iip3_model | at least -14 dBm | -3.36 dBm (ss_cold) | +0.47 dBm | model |
-| iip3_tt, transient two-tone | at least -14 dBm | -1.39 dBm (tt) | -1.39 dBm | transistors |
-| s11, 3.1 to 8 GHz | at most -8 dB | -10.89 dB (ff_cold) | -11.18 dB | transistors |
-| s11_stretch | at most -10 dB | -10.89 dB (ff_cold) | -11.18 dB | transistors |
+| iip3_model | at least -14 dBm | -3.37 dBm (ss_cold) | +0.46 dBm | model |
+| iip3_tt, transient two-tone | at least -14 dBm | +0.48 dBm (tt) | +0.48 dBm | transistors |
+| s11, 3.1 to 8 GHz | at most -8 dB | -10.89 dB (ff_cold); -9.67 dB finger by finger (ss_cold) | -11.18 dB | transistors |
+| s11_stretch | at most -10 dB | -10.89 dB (ff_cold), met on the joined netlist only; -9.67 dB finger by finger | -11.18 dB | transistors |
 | cmfb_phase_margin | at least 55 deg | 82.7 deg (ff_cold) | 83.7 deg | schematic blocks |
-| if_offset, 3 sigma of 30 samples at tt | within 30 mV | 12.38 mV (tt) | 12.38 mV | transistors |
+| if_offset, 3 sigma of 30 samples at tt | within 30 mV | 13.13 mV (tt) | 13.13 mV | transistors |
 | nf_dsb, 6072 MHz | at most 14 dB | 13.51 dB (ss_hot_bcs) | 11.68 dB | model |
 | nf_dsb_stretch | at most 12 dB | 13.51 dB (ss_hot_bcs, missed) | 11.68 dB | model |
 | power, LO applied | at most 12 mW | 10.97 mW (tt) | 10.97 mW | transistors |
-| startup | at most 1000 ns | 486 ns (ss_cold) | 329 ns | transistors |
+| startup, settled on the live operating point | at most 1000 ns | 481 ns (ss_cold) | 323 ns | transistors |
 | model_agreement | within 1 dB | -0.28 dB (ss_hot) | -0.17 dB | model and transistors |
 | gate_conductance (project) | at least -5 mS | 0.56 mS (ss_cold) | 0.67 mS | transistors |
 | cmfb_margin_grounded_load (project) | at least 55 deg | 82.7 deg (ff_cold) | 83.7 deg | schematic blocks |
-| iip3_every_corner (project) | at least -14 dBm | -4.89 dBm (ss_hot) | -1.39 dBm | transistors |
+| iip3_every_corner (project) | at least -14 dBm | -3.08 dBm (ss_cold) | +0.48 dBm | transistors |
 | nic_stability (project), kick decay ratio | at most 0.5 | 1.5e-7 (ss_cold) | 1.7e-8 | transistors |
-| bias_loop_overshoot (project) | at most 15% | 8.3% (ff_cold) | under 0.001% | transistors |
-| bias_loop_settled (project) | at most 1% | 0.016% (ss_cold) | 0.0015% | transistors |
+| bias_loop_overshoot (project), 0.5 pF on IREF | at most 15% | 7.56% (ff_cold) | 2.27% | transistors |
+| bias_loop_settled (project) | at most 1% | 0.008% (ss_cold) | 0% | transistors |
+| startup_late_reference (project), IREF from a PMOS mirror 1 us late | at most 1000 ns | 745 ns (ss_cold) | 433 ns | transistors |
+| hop_settling (project), 6600 to 7656 MHz | within 0.1 dB | +0.0064 dB (ss_hot_bcs) | -0.0007 dB | transistors |
+| lo_leakage (project), 7556 MHz, 30 samples at tt | at most -50 dBm | -70.57 dBm (sample 1) | | transistors |
 | core_conversion (core configuration) | at least 7 dB | 11.74 dB (tt) | 11.74 dB | extracted, Magic's fingers |
 
 The common-mode loop is opened inside the core, so the `cmfb` bench builds the mixer from the
@@ -77,11 +80,22 @@ Magic writes every finger of a multi-finger transistor as a device of its own, a
 models then count each finger's outer fringe capacitance once more. `make extract` joins the
 fingers back into the kit's multi-finger devices, with their junction areas and perimeters
 summed and every wire capacitance kept, and `signoff/khamix.toml` simulates that netlist. The
-core configuration's own row keeps Magic's netlist as written (`doc/extraction.rst`).
+core configuration's own row keeps Magic's netlist as written (`doc/extraction.rst`). Magic's
+netlist is the pessimistic bound: there S11 reads -9.67 dB at worst (ss_cold) and the gain at
+7656 MHz 9.12 dB at ss_hot_bcs, so s11_stretch is met on the joined netlist only.
+
+Three project rows hold the mixer as a receiver runs it: the start-up with the reference
+arriving 1 us after the supply from a PMOS mirror with 0.5 pF on the pin, a phase-continuous
+band hop of the LO and RF, and the LO leaking out of the RF pins over 30 mismatch samples.
+With that pin capacitance the bias loop rang, so the bias block gained its own 0.5 pF on IREF
+and a zero in the VBN decoupling (`doc/failures/bias_reference_pin.rst`). The start-up rows
+judge settling against the live operating point of the same deck, which must itself be live,
+so a mixer that stays dead misses. The two-tone bench settles the IF drift for 150 ns before
+its window and prints the IM3 slope from a second level.
 
 `signoff run` ends SIGNOFF PASS on both configurations, `signoff/khamix_core.toml` (DRC
 clean, LVS matched, the core row met, the planted layout fault caught) and
-`signoff/khamix.toml` (every row met, both planted faults caught), and `signoff/pending` holds
+`signoff/khamix.toml` (every row met, the three planted faults caught), and `signoff/pending` holds
 no item. The design review is in `doc/design_review.rst`, the gain loss chain in
 `doc/loss_chain.rst`, the corner crossings in `doc/crossings.rst`, and the failure notes under
 `doc/failures/`.
@@ -111,7 +125,7 @@ small inputs.
 
 | Target | What it does |
 |---|---|
-| `make convert` | the mixer converting 3432, 6072 and 7656 MHz to 100 and 264 MHz at tt |
+| `make convert` | the mixer converting 3432, 6072 and 7656 MHz to 100 and 264 MHz at tt, on the core that it draws and extracts first |
 | `make layout` | the drawn blocks and the core under `build/layout/` |
 | `make extract` | the core's extracted netlist, its fingers joined, under `build/extracted/` |
 | `make render` | `doc/khamix_core.png` from the drawn core |
