@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from tools.measure import MeasureError, read_named_values, run_folder
+from tools.measure import MeasureError, read_if_wave, read_named_values, run_folder
 
 GUARD = 9.47e-9  # MB-OFDM guard interval
 SETTLED_PERIODS = 4
@@ -21,18 +21,6 @@ def windows(timing):
     if timing["hop_at"] <= 0 or after + period > settled:
         raise MeasureError("the window after the hop must start after it and end before the settled window")
     return after, settled, period
-
-
-def read_wave(path):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path.name}: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 3:
-        raise MeasureError(f"{path.name}: expected time and the differential IF, found {table.shape}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path.name}: times must rise and every value must be finite")
-    return table[:, 0], table[:, 1]
 
 
 def amplitude(time, wave, start, frequency, periods):
@@ -79,7 +67,7 @@ def main():
     folder = run_folder()
     timing = read_named_values(folder / "hop_timing.txt", TIMING)
     for group in read_groups(folder / "hop_groups.txt"):
-        time, wave = read_wave(folder / f"hop_{group}.txt")
+        time, wave = read_if_wave(folder / f"hop_{group}.txt")
         try:
             error_db, settled = hop_error(time, wave, timing)
         except MeasureError as error:

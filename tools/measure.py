@@ -2,6 +2,8 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
+
 
 class MeasureError(RuntimeError):
     pass
@@ -38,3 +40,16 @@ def read_named_values(path, names):
     if missing := [name for name in names if name not in found]:
         raise MeasureError(f"{path.name}: no {', '.join(missing)}")
     return found
+
+
+def read_if_wave(path):
+    """Time and the differential IF, as a deck's wrdata writes them."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 3:
+        raise MeasureError(f"{path.name}: expected time and the differential IF, found {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path.name}: times must rise and every value must be finite")
+    return table[:, 0], table[:, 1]

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from tools.measure import MeasureError, read_named_values, run_folder
+from tools.measure import MeasureError, read_if_wave, read_named_values, run_folder
 
 TIMING = ("tone_dbm", "second_tone_dbm", "first_start", "level_step", "second_start", "period")
 BINS = {"im3_low": 3, "fund_low": 4, "fund_high": 5, "im3_high": 6}  # harmonics of the 40 MHz period
@@ -49,18 +49,6 @@ def read_timing(path):
     if not timing["first_start"] + 2 * period <= timing["level_step"] <= timing["second_start"]:
         raise MeasureError(f"{path.name}: the periods of a level overlap the level step")
     return timing
-
-
-def read_record(path):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path.name}: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 3:
-        raise MeasureError(f"{path.name}: expected time and the differential IF, found {table.shape}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path.name}: times must rise and every value must be finite")
-    return table[:, 0], table[:, 1]
 
 
 def period_bins(time, wave, start, period):
@@ -109,7 +97,7 @@ def check_growth(first, second, step_db):
 def main():
     folder = run_folder()
     timing = read_timing(folder / "tones.txt")
-    time, wave = read_record(folder / "if.txt")
+    time, wave = read_if_wave(folder / "if.txt")
     period, step_db = timing["period"], timing["second_tone_dbm"] - timing["tone_dbm"]
 
     first, first_change = settled_level(time, wave, timing["first_start"], period, timing["tone_dbm"])
