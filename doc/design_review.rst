@@ -202,16 +202,17 @@ termination as schematic, unless another run is named.
        was compared only with its own final mean.
      - blocks startup
      - The deck computes the operating point at full VDD (the supply's DC value) before the
-       ramp. The post-processor fails unless that point draws 0.5 to 1.5 times the design
-       current (9 mA) with its common mode within 10% of 0.72 VDD, and then judges the supply
-       current and the IF common mode within 1% of it. A signal still outside at the end of
-       the judged run reads the whole run, 1010 ns. A dead target skips the ramp.
-     - ``startup``: 323 ns at tt, 481 ns worst (ss_cold). A stand-in whose operating point is
-       live and whose transient stays dead reads 1010 ns, and one whose operating point is
-       dead fails (``tests/test_benches.py``); synthetic dead waves read the whole run
-       (``tests/test_settle.py``). The planted fault ``startup_follower_left_out`` deletes
-       xsu0: the operating point at tt then draws 0.012 of the design current and the run
-       fails (``signoff sim`` at tt with the patch applied).
+       ramp. The post-processor takes that point as the live state only if it draws 0.5 to
+       1.5 times the design current (9 mA) with its common mode within 10% of 0.72 VDD, and
+       judges the supply current and the IF common mode within 1% of it. A signal still
+       outside at the end of the judged run, or a target that is not live, reads the whole
+       run, 1010 ns.
+     - ``startup``: 323 ns at tt, 481 ns worst (ss_cold). Stand-ins whose transient stays dead,
+       or whose operating point is dead, read 1010 ns (``tests/test_benches.py``), and so do
+       synthetic dead waves (``tests/test_settle.py``). The planted fault
+       ``startup_follower_left_out`` deletes xsu0: the operating point at tt then draws 0.104
+       mA, 0.012 of the design current, and the row misses with 1010 ns (``signoff sim`` at
+       tt with the patch applied).
    * - 18
      - The bias was only started by an ideal reference present before the supply.
      - risks startup in use

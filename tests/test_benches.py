@@ -9,7 +9,6 @@ import numpy as np
 import pytest
 
 from tools import settle, tian, twotone
-from tools.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 VALUE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S+)", re.M)
@@ -126,10 +125,12 @@ def test_startup_of_a_mixer_that_stays_dead_misses(tmp_path, monkeypatch, capsys
     assert printed["idd_final_ma"] == pytest.approx(0.1, abs=1e-3)
 
 
-def test_startup_whose_operating_point_is_dead_fails(tmp_path, monkeypatch, capsys):
+def test_startup_whose_operating_point_is_dead_misses(tmp_path, monkeypatch, capsys):
+    # the transient starts, but the target it would be judged against is the dead state
     run_bench("bench_startup_dead_op.sp", tmp_path)
-    with pytest.raises(MeasureError):
-        post(settle, tmp_path, monkeypatch, capsys)
+    printed = post(settle, tmp_path, monkeypatch, capsys)
+    assert printed["settle_ns"] == pytest.approx(1010, abs=0.5)
+    assert printed["target_live"] == 0
 
 
 def test_late_reference_settling_counts_from_its_arrival(tmp_path, monkeypatch, capsys):

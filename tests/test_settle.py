@@ -114,6 +114,7 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
     settle.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["settle_ns"]) == pytest.approx(424.6, abs=1)
+    assert printed["target_live"] == "1"
     assert float(printed["idd_final_ma"]) == pytest.approx(9.0, rel=1e-3)
 
 
@@ -128,11 +129,21 @@ def test_bad_timing_fails(tmp_path, monkeypatch, timing):
 
 @pytest.mark.parametrize("target", ["idd_op 0.1e-3\ncm_op 0.8\nidd_design 9e-3\ncm_design 0.8\n",
                                     "idd_op 9e-3\ncm_op 0.6\nidd_design 9e-3\ncm_design 0.8\n",
-                                    "idd_op 20e-3\ncm_op 0.8\nidd_design 9e-3\ncm_design 0.8\n",
-                                    "idd_op 9e-3\ncm_op 0.8\nidd_design 0\ncm_design 0.8\n",
+                                    "idd_op 20e-3\ncm_op 0.8\nidd_design 9e-3\ncm_design 0.8\n"])
+def test_a_target_that_is_not_live_reads_the_whole_run(tmp_path, monkeypatch, capsys, target):
+    # the waves settle well, but on an operating point that is not the live one
+    write_run(tmp_path, target=target)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    settle.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["settle_ns"]) == pytest.approx(1010, abs=0.1)
+    assert printed["target_live"] == "0"
+
+
+@pytest.mark.parametrize("target", ["idd_op 9e-3\ncm_op 0.8\nidd_design 0\ncm_design 0.8\n",
                                     "idd_op 9e-3\ncm_op 0.8\nidd_design 9e-3\n",
                                     "idd_op 9e-3\ncm_op high\nidd_design 9e-3\ncm_design 0.8\n", ""])
-def test_a_dead_or_garbled_target_fails(tmp_path, monkeypatch, target):
+def test_a_garbled_target_fails(tmp_path, monkeypatch, target):
     write_run(tmp_path, target=target)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):

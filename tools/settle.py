@@ -22,18 +22,13 @@ def read_timing(path):
 
 
 def read_target(path):
-    """The operating point that settling must reach, once it is shown to be the live one."""
+    """The operating point that settling must reach, and whether it is the live state."""
     found = read_named_values(path, TARGET)
     if found["idd_design"] <= 0 or found["cm_design"] <= 0:
         raise MeasureError(f"{path.name}: the design values must be positive")
     share = found["idd_op"] / found["idd_design"]
-    if not LIVE_CURRENT[0] <= share <= LIVE_CURRENT[1]:
-        raise MeasureError(f"{path.name}: the operating point draws {share:.3f} of the design current, "
-                           "so it is not the live state")
-    if abs(found["cm_op"] / found["cm_design"] - 1) > LIVE_CM:
-        raise MeasureError(f"{path.name}: the operating point's IF common mode is {found['cm_op']:.4f} V "
-                           f"against {found['cm_design']:.4f} V, so it is not the live state")
-    return {"cm": found["cm_op"], "idd": found["idd_op"]}
+    live = LIVE_CURRENT[0] <= share <= LIVE_CURRENT[1] and abs(found["cm_op"] / found["cm_design"] - 1) <= LIVE_CM
+    return {"cm": found["cm_op"], "idd": found["idd_op"]}, live
 
 
 def read_waves(path):
@@ -65,13 +60,16 @@ def window_mean(time, wave, start, stop):
     return np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def settle(time, start_wave, signals, targets, lo_start):
+def settle(time, start_wave, signals, targets, lo_start, live=True):
     """(seconds from 90% of the start wave until every signal stays within its band of the
-    target, the signal that set it). A signal still outside at lo_start reads the whole run."""
+    target, the signal that set it). A signal still outside at lo_start, or a target that is
+    not the live state, reads the whole run."""
     start = crossing(time, start_wave, 0.9 * start_wave.max())
     judged = time < lo_start
     if np.count_nonzero(judged & (time > start)) < 2:
         raise MeasureError("no samples between the start and the LO")
+    if not live:
+        return lo_start - start, "target"
     lasts = {}
     for name, wave in signals.items():
         target = targets[name]
@@ -86,12 +84,13 @@ def settle(time, start_wave, signals, targets, lo_start):
 
 def main():
     folder = run_folder()
-    targets = read_target(folder / "target.txt")
+    targets, live = read_target(folder / "target.txt")
     timing = read_timing(folder / "timing.txt")
     time, start_wave, signals = read_waves(folder / "startup.txt")
-    seconds, slowest = settle(time, start_wave, signals, targets, timing["lo_start"])
+    seconds, slowest = settle(time, start_wave, signals, targets, timing["lo_start"], live)
     finals = {name: window_mean(time, wave, timing["final_from"], timing["lo_start"]) for name, wave in signals.items()}
     print(f"settle_ns = {seconds * 1e9:.2f}")
+    print(f"target_live = {int(live)}")
     print(f"cm_op_v = {targets['cm']:.4f}")
     print(f"idd_op_ma = {targets['idd'] * 1e3:.4f}")
     print(f"cm_final_v = {finals['cm']:.4f}")

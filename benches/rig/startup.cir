@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 
 * TARGET
-* the live operating point at full VDD, which the post-processor checks against the design values
+* the operating point at full VDD; the post-processor reads the whole run unless it is the live one
 op
 let cm_op = (v(ifp)+v(ifn))/2
 let idd_op = -i(vdd)
@@ -36,19 +36,14 @@ echo "idd_design $&idd_design" >> target.txt
 echo "cm_design $&cm_design" >> target.txt
 
 * RAMP
-* not run from a dead target, which the post-processor fails anyway
-if idd_op < 0.5*idd_design
-  echo "the operating point is dead, no ramp run"
-else
-  save v(vdd) v(ifp) v(ifn) i(vdd)
-  tran 0.1n 1150n
-  let cm = (v(ifp)+v(ifn))/2
-  let idd = -i(vdd)
-  meas tran cm_lo_v avg cm from=1110n to=1150n
+save v(vdd) v(ifp) v(ifn) i(vdd)
+tran 0.1n 1150n
+let cm = (v(ifp)+v(ifn))/2
+let idd = -i(vdd)
+meas tran cm_lo_v avg cm from=1110n to=1150n
 
-  * the post-processor judges up to tlo and prints the means over the last 100 ns before it
-  echo "lo_start 1100e-9" > timing.txt
-  echo "final_from 1000e-9" >> timing.txt
-  wrdata startup.txt v(vdd) cm idd
-end
+* the post-processor judges up to tlo and prints the means over the last 100 ns before it
+echo "lo_start 1100e-9" > timing.txt
+echo "final_from 1000e-9" >> timing.txt
+wrdata startup.txt v(vdd) cm idd
 .endc

@@ -51,20 +51,15 @@ echo "idd_design $&idd_design" >> target.txt
 echo "cm_design $&cm_design" >> target.txt
 
 * RAMP, THEN THE REFERENCE
-* not run from a dead target, which the post-processor fails anyway
-if idd_op < 0.5*idd_design
-  echo "the operating point is dead, no ramp run"
-else
-  save v(ifp) v(ifn) v(iref) i(vmix) i(vsense)
-  tran 0.1n 2250n
-  let cm = (v(ifp)+v(ifn))/2
-  let idd = i(vmix)
-  let isrc = i(vsense)
-  meas tran iref_pin_peak_v max v(iref) from=1100n to=2200n
+save v(ifp) v(ifn) v(iref) i(vmix) i(vsense)
+tran 0.1n 2250n
+let cm = (v(ifp)+v(ifn))/2
+let idd = i(vmix)
+let isrc = i(vsense)
+meas tran iref_pin_peak_v max v(iref) from=1100n to=2200n
 
-  * settling counts from the reference's arrival, judged up to tlo
-  echo "lo_start 2200e-9" > timing.txt
-  echo "final_from 2100e-9" >> timing.txt
-  wrdata startup.txt isrc cm idd
-end
+* settling counts from the reference's arrival, judged up to tlo
+echo "lo_start 2200e-9" > timing.txt
+echo "final_from 2100e-9" >> timing.txt
+wrdata startup.txt isrc cm idd
 .endc
