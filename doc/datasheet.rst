@@ -281,8 +281,8 @@ and still rises by 1 to 2 dB over the next 40 ns. An LNA ahead of the mixer isol
 further.
 
 The figures above come from ``signoff run signoff/khamix.toml --only spec`` on this revision,
-with the hop bench then running both band groups and the leakage bench all three LO
-frequencies. The sign-off run now reads band group 3 and 7556 MHz alone.
+on the extracted core with the bias block and the termination as schematic, with the hop bench
+then running both band groups and the leakage bench all three LO frequencies. The sign-off run now reads band group 3 and 7556 MHz alone.
 
 Gain
 ----

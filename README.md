@@ -81,8 +81,9 @@ models then count each finger's outer fringe capacitance once more. `make extrac
 fingers back into the kit's multi-finger devices, with their junction areas and perimeters
 summed and every wire capacitance kept, and `signoff/khamix.toml` simulates that netlist. The
 core configuration's own row keeps Magic's netlist as written (`doc/extraction.rst`). Magic's
-netlist is the pessimistic bound: there S11 reads -9.67 dB at worst (ss_cold) and the gain at
-7656 MHz 9.12 dB at ss_hot_bcs, so s11_stretch is met on the joined netlist only.
+netlist is the pessimistic bound: in the extraction comparison (`sparam` at the five corners
+and `conversion` at tt and ss_hot_bcs, extracted) S11 reads -9.67 dB at worst (ss_cold) and
+the gain at 7656 MHz 9.12 dB at ss_hot_bcs, so s11_stretch is met on the joined netlist only.
 
 Three project rows hold the mixer as a receiver runs it: the start-up with the reference
 arriving 1 us after the supply from a PMOS mirror with 0.5 pF on the pin, a phase-continuous
