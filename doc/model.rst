@@ -65,5 +65,10 @@ whose operating point needs gmin or source stepping, fails the bench. Every froz
 from node sets of the balanced operating point, which the ss_cold corner needs. The model's
 own code has tests with stand-ins of known answer (``tests/test_model.py``).
 
-The model takes about 8 minutes a corner on one thread. It reads no layout and no schematic of
-the core, so a change to the drawn core reaches it through ``make extract``.
+The decks of one corner run side by side, one ngspice thread each, on every core that the
+process may use. The two-tones, the whole mixer and the 18 periodic transients go first, and the
+frozen and offset decks follow, since they need the gate amplitudes of the transients. At tt on
+the 8 idle cores of the build machine (``signoff sim signoff/khamix.toml model --corner tt``)
+a corner took 91 s, against 359 s with the decks one after another, and printed the same
+figures to the last digit. The model reads no layout and no schematic of the core, so a change
+to the drawn core reaches it through ``make extract``.

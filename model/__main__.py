@@ -7,7 +7,7 @@ from pathlib import Path
 
 from model import decks, mixer, netlist
 from model.ngspice import (device_noise, operating_point, read_columns, read_complex_point, read_printed,
-                           run_deck)
+                           run_deck, run_decks)
 from tools.measure import MeasureError, finite, run_folder
 
 BANDS_HZ = [3432e6 + 528e6 * n for n in range(9)]
@@ -28,13 +28,14 @@ def cases():
     return [(case_name(f_rf, f_if), f_rf, f_if, f_rf - f_if) for f_rf in BANDS_HZ for f_if in IFS_HZ]
 
 
-def lo_transients(folder, includes, nodesets):
+def eta_decks(includes, nodesets):
+    return {f"eta_{name}": decks.eta_deck(includes, f_lo, PROBE_EMF, nodesets) for name, _, _, f_lo in cases()}
+
+
+def lo_transients(runs):
     """eta_q and the differential gate amplitude at each LO frequency."""
-    found = {}
-    for name, f_rf, f_if, f_lo in cases():
-        run = run_deck(folder, f"eta_{name}", decks.eta_deck(includes, f_lo, PROBE_EMF, nodesets))
-        found[name] = switching_factors(read_columns(run / "eta.txt", 1 + len(decks.ETA_SAVES)), f_lo)
-    return found
+    return {name: switching_factors(read_columns(runs[f"eta_{name}"] / "eta.txt", 1 + len(decks.ETA_SAVES)), f_lo)
+            for name, _, _, f_lo in cases()}
 
 
 def switching_factors(rows, f_lo):
@@ -50,12 +51,11 @@ def switching_factors(rows, f_lo):
             "source_share": mixer.division(i_switched, i_cc)}
 
 
-def frozen_runs(folder, includes, transients, phases, nodesets):
+def frozen_deck(includes, transients, phases, nodesets):
     frozen_cases = [(name, f_rf, f_if, f_lo, transients[name]["gate_amplitude"])
                     for name, f_rf, f_if, f_lo in cases()]
     noise_cases = [case_name(f_rf, NOISE_IF_HZ) for f_rf in BANDS_HZ]
-    text = decks.frozen_deck(includes, frozen_cases, phases, noise_cases, AGREEMENT_CASE, nodesets)
-    return run_deck(folder, "frozen", text)
+    return decks.frozen_deck(includes, frozen_cases, phases, noise_cases, AGREEMENT_CASE, nodesets)
 
 
 def frozen_factors(run, name, phases):
@@ -127,11 +127,14 @@ def noise_estimate(run, name, phases, factors, eta, blocks):
     return nf, by_block, states
 
 
-def two_tone(folder, includes):
+def tone_decks(includes):
+    return {f"tones_{i}": decks.two_tone_deck(includes, emf) for i, emf in enumerate(TONE_EMFS)}
+
+
+def two_tone(runs):
     fundamentals, intermods = [], []
-    for i, emf in enumerate(TONE_EMFS):
-        run = run_deck(folder, f"tones_{i}", decks.two_tone_deck(includes, emf))
-        rows = read_columns(run / "tones.txt", 2)
+    for i in range(len(TONE_EMFS)):
+        rows = read_columns(runs[f"tones_{i}"] / "tones.txt", 2)
         step = decks.STEP_S
         count = round(decks.TWO_TONE["window"] / step)
         out = mixer.resample(rows[:, 0], rows[:, 1], rows[-1][0] - decks.TWO_TONE["window"], step, count)
@@ -144,13 +147,11 @@ def two_tone(folder, includes):
     return iip3, mixer.im3_slope(TONE_EMFS, intermods)
 
 
-def whole_mixer_gain(folder, includes):
+def whole_mixer_deck(includes):
     vdd = os.environ.get("SIGNOFF_VDD")
     if not vdd:
         raise MeasureError("SIGNOFF_VDD must be set")
-    rig = Path(decks.CONVERSION_RIG).resolve()
-    run = run_deck(folder, "conversion", decks.conversion_deck(includes, rig, vdd))
-    return read_figure(run / "conversion.log", "gain_6072_db")
+    return decks.conversion_deck(includes, Path(decks.CONVERSION_RIG).resolve(), vdd)
 
 
 def read_figure(path, name):
@@ -203,13 +204,9 @@ def mismatch_steps(transistors, coefficients):
     return steps
 
 
-def offset_estimate(folder, includes, transistors, amplitude, phases, nodesets):
+def offset_estimate(run, steps, phases):
     """One sigma of the IF offset: the root sum of each device's threshold, length, width and
     mobility sigma times the IF's sensitivity to it, averaged over the frozen phases."""
-    steps = mismatch_steps(transistors, mismatch_coefficients())
-    text = decks.offset_deck(includes, amplitude, phases, [(name, apply, undo) for name, _, apply, undo in steps],
-                             nodesets)
-    run = run_deck(folder, "offset", text)
     shifts = {name: [] for name, *_ in steps}
     for k in range(len(phases)):
         base = read_columns(run / f"offset_k{k}_base.txt", 2)[0][1]
@@ -232,8 +229,16 @@ def main():
 
     rest = run_deck(folder, "rest", decks.operating_point_deck(includes))
     nodesets = operating_point(read_printed(rest / "op.txt"))
-    transients = lo_transients(folder, includes, nodesets)
-    run = frozen_runs(folder, includes, transients, phases, nodesets)
+
+    # the two-tones are the longest runs, so they start first
+    runs = run_decks(folder, tone_decks(includes) | {"conversion": whole_mixer_deck(includes)}
+                     | eta_decks(includes, nodesets))
+    transients = lo_transients(runs)
+    steps = mismatch_steps(transistors, mismatch_coefficients())
+    offset_text = decks.offset_deck(includes, transients[AGREEMENT_CASE]["gate_amplitude"], phases,
+                                    [(name, apply, undo) for name, _, apply, undo in steps], nodesets)
+    runs |= run_decks(folder, {"frozen": frozen_deck(includes, transients, phases, nodesets), "offset": offset_text})
+    run = runs["frozen"]
     table = []
     gains = {}
     for name, f_rf, f_if, f_lo in cases():
@@ -254,10 +259,9 @@ def main():
     if_frequency, if_admittance = write_if_sweep(folder / "if_sweep.csv", run, phases)
     write_noise_blocks(folder / "noise_blocks.csv", noise_blocks)
 
-    iip3, slope = two_tone(folder, includes)
-    transistor_gain = whole_mixer_gain(folder, includes)
-    offset = offset_estimate(folder, includes, transistors,
-                             transients[AGREEMENT_CASE]["gate_amplitude"], phases, nodesets)
+    iip3, slope = two_tone(runs)
+    transistor_gain = read_figure(runs["conversion"] / "conversion.log", "gain_6072_db")
+    offset = offset_estimate(runs["offset"], steps, phases)
 
     model_gain = gains[AGREEMENT_CASE]
     nf = {row["case"]: row["nf_dsb_db"] for row in table if "nf_dsb_db" in row}

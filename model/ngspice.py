@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,15 @@ def run_deck(folder, name, text):
     if status != 0 or errors:
         raise MeasureError(f"ngspice failed on {name} (exit {status}): {errors[:3]}")
     return folder
+
+
+def run_decks(folder, texts, workers=None):
+    """Runs each deck of {name: text} as run_deck does, side by side, and returns {name: folder}.
+    The first failure in the given order is raised once every run has ended."""
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(workers) as pool:
+        runs = {name: pool.submit(run_deck, folder, name, text) for name, text in texts.items()}
+    return {name: run.result() for name, run in runs.items()}
 
 
 def read_columns(path, columns):

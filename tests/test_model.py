@@ -10,7 +10,7 @@ import pytest
 from model import decks, mixer, netlist
 from model.__main__ import (MISMATCH_LIB, frozen_factors, mismatch_coefficients, mismatch_steps, noise_estimate,
                             read_figure, switching_factors)
-from model.ngspice import device_noise, read_columns, read_complex_point, read_printed, run_deck
+from model.ngspice import device_noise, read_columns, read_complex_point, read_printed, run_deck, run_decks
 from tools.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -556,6 +556,30 @@ def test_failed_operating_point_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         run_deck(tmp_path, "floating", (CASES / "model_floating_node.sp").read_text())
+
+
+# SIDE BY SIDE
+
+def test_decks_side_by_side_each_in_its_own_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    text = (CASES / "model_noise.sp").read_text()
+    runs = run_decks(tmp_path, {"second": text.replace("r2 out 0 3k", "r2 out 0 1k"), "first": text}, workers=2)
+    assert list(runs) == ["second", "first"]
+    assert runs["first"] == tmp_path / "first"
+    thermal = 4 * 1.380649e-23 * 300.15
+    assert read_printed(runs["first"] / "noise.txt")["onoise_r2"] == pytest.approx(math.sqrt(thermal * 3e3) * 0.2, rel=1e-4)
+    # with r2 at 1 kohm the output sees 429 ohm, so r2 divides by 3/7
+    assert read_printed(runs["second"] / "noise.txt")["onoise_r2"] == pytest.approx(math.sqrt(thermal * 1e3) * 3 / 7,
+                                                                                   rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [("broken", "good"), ("good", "broken")])
+def test_a_failed_deck_fails_the_batch_after_the_others_ended(tmp_path, monkeypatch, order):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    texts = {"good": (CASES / "model_noise.sp").read_text(), "broken": (CASES / "model_error_vector.sp").read_text()}
+    with pytest.raises(MeasureError, match="broken"):
+        run_decks(tmp_path, {name: texts[name] for name in order}, workers=2)
+    assert "onoise_spectrum" in (tmp_path / "good" / "noise.txt").read_text()
 
 
 def test_model_without_header_exits_with_an_error(tmp_path):
