@@ -282,7 +282,8 @@ further.
 
 The figures above come from ``signoff run signoff/khamix.toml --only spec`` on this revision,
 on the extracted core with the bias block and the termination as schematic, with the hop bench
-then running both band groups and the leakage bench all three LO frequencies. The sign-off run now reads band group 3 and 7556 MHz alone.
+then running both band groups and the leakage bench all three LO frequencies. The sign-off run
+now reads band group 3 and 7556 MHz alone.
 
 Gain
 ----
