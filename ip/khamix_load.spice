@@ -1,12 +1,16 @@
 .subckt khamix_load IFP IFN VCMP VDD VSS
 
 * CURRENT SOURCES
-* 1.5 mA each for the quad and the nic. Their drains add about 0.23 pF to each side.
-xmp1 IFP VCMP VDD VDD sg13_lv_pmos w=400u l=0.2u ng=80   ; Vdsat 0.144 V at ss_cold, area for the offset at the raised load
-xmp2 IFN VCMP VDD VDD sg13_lv_pmos w=400u l=0.2u ng=80
+* The quad and the nic draw 0.875 mA a side. A third source feeds MID, the differential
+* virtual ground, and carries a third of it through the resistor halves: its noise is common
+* mode and leaves the IF, so only the side sources' noise reaches it. MID sits about 0.16 V
+* over the IF common mode, which leaves the MID source 0.14 V at ss_cold.
+xmp1 IFP VCMP VDD VDD sg13_lv_pmos w=160u l=0.2u ng=32   ; 0.58 mA, the load density of the CMFB mirror
+xmp2 IFN VCMP VDD VDD sg13_lv_pmos w=160u l=0.2u ng=32
+xmpm MID VCMP VDD VDD sg13_lv_pmos w=160u l=0.2u ng=32   ; 0.29 mA into each resistor half
 
 * DIFFERENTIAL LOAD
-* split in two halves for a symmetric layout; the mid node floats
+* split in two halves for a symmetric layout
 xrp IFP MID VSS rppd w=4u l=8u b=0                      ; about 535 ohm, Reff near 215 ohm so the IF pole clears 470 MHz at ss_hot
 xrn MID IFN VSS rppd w=4u l=8u b=0
 .ends khamix_load
