@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: check test signoff convert blocks losses crossings layout extract render plots clean
+.PHONY: check test signoff convert blocks losses crossings layout extract views render plots clean
 
 # the tests run beside the layout and the sign-off, to save CI time
 check:
@@ -53,6 +53,19 @@ layout:
 extract: layout
 	$(SIGNOFF) extract signoff/khamix_core.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/khamix_core.spice build/extracted/khamix_core_merged.spice
+	$(PYTHON) -m layout.views design build/extracted/khamix_core_merged.spice build/layout/khamix_core.gds build/extracted/khamix_core_design.spice
+
+# sparam, conversion and the model on each view of the extracted core, gathered into
+# build/views/views.csv; VIEWS, VIEW_CORNERS and VIEW_BENCHES narrow a run, and earlier runs
+# of the same netlists stay in the table
+VIEWS ?= design fingers fingers_rf joined_rf joined
+VIEW_CORNERS ?= tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold
+VIEW_BENCHES ?= sparam conversion model
+views: extract
+	@mkdir -p build/views
+	$(PYTHON) -m layout.views rf build/extracted/khamix_core.spice build/views/khamix_core_fingers_rf.spice
+	$(PYTHON) -m layout.views rf build/extracted/khamix_core_merged.spice build/views/khamix_core_joined_rf.spice
+	$(PYTHON) -m tools.views --views "$(VIEWS)" --corners "$(VIEW_CORNERS)" --benches "$(VIEW_BENCHES)" -j 2
 
 # pictures of drawn blocks for the docs; the renderer needs KLayout's Python module
 RENDER_CELLS ?= khamix_core
