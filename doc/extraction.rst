@@ -50,6 +50,150 @@ Every binding row that these benches hold is met on all three netlists. The fing
 netlist is the pessimistic bound, with 2.1 dB of gain and 0.2 dB of flatness left at
 ss_hot_bcs. The stretch row s11_stretch (-10 dB) is met on the joined netlist alone. The
 finger by finger netlist misses it at four corners and the schematic at three, by up to
-0.33 dB (ss_cold). Which view the design stands on is not settled here, because the kit's RF
-mode adds gate resistance that neither view holds. The other benches were not run finger by
-finger, because a transient of the core takes about 270 s that way against 16 s joined.
+0.33 dB (ss_cold). Neither netlist holds the gate resistance of the drawn devices, which the
+next section adds. The other benches were not run finger by finger, because a transient of the
+core takes about 270 s that way against 16 s joined.
+
+Gate resistance
+---------------
+
+Every transistor of the core is drawn the same way. Each finger is a GatPoly stripe across
+the active area, joined at one end to a poly strap that runs along the row, with one contact
+cut over each finger and Metal1 over the cuts. ``layout/gate_resistance.py`` reads the drawn
+GDS, finds each finger over Activ inside its device cell, follows it to the strap at either
+end and counts the cuts over it. One finger then has
+
+    R_finger = R_sq W / (3 L) + R_sq a / L + R_cut / n
+
+where a is the narrow poly between the channel and the strap (0.10 um here) and n the cuts
+over the finger. A finger fed at both ends would take W / (12 L) and its two feeds in
+parallel. The fingers of a device are in parallel. R_sq (7.0 ohm/sq) and R_cut (15 ohm a cut
+on GatPoly) come from the kit's typical parasitic table. The strap poly between a cut and its
+finger and the Metal1 are left out, so the figures are a little low.
+
+``python3 layout/gate_resistance.py build/layout/khamix_core.gds`` prints the table below for
+the drawing at this revision. "Placed" counts the device cells in the core; the quad switches,
+the nic pair and the CMFB inputs are drawn as halves, so a switch of the schematic is two
+placed cells of 12 fingers.
+
+=============  ======  ====  ======  ======  =======  ============  ==========  ===========
+Cell           Placed  Type  W (um)  L (um)  Fingers  Fed at        Finger ohm  Device ohm
+=============  ======  ====  ======  ======  =======  ============  ==========  ===========
+gm_nmos        2       nmos  3.00    0.13    21       one end, 1    74.2        3.53
+gm_pmos        2       pmos  5.00    0.13    21       one end, 1    110.1       5.24
+quad_switch    8       nmos  4.00    0.13    12       one end, 1    92.2        7.68
+quad_sink      2       nmos  5.00    0.26    16       one end, 1    62.6        3.91
+load_source    2       pmos  5.00    0.20    80       one end, 1    76.8        0.96
+nic_pair       4       nmos  5.00    0.13    5        one end, 1    110.1       22.03
+nic_sink       2       nmos  5.33    0.26    3        one end, 1    65.5        21.84
+cmfb_input     6       nmos  0.25    1.00    1        one end, 1    16.5        16.46
+cmfb_tail      1       nmos  2.00    1.00    1        one end, 1    20.4        20.37
+cmfb_load      2       pmos  1.28    0.20    1        one end, 1    33.4        33.43
+quad_dummy     2       nmos  4.00    0.13    2        one end, 1    92.2        46.09
+nic_dummy      2       nmos  5.00    0.13    2        one end, 1    110.1       55.06
+load_dummy     4       pmos  5.00    0.20    2        one end, 1    76.8        38.42
+=============  ======  ====  ======  ======  =======  ============  ==========  ===========
+
+"Fed at" gives the contacted ends and the cuts over each finger. Of the 74.2 ohm of a
+transconductor finger, 53.8 ohm is the distributed poly, 5.4 ohm the narrow poly and 15 ohm
+the cut. In the joined netlist a device carries the finger resistance divided by its ng, so a
+quad switch of 24 fingers takes 3.84 ohm.
+
+The RF mode against the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m tools.gate_rf build/extracted/khamix_core_merged.spice build/extracted/khamix_core.spice
+build/layout/khamix_core.gds`` writes and runs a deck (under ``build/gate_rf``) with one
+transconductor NMOS and one quad switch taken from the joined netlist, each once as the joined
+instance and once as Magic's fingers of it in parallel, in the default mode and with
+``rfmode=1``. The drain is held at 0.6 V and the gate at 0.6 V with AC on it, at tt and 27 C,
+and the deck prints the real part of the gate impedance from 2 to 8 GHz. The figures below
+are at 8 GHz; they move by under 0.2 ohm over the band.
+
+==============================  ======================  ======================  =======================
+Re Zgate at 8 GHz (ohm)         gm NMOS                 quad switch             gm PMOS
+                                63/0.13 um, 21 fingers  96/0.13 um, 24 fingers  105/0.13 um, 21 fingers
+==============================  ======================  ======================  =======================
+Joined, default mode            1.59                    1.04                    0.05
+Finger by finger, default mode  1.59                    1.04                    0.05
+Joined, RF mode                 42.72                   41.94                   24.34
+Finger by finger, RF mode       5.67                    4.25                    4.23
+Layout (table above)            3.53                    3.84                    5.24
+==============================  ======================  ======================  =======================
+
+The gm PMOS column is from the same command with ``--gate xgm_gpp``, its gate and drain at
+-0.6 V. We read the table as follows:
+
+- The default mode holds about 1 to 1.6 ohm on the NMOS, the same joined and finger by finger
+  and the same with the channel off (Vgs = 0), so it scales with the fingers as a distributed
+  resistance should.
+- Finger by finger, the RF mode adds 4.1 ohm (gm NMOS) and 3.2 ohm (switch) to the default
+  mode, within about 15% of the drawing's 3.5 and 3.8 ohm.
+- Joined, the RF mode gives 42 to 43 ohm whatever the finger count. The kit's RF parameters
+  carry a fixed rgo of 40 ohm a device (NMOS) and 22 ohm (PMOS), which is not divided by ng.
+- The kit's RF model takes its poly from rshg (3 ohm/sq NMOS, 20 ohm/sq PMOS) and assumes
+  gates contacted at both ends (ngcon = 2). The drawing is contacted at one end and the
+  parasitic table gives 7 ohm/sq, so the fit is not made from our geometry, and only the sum
+  above agrees.
+- Magic's fingers carry more gate capacitance than the joined device in either mode (77
+  against 53 fF on the gm NMOS, 116 against 65 fF on the gm PMOS in the RF mode), because the
+  outer fringe is counted once a finger. Their S11 is set by that capacitance, not by the gate
+  resistance.
+
+So the design stands on the ``design`` view: the joined netlist with the drawing's gate
+resistance in series with each gate as a resistor, in the default mode. The RF mode finger by
+finger agrees with it on the gate resistance, and the joined RF mode, whose offset does not
+shrink with the fingers, is stated beside it as the disputed case.
+
+Views
+-----
+
+``make extract`` writes the design view beside the joined netlist, and ``make views`` writes
+the two RF-mode views and runs ``sparam``, ``conversion`` and the ``model`` bench on each view
+through a copy of ``signoff/khamix.toml`` under ``build/views`` whose ``extracted`` key names
+the view. The figures are gathered into ``build/views/views.csv`` with the time of each
+signoff call. ``VIEWS``, ``VIEW_CORNERS`` and ``VIEW_BENCHES`` narrow a run. Earlier runs stay
+in the table, and the gather stops if a view's netlist has changed since its run.
+
+==========  ==============================================  ==========  ======================
+View        Netlist                                          MOS mode    Gate resistance
+==========  ==============================================  ==========  ======================
+design      ``build/extracted/khamix_core_design.spice``     default     layout, a resistor a device
+joined      ``build/extracted/khamix_core_merged.spice``     default     model's default
+joined_rf   ``build/views/khamix_core_joined_rf.spice``      rfmode=1    model's, per instance
+fingers     ``build/extracted/khamix_core.spice``            default     model's default
+fingers_rf  ``build/views/khamix_core_fingers_rf.spice``     rfmode=1    model's, per finger
+==========  ==============================================  ==========  ======================
+
+The runs below were made on the extracted core (bias block and termination from the
+schematic) at this revision, each with ``-j 2`` on two cores:
+
+- ``make views VIEW_CORNERS=tt,ss_cold VIEW_BENCHES=sparam``, every view;
+- ``make views VIEWS="design joined" VIEW_CORNERS=tt VIEW_BENCHES="conversion model"``, where
+  the model stopped on the design view (see below);
+- ``make views VIEWS=joined_rf VIEW_CORNERS=tt VIEW_BENCHES=conversion``;
+- ``make views VIEWS=joined VIEW_CORNERS=tt VIEW_BENCHES="conversion model"``.
+
+==========================  ========  ========  =========  ========  ==========
+Figure                      design    joined    joined_rf  fingers   fingers_rf
+==========================  ========  ========  =========  ========  ==========
+S11 worst, tt (dB)          -11.22    -11.18    -11.60     -9.91     -9.60
+S11 worst, ss_cold (dB)     -11.01    -10.95    -11.51     -9.67     -9.31
+Lowest gain, tt (dB)        11.87     11.91     10.90
+Gain at 7656 MHz, tt (dB)   11.87     11.91     10.90
+Worst IF flatness, tt (dB)  -0.34     -0.34     -0.58
+Model DSB NF, tt (dB)                 11.68
+Model IIP3, tt (dBm)                  0.46
+Model gain error, tt (dB)             -0.17
+==========================  ========  ========  =========  ========  ==========
+
+The S11 and conversion figures are from the transistor benches and the last three from the
+model. Empty cells were not run. A ``sparam`` call at two corners took 2.5 to 3.1 s on the
+joined views, 27 s on ``fingers`` and 64 s on ``fingers_rf``. ``conversion`` at tt took 81 s
+(design), 88 s (joined) and 364 s (joined_rf), and the model at tt 194 s (joined).
+
+The drawing's gate resistance costs the design view 0.04 dB of gain at 7656 MHz against the
+joined netlist and improves S11 by 0.04 to 0.05 dB. The joined RF mode takes 1.0 dB of gain
+at 7656 MHz and turns the IF flatness from -0.34 to -0.58 dB. The model cannot read the design
+view at this revision, because it finds the quad switches by their gate nets, which the series
+resistors move.

@@ -233,8 +233,10 @@ def finger_table(rows):
 
 def describe(ends):
     fed = [end for end in ends if end is not None]
-    return {0: "none", 1: "one end", 2: "both ends"}[len(fed)], "/".join(str(c) for _, c in fed) or "-", \
-        "/".join(f"{a:.2f}" for a, _ in fed) or "-"
+    where = {0: "none", 1: "one end", 2: "both ends"}[len(fed)]
+    cuts = "/".join(str(count) for _, count in fed) or "-"
+    access = "/".join(f"{length:.2f}" for length, _ in fed) or "-"
+    return where, cuts, access
 
 
 def report(rows, sheet, per_cut):

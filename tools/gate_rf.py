@@ -58,8 +58,8 @@ def deck(device, parts, vgs, vds):
         gate, drain = f"g{index}", f"d{index}"
         lines += [f"vg{index} {gate} 0 dc {{vgs}} ac 1", f"vd{index} {drain} 0 {{vds}}"]
         members = [device] if form == "joined" else parts
-        for number_, fields in enumerate(members):
-            lines.append(instance(f"x{index}_{number_}", fields, gate, drain, rf))
+        for position, fields in enumerate(members):
+            lines.append(instance(f"x{index}_{position}", fields, gate, drain, rf))
     lines += [".control", "set num_threads=1", "ac lin 4 2e9 8e9"]
     for index, (form, rf) in enumerate(FORMS):
         lines += [f"let z = -1/i(vg{index})", "let k = 0", "while k < length(frequency)",
