@@ -193,9 +193,9 @@ def via2_at(cell, x, y_bottom, y_top):
 # QUAD
 
 def draw_quad(library):
-    switch = Device("quad_switch", "nmos", w="48u", l="0.13u", ng="12")
+    switch = Device("quad_switch", "nmos", w="24u", l="0.13u", ng="6")
     dummy = Device("quad_dummy", "nmos", w="8u", l="0.13u", ng="2")
-    sink = Device("quad_sink", "nmos", w="80u", l="0.26u", ng="16")
+    sink = Device("quad_sink", "nmos", w="40u", l="0.26u", ng="8")
     coupling = Device("quad_coupling", "cmim", w="36.5u", l="36.5u")
     feed = Device("quad_feed", "rhigh", w="0.5u", l="7.4u", b="0")
     for device in (switch, dummy, sink, coupling, feed):
@@ -224,9 +224,10 @@ def draw_quad(library):
             drain, gate, source = nets[name]
             for index, centre in enumerate(column_centres(device, x)):
                 column_tap(cell, centre, stripes[source if index % 2 == 0 else drain])
+            # One drop in the middle of each half, because quarter-point drops of the centre
+            # halves would land beside the gate feeds that rise between the LO capacitors.
             metal = gate_strap(cell, device, x)
-            quarter = (metal[2] - metal[0]) / 4
-            gate_down(cell, metal, [metal[0] + quarter, metal[2] - quarter], *buses[gate])
+            gate_down(cell, metal, [(metal[0] + metal[2]) / 2], *buses[gate])
             spans.setdefault(drain, []).append((x, x + device.width))
             spans.setdefault(source, []).append((x, x + device.width))
             spans.setdefault(gate, []).append((x, x + device.width))
@@ -628,6 +629,7 @@ CMFB_Y = LOAD_Y + 11.7
 COMPENSATION_X = 68.7               # CMFB capacitor beside the load, over the right transconductor side
 COMPENSATION_Y = 33.5
 IF_X = 13.0                         # IF risers, just outside the nic capacitor and the sense divider
+QUAD_VSS_X = 42.95                  # quad VSS drops, outside the LO capacitors
 BIAS_X = {"VBN": -70.0, "VBT": -45.6, "VBQ": -41.5, "VLOB": 0.0, "VREF": 45.6}
 VBN_BUS = (-45.6, -45.0)
 RING_WIDTH = 3.0
@@ -763,11 +765,15 @@ def draw_core(library):
     box(cell, METAL3, -x - 0.3, VBN_BUS[0], x + 0.3, VBN_BUS[1])
 
     # QUAD SUPPLY, BIAS AND LO
+    # The quad ring reaches VSS outside the LO capacitors, so that no VSS runs under their plates.
     strip = shape("quad", METAL1, "VSS")
-    for x0, x1 in ((strip[0], strip[0] + 0.5), (strip[2] - 0.5, strip[2])):
-        stack(cell, METAL1, METAL2, x0, strip[1], x1, strip[3])
-        box(cell, METAL2, x0, ground[1], x1, strip[3])
+    for sign in (-1, 1):
+        end = strip[0] if sign < 0 else strip[2]
+        stack(cell, METAL1, METAL2, end, strip[1], end - sign * 0.5, strip[3])
+        box(cell, METAL2, end, strip[1], sign * QUAD_VSS_X, strip[3])
+        box(cell, METAL2, sign * QUAD_VSS_X, ground[1], sign * (QUAD_VSS_X + 0.5), strip[3])
     bus = shape("quad", METAL3, "VBQ")
+    box(cell, METAL3, BIAS_X["VBQ"] - 0.4, bus[1], bus[0], bus[3])
     stack(cell, METAL3, METAL4, BIAS_X["VBQ"] - 0.4, bus[1], BIAS_X["VBQ"] + 0.4, bus[3])
     riser(cell, BIAS_X["VBQ"], bus[1], edge[1])
     pads = [shape("quad", METAL2, net) for net in ("VLOBP", "VLOBN")]
@@ -852,14 +858,14 @@ def place_turned(cell, device, x, y, quarter_turns):
 
 
 def draw_load(library):
-    source = Device("load_source", "pmos", w="400u", l="0.2u", ng="80")
+    source = Device("load_source", "pmos", w="240u", l="0.2u", ng="48")
     dummy = Device("load_dummy", "pmos", w="10u", l="0.2u", ng="2")
     resistor = Device("load_resistor", "rppd", w="4u", l="8u", b="0")
     for device in (source, dummy, resistor):
         library.add(device.cell)
     cell = library.new_cell("khamix_load")
 
-    stripes = {"IFP": (3.0, 3.8), "IFN": (1.0, 1.8)}
+    stripes = {"IFP": (3.0, 3.8), "MID": (2.1, 2.7), "IFN": (1.0, 1.8)}
     vcmp = (6.2, 7.0)
     rail = (-2.0, -0.8)
     well_tie = (-1.75, -1.05)
@@ -869,8 +875,10 @@ def draw_load(library):
     inner = 12.0                # NWell 1.6 um off the resistor implants
 
     # SOURCE HALVES, each dummy, sources, dummy; the left one mirrors the right
-    # Drain columns go to IFP and IFN in the order ABBA ABBA..., two fingers a column, so
-    # the whole row reads the same from either end and both sources share its centre.
+    # Drain columns, two fingers each, go to IFP, IFN and MID in the order ABMMBA four times,
+    # so each row reads the same from either end and all three sources share its centre.
+    # IFP and IFN take neighbouring columns because their match sets the IF offset.
+    pattern = ["IFP", "IFN", "MID", "MID", "IFN", "IFP"]
     half_width = 2 * dummy_width + source_width + 2 * gap
     for side in (-1, 1):
         start = inner if side > 0 else -inner - half_width
@@ -889,8 +897,7 @@ def draw_load(library):
                     if index % 2 == 0:
                         box(cell, METAL1, centre - 0.08, rail[1] - 0.1, centre + 0.08, 0.1)
                     else:
-                        unit = (index // 2) % 4
-                        column_tap(cell, centre, stripes["IFP" if unit in (0, 3) else "IFN"])
+                        column_tap(cell, centre, stripes[pattern[(index // 2) % len(pattern)]])
                 count = 6
                 step = (metal[2] - metal[0] - 1.0) / (count - 1)
                 for number in range(count):
@@ -903,7 +910,8 @@ def draw_load(library):
 
     # DIFFERENTIAL LOAD, two halves end to end with MID on the centre line
     # The resistors are turned a quarter each way, so their outer heads lie under both
-    # stripes and their inner heads face each other across the centre.
+    # stripes and their inner heads face each other across the centre. The MID box between
+    # the inner heads lies under the MID stripe and is joined to it in place.
     body_gap = 1.2
     bottom = 0.4
     place_turned(cell, resistor, -body_gap, bottom, 1)
@@ -912,6 +920,7 @@ def draw_load(library):
     inner_head = (body_gap + pads[0][1], body_gap + pads[0][3])
     outer_head = body_gap + (pads[1][1] + pads[1][3]) / 2
     box(cell, METAL1, -inner_head[1], 2.1, inner_head[1], 2.7)
+    column_tap(cell, 0.0, stripes["MID"])
     column_tap(cell, -outer_head, stripes["IFP"])
     column_tap(cell, outer_head, stripes["IFN"])
 

@@ -241,3 +241,30 @@ IFP stripe lies nearer the gate bar. In the nic, SN carries about 3 fF more than
 bottom plate's capacitance to the substrate. Both source nodes and both IF nodes of the nic are
 above the 10 fF that its schematic gives them. Magic extracts the body of each rppd and rhigh as
 a separate floating node of about 4.5 fF, which is left out of these figures.
+
+Quad and load at half current
+-----------------------------
+
+Each switch half is now 24 um in 6 fingers and each sink 40 um in 8 fingers, so the quad row
+spans -26.1 to 26.1 um inside its ring. Each load bank is one 48-finger PMOS of 5 um fingers
+between its dummies. Its 24 drain columns go to IFP, IFN and MID in the order ABMMBA four times,
+so every bank reads the same from either end and the two side sources and the MID source share
+one centroid over both banks. IFP and IFN keep neighbouring columns, because their match sets
+the IF offset. MID has its own Metal3 stripe between the IF stripes, directly over the box
+that joins the resistors' inner heads, and the box reaches it through one via stack. The load
+now spans -46.3 to 46.3 um. The frame, the block heights and the other blocks are unchanged.
+
+Two faults were met on the way:
+
+- The quad's VBQ bus now ends at the sinks (x = -24.6 um), and the core's VBQ riser at
+  x = -41.5 um stood off it. LVS found the gates of the quad and nic sinks, which share the
+  bus, on a net of their own. The core now runs the bus on Metal3 out to the riser.
+- The quarter-point gate drops of the two centre switch halves fell 0.25 um from the gate
+  feeds at x = -1.0 and 1.0 um (M2.b, 2 errors, and V2.b, 1 error). Each switch half now has one
+  drop in its middle.
+
+The quad ring still reaches the VSS ring at x = -43 and 43 um, through Metal2 along its top
+strip, so that no VSS runs under the LO capacitors. The Metal3 runs from the Cc bottom plates
+to the quad's source stripes grow from 6 to 24 um. On the whole core, IFP and IFN now carry
+75.9 and 76.9 fF of wiring capacitance (110.9 and 112.4 fF before), of which 13.5 fF is to MID
+and 3.0 fF between them. MID carries 46.6 fF, 15.4 fF of it to VDD.
