@@ -75,14 +75,16 @@ def frozen_core(netlist_text):
                 found["cc"].append(side)
                 words[2] = f"model_cc{side}"
         if len(words) >= 6 and words[0][0] in "xX" and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            # The switches are known by their channel nets alone, because a view with gate
+            # resistors moves their gates off the feed nets.
             drain, gate, source = words[1:4]
-            if gate in GATE_NETS and source in DRAIN_NETS and drain in SOURCE_NETS:
+            if source in DRAIN_NETS and drain in SOURCE_NETS:
                 drain, source = source, drain
                 words[1], words[3] = words[3], words[1]
                 swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
                 words[6:] = [swap.get(word.split("=")[0], word.split("=")[0]) + "=" + word.split("=", 1)[1]
                              if "=" in word else word for word in words[6:]]
-            if gate in GATE_NETS and drain in DRAIN_NETS and source in SOURCE_NETS:
+            if drain in DRAIN_NETS and source in SOURCE_NETS:
                 found["switch"].append(drain + source)
                 words[1] = f"model_q{drain.lower()}"
                 words[3] = f"model_q{source}"
@@ -156,7 +158,8 @@ def core_blocks(netlist_text):
     header, body = subcircuit(netlist_text, CORE)
     rules = [
         ("transconductor", lambda nets: any(net.startswith("xgm_") or net in ("RFP", "RFN") for net in nets)),
-        ("quad switches", lambda nets: any(net in GATE_NETS for net in nets)),
+        ("quad switches", lambda nets: any(net in GATE_NETS for net in nets)
+         or (any(net in DRAIN_NETS for net in nets) and any(net in SOURCE_NETS for net in nets))),
         ("quad sinks", lambda nets: any(net in SOURCE_NETS for net in nets)),
         ("nic", lambda nets: any(net.startswith("xnic_") for net in nets)),
         ("cmfb", lambda nets: any(net.startswith("xcmfb_") for net in nets)),
@@ -169,4 +172,10 @@ def core_blocks(netlist_text):
             continue
         nets = [word for word in words[1:] if "=" not in word]
         blocks[words[0].lower()] = next((block for block, rule in rules if rule(nets)), "core, other")
+
+    # a gate resistor of the design view belongs to its transistor's block
+    for name in blocks:
+        device = name[1:-len("_gate")] if name.startswith("r") and name.endswith("_gate") else None
+        if device in blocks:
+            blocks[name] = blocks[device]
     return blocks

@@ -443,6 +443,39 @@ def test_core_blocks_of_the_stand_in():
         "rfloat0": "core, other"}
 
 
+def gated(text):
+    """The stand-in core as the design view draws it, each gate behind a resistor."""
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 6 and words[0].startswith("XM"):
+            lines.append(f"R{words[0]}_gate {words[2]} {words[0]}_gate 3.5")
+            words[2] = f"{words[0]}_gate"
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def test_frozen_core_finds_the_switches_behind_gate_resistors():
+    text, transistors = netlist.frozen_core(gated(CORE_TEXT))
+    lines = device_lines(text)
+    switches = {name: (lines[name][1], lines[name][3]) for name in ("XM3", "XM4", "XM5", "XM6")}
+    assert switches == {"XM3": ("model_qifp", "model_qsp"), "XM4": ("model_qifn", "model_qsp"),
+                        "XM5": ("model_qifp", "model_qsn"), "XM6": ("model_qifn", "model_qsn")}
+    assert "RXM4_gate xquad_gn XM4_gate 3.5" in text.split("\n")
+    source = next(s for s, *_, instance in transistors if instance == "xm4")
+    assert lines[source][1] == "XM4_gate"
+
+
+def test_core_blocks_put_each_gate_resistor_with_its_device():
+    plain = netlist.core_blocks(CORE_TEXT)
+    blocks = netlist.core_blocks(gated(CORE_TEXT))
+    for name, block in plain.items():
+        assert blocks[name] == block
+        if name.startswith("xm"):
+            assert blocks[f"r{name}_gate"] == block
+
+
 # MISMATCH
 
 def test_pelgrom_sigma_and_offset():
