@@ -122,10 +122,11 @@ def two_tone_coefficients(amplitudes, fundamentals, intermods):
     return float(a1), math.copysign(a3_size, slope / 2.25 if a1 > 0 else -slope)
 
 
-def worst_tones(tones):
-    """The smaller fundamental and the larger IM3 of a two-tone spectrum, keyed by frequency:
-    tones 160 and 200 MHz, IM3 at 120 and 240 MHz."""
-    return min(tones[160e6], tones[200e6]), max(tones[120e6], tones[240e6])
+def worst_tones(tones, frequencies=(120e6, 160e6, 200e6, 240e6)):
+    """The smaller fundamental and the larger IM3 of a two-tone spectrum, keyed by frequency;
+    frequencies are the lower IM3, the two tones and the upper IM3."""
+    im3_low, low, high, im3_high = frequencies
+    return min(tones[low], tones[high]), max(tones[im3_low], tones[im3_high])
 
 
 def im3_slope(amplitudes, intermods):
@@ -189,3 +190,100 @@ def worst(values, lowest=True):
         raise MeasureError("no values to choose from")
     pick = min if lowest else max
     return pick(items, key=lambda item: item[1])
+
+
+# BLOCK EQUIVALENTS
+
+def norton(open_x, test_x):
+    """Per-side Norton equivalent at X from the transconductor's AC deck: open_x, the
+    differential X voltage per volt of differential EMF with X open; test_x, the differential
+    X voltage for 1 A into XP and out of XN. Returns (short-circuit current per side per
+    volt of EMF, output impedance per side)."""
+    impedance = test_x / 2
+    if impedance == 0:
+        raise MeasureError("the shared drain has no output impedance")
+    return (open_x / 2) / impedance, impedance
+
+
+def loaded_drain(open_x, open_pin, test_x, test_pin, y_load):
+    """Current into the load at X and the pin voltage, both differential per volt of EMF,
+    when each X carries the load admittance y_load per side: X falls to its open voltage over
+    (1 + Z_out Y_L), and the load's current, a test current of -Y_L v_X, moves the pins by
+    the reverse transfer of the test run."""
+    current, impedance = norton(open_x, test_x)
+    v_x = (open_x / 2) / (1 + impedance * y_load)
+    return 2 * y_load * v_x, open_pin - y_load * v_x * test_pin
+
+
+def gm_eff(open_x, open_pin, test_x, test_pin, y_load):
+    """RF current into Cc per volt at the pins, both differential."""
+    i_cc, v_pin = loaded_drain(open_x, open_pin, test_x, test_pin, y_load)
+    if v_pin == 0:
+        raise MeasureError("no RF voltage at the pins")
+    return abs(i_cc / v_pin)
+
+
+def parallel_rc(admittance, frequency):
+    """R and C in parallel with this admittance at this frequency; both must be positive."""
+    if not admittance.real > 0 or not admittance.imag > 0:
+        raise MeasureError(f"an admittance of {admittance:.4g} S at {frequency / 1e6:.0f} MHz is no R || C")
+    return 1 / admittance.real, admittance.imag / (2 * math.pi * frequency)
+
+
+def interpolate(frequencies, values, frequency):
+    """Linear interpolation of complex or real values on rising frequencies, inside them."""
+    frequencies = np.real(np.asarray(frequencies)).astype(float)
+    if len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("interpolation needs two or more rising frequencies")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{frequency / 1e6:.1f} MHz lies outside {frequencies[0] / 1e6:.1f} to "
+                           f"{frequencies[-1] / 1e6:.1f} MHz")
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        return complex(np.interp(frequency, frequencies, values.real) + 1j * np.interp(frequency, frequencies, values.imag))
+    return float(np.interp(frequency, frequencies, values))
+
+
+# LINEARITY OF THE CASCADE
+
+def cascade_intercept(first, second):
+    """Input intercept amplitude of two blocks in cascade, each intercept referred to the RF
+    input through the gains ahead of it.
+
+    With x the EMF, the transconductor gives i = a1 x + a3 x^3 and the quad v = b1 i + b3 i^3,
+    so v = a1 b1 x + (a3 b1 + b3 a1^3) x^3 + ...  Each block's intercept referred to the input
+    is A1^2 = (4/3)|a1/a3| and A2^2 = (4/3)|b1/b3| / |a1|^2, the second through the Norton
+    current per volt of EMF, and the cascade's is
+
+        1 / A^2 = 1 / A1^2 + 1 / A2^2
+
+    with the third-order terms added in phase, which bounds the intercept from below."""
+    if not first > 0 or not second > 0:
+        raise MeasureError("intercepts must be positive")
+    return 1 / math.sqrt(1 / first**2 + 1 / second**2)
+
+
+def available_dbm(amplitude_per_side):
+    return emf_dbm(amplitude_per_side)
+
+
+def emf_of_dbm(power_dbm):
+    """EMF amplitude per side of a differential source behind 50 ohm a side with this
+    available power, the inverse of emf_dbm."""
+    return math.sqrt(10 ** (power_dbm / 10) * 1e-3 * 4 * SOURCE_OHM) * math.sqrt(2) / 2
+
+
+def compression_point(powers_dbm, gains_db, drop_db=1.0):
+    """Input power at which the gain first falls drop_db under its value at the lowest power,
+    interpolated linearly in dB between the two levels around it."""
+    order = np.argsort(powers_dbm)
+    powers = np.asarray(powers_dbm, dtype=float)[order]
+    gains = np.asarray(gains_db, dtype=float)[order]
+    if len(powers) < 2 or len(set(powers)) != len(powers):
+        raise MeasureError("the compression needs two or more different input powers")
+    drops = gains[0] - gains
+    for i in range(1, len(powers)):
+        if drops[i] >= drop_db:
+            share = (drop_db - drops[i - 1]) / (drops[i] - drops[i - 1])
+            return float(powers[i - 1] + share * (powers[i] - powers[i - 1]))
+    raise MeasureError(f"the gain falls by only {max(drops):.2f} dB up to {powers[-1]:.1f} dBm")

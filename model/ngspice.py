@@ -41,6 +41,40 @@ def run_decks(folder, texts, workers=None):
     return {name: run.result() for name, run in runs.items()}
 
 
+class DeckPool:
+    """Runs decks as run_deck does, side by side on every core that the process may use, as
+    they are submitted, so that a deck can wait on the results of earlier ones. Leaving the
+    block waits for every run, and a failure is raised when its result is asked for."""
+
+    def __init__(self, folder, workers=None):
+        self.folder = Path(folder)
+        self.pool = ThreadPoolExecutor(workers or len(os.sched_getaffinity(0)))
+        self.runs = {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.pool.shutdown(wait=True)
+
+    def submit(self, texts):
+        for name, text in texts.items():
+            if name in self.runs:
+                raise MeasureError(f"a second deck named {name}")
+            self.runs[name] = self.pool.submit(run_deck, self.folder, name, text)
+
+    def wait(self, names):
+        """{name: folder} of these decks once each has ended; the first failure in the given
+        order is raised once all of them have ended."""
+        names = list(names)
+        for name in names:
+            if name not in self.runs:
+                raise MeasureError(f"no deck named {name} was run")
+        for name in names:
+            self.runs[name].exception()
+        return {name: self.runs[name].result() for name in names}
+
+
 def read_columns(path, columns):
     """A wrdata file: one header line, then rows of exactly `columns` numbers."""
     try:
