@@ -24,6 +24,11 @@ IF_AXIS_HZ = (10e6, 1e9)
 IF_TICKS_MHZ = (10, 20, 50, 100, 200, 500, 1000)
 S11_BAND_HZ = (3.1e9, 8e9)
 
+SWEEP_BAND_MHZ = (3100, 8000)
+LO_BAND_DBM = (-6, 3)
+LO_DBM = 0
+COMPRESSION_DB = 1
+
 GAIN_MIN_DB = 7
 S11_MAX_DB = -8
 NF_MAX_DB = 14
@@ -31,7 +36,8 @@ NF_STRETCH_DB = 12
 
 SIZE_IN = (6.4, 4.2)
 DPI = 100
-GAIN_SOURCE = "Lines: model. Markers: whole mixer, conversion bench. Both on the extracted core, make plots."
+GAIN_SOURCE = ("Lines: model from block decks. Markers: whole mixer, conversion bench. Both on the extracted core, "
+               "joined fingers, make plots.")
 CONVERSION_LINE = re.compile(r"^(gain_db|if_flatness_db|gain_6072_db)\s*=(.*)$", re.M)
 
 
@@ -92,6 +98,18 @@ def read_model(folder):
     return {"gain": [gain[band] for band in BANDS_MHZ], "noise": [noise[band] for band in BANDS_MHZ]}
 
 
+def read_curve(path, x_name, y_name, span=None):
+    """Two columns of a model table as rising x and their y; with span, x must cover it."""
+    rows = read_table(path, (x_name, y_name))
+    x = np.array([number(row[x_name], f"{where}, {x_name}") for where, row in rows])
+    y = np.array([number(row[y_name], f"{where}, {y_name}") for where, row in rows])
+    if len(rows) < 2 or np.any(np.diff(x) <= 0):
+        raise PlotError(f"{path}: {x_name} must rise over two or more rows")
+    if span and not (x[0] <= span[0] and span[1] <= x[-1]):
+        raise PlotError(f"{path}: {x_name} does not cover {span[0]:g} to {span[1]:g}")
+    return x, y
+
+
 def read_if_sweep(folder):
     path = folder / "if_sweep.csv"
     rows = read_table(path, ("f_if_hz", "z_if_ohm"))
@@ -150,6 +168,9 @@ def read_run(run):
         found[corner] = {
             "model": read_model(model),
             "if_sweep": read_if_sweep(model),
+            "rf_sweep": read_curve(model / "gain_rf_sweep.csv", "f_rf_mhz", "gain_db", SWEEP_BAND_MHZ),
+            "lo_power": read_curve(model / "gain_lo_power.csv", "p_lo_dbm", "gain_db", LO_BAND_DBM),
+            "compression": read_curve(model / "compression.csv", "p_in_dbm", "gain_db"),
             "conversion": read_conversion(run / "spec" / "conversion" / corner),
             "s11": read_s11(run / "spec" / "sparam" / corner),
         }
@@ -194,7 +215,9 @@ def draw_gain_against_rf(data, path):
     figure, axes = new_figure("RF frequency (MHz)", "Conversion gain (dB)")
     for corner in CORNERS:
         colour = COLOURS[corner]
-        axes.plot(BANDS_MHZ, data[corner]["model"]["gain"], color=colour, linewidth=1.6, marker=".")
+        frequency, gain = data[corner]["rf_sweep"]
+        axes.plot(frequency, gain, color=colour, linewidth=1.6)
+        axes.plot(BANDS_MHZ, data[corner]["model"]["gain"], color=colour, marker=".", linestyle="none")
         measured = data[corner]["conversion"]
         transistor_markers(axes, CONVERSION_BANDS_MHZ, [measured[band][0] for band in CONVERSION_BANDS_MHZ], colour)
     axes.set_xticks(BANDS_MHZ[::2])
@@ -225,6 +248,27 @@ def draw_gain_against_if(data, path):
     axes.set_xlim(IF_AXIS_HZ[0] / 1e6, IF_AXIS_HZ[1] / 1e6)
     axes.set_xticks(IF_TICKS_MHZ, [str(tick) for tick in IF_TICKS_MHZ])
     finish_gain(figure, axes, path, f"Conversion gain, RF {IF_BAND_MHZ} MHz")
+
+
+def draw_gain_against_lo(data, path):
+    figure, axes = new_figure("LO power, available from the 100 ohm differential source (dBm)", "Conversion gain (dB)")
+    for corner in CORNERS:
+        power, gain = data[corner]["lo_power"]
+        axes.plot(power, gain, color=COLOURS[corner], linewidth=1.6, marker=".", label=corner)
+    axes.axvline(LO_DBM, color="0.3", linestyle=":", linewidth=1.2, label=f"benches, {LO_DBM} dBm")
+    axes.set_xlim(*LO_BAND_DBM)
+    axes.set_title(f"Conversion gain against LO power, RF {IF_BAND_MHZ} MHz, IF {IF_MHZ} MHz", fontsize=10)
+    save(figure, axes, path, "Model from block decks, extracted core, joined fingers, make plots.")
+
+
+def draw_compression(data, path):
+    figure, axes = new_figure("RF input power, available (dBm)", "Gain change (dB)")
+    for corner in CORNERS:
+        power, gain = data[corner]["compression"]
+        axes.plot(power, gain - gain[0], color=COLOURS[corner], linewidth=1.6, marker=".", label=corner)
+    limit(axes, -COMPRESSION_DB, f"{COMPRESSION_DB} dB compression", ":")
+    axes.set_title(f"Compression from one tone, RF {IF_BAND_MHZ} MHz, IF {IF_MHZ} MHz", fontsize=10)
+    save(figure, axes, path, "Model from block decks, extracted core, joined fingers, make plots.")
 
 
 def draw_s11(data, path):
@@ -267,6 +311,8 @@ def main(arguments):
     draw_gain_against_if(data, out / "gain_vs_if.png")
     draw_s11(data, out / "s11.png")
     draw_noise_figure(data, out / "nf_dsb.png")
+    draw_gain_against_lo(data, out / "gain_vs_lo.png")
+    draw_compression(data, out / "compression.png")
 
 
 if __name__ == "__main__":

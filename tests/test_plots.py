@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "doc" / "plots.py"
 CASES = Path(__file__).parent / "cases"
-PICTURES = ("gain_vs_rf.png", "gain_vs_if.png", "s11.png", "nf_dsb.png")
+PICTURES = ("gain_vs_rf.png", "gain_vs_if.png", "s11.png", "nf_dsb.png", "gain_vs_lo.png", "compression.png")
 
 module_spec = importlib.util.spec_from_file_location("plots", SCRIPT)
 plots = importlib.util.module_from_spec(module_spec)
@@ -36,6 +36,24 @@ def if_sweep():
     frequency = np.logspace(7, np.log10(2e9), 81)
     impedance = 270 / np.abs(1 + 1j * frequency / 500e6)
     return "# sweep stand-in\nf_if_hz,z_if_ohm\n" + "".join(f"{f:.6g},{z:.6g}\n" for f, z in zip(frequency, impedance))
+
+
+def rf_sweep(offset):
+    lines = ["# sweep stand-in", "f_rf_mhz,gm_eff_ms,gain_db"]
+    lines += [f"{f},30,{12 + offset - f / 4000:.4f}" for f in range(3100, 8001, 20)]
+    return "\n".join(lines) + "\n"
+
+
+def lo_power(offset):
+    lines = ["# LO power stand-in", "p_lo_dbm,eta_q,gain_db"]
+    lines += [f"{p},0.8,{12 + offset + p / 10:.4f}" for p in (-6, -4.5, -3, -1.5, 0, 1.5, 3)]
+    return "\n".join(lines) + "\n"
+
+
+def compression_table(offset):
+    lines = ["# compression stand-in", "p_in_dbm,gain_db,quad_db"]
+    lines += [f"{p},{12 + offset - 0.002 * 10 ** ((p + 30) / 10):.4f},0" for p in (-30, -17.5, -15, -12.5, -10, -7.5, -5)]
+    return "\n".join(lines) + "\n"
 
 
 def conversion_log(offset):
@@ -64,6 +82,9 @@ def run(tmp_path):
             path.mkdir(parents=True)
         (model / "model.csv").write_text(model_table(offset))
         (model / "if_sweep.csv").write_text(if_sweep())
+        (model / "gain_rf_sweep.csv").write_text(rf_sweep(offset))
+        (model / "gain_lo_power.csv").write_text(lo_power(offset))
+        (model / "compression.csv").write_text(compression_table(offset))
         (conversion / "run.log").write_text(conversion_log(offset))
         (sparam / "s11.txt").write_text(s11_sweep())
     return folder
@@ -81,7 +102,7 @@ def png_size(path):
 
 # GOOD RUN
 
-def test_a_good_run_draws_four_pictures(run, tmp_path):
+def test_a_good_run_draws_every_picture(run, tmp_path):
     done = draw(run, tmp_path / "out")
     assert done.returncode == 0, done.stderr
     for name in PICTURES:
@@ -95,6 +116,16 @@ def test_the_readers_take_the_right_rows(run):
     conversion = plots.read_conversion(run / "spec" / "conversion" / "ss_cold")
     assert conversion[3432] == pytest.approx((13, 12.7))
     assert conversion[7656] == pytest.approx((12, 11.9))
+
+
+def test_the_model_curves_read_by_name(run):
+    folder = run / "spec" / "model" / "ss_hot"
+    frequency, gain = plots.read_curve(folder / "gain_rf_sweep.csv", "f_rf_mhz", "gain_db", plots.SWEEP_BAND_MHZ)
+    assert frequency[0] == 3100 and frequency[-1] == 8000
+    assert gain[0] == pytest.approx(12 + 2 - 3100 / 4000, abs=1e-4)
+    power, gain = plots.read_curve(folder / "gain_lo_power.csv", "p_lo_dbm", "gain_db", plots.LO_BAND_DBM)
+    assert list(power) == [-6, -4.5, -3, -1.5, 0, 1.5, 3]
+    assert gain[0] == pytest.approx(14 - 0.6, abs=1e-4)
 
 
 def test_gain_follows_the_if_impedance():
@@ -123,6 +154,12 @@ def test_a_missing_file_fails(run, tmp_path):
     ("model/tt/model.csv", "nf_dsb_db", "nf_db"),
     ("model/tt/if_sweep.csv", "1e+07,", "1e+09,"),
     ("sparam/ss_cold/s11.txt", " 5.00000000e+07 -1.99500000e+01 ", " 5.00000000e+07 -1.99500000e+01 0 "),
+    ("model/tt/gain_rf_sweep.csv", "8000,30,", "7980,30,"),
+    ("model/ss_hot/gain_rf_sweep.csv", "3100,30,13.2250", "3100,30,13.2x"),
+    ("model/ss_cold/gain_lo_power.csv", "p_lo_dbm,", "p_lo,"),
+    ("model/ss_cold/gain_lo_power.csv", "-6,0.8,", "-4,0.8,"),
+    ("model/ff_cold/compression.csv", "-30,", "-10,"),
+    ("model/ff_cold/compression.csv", "-17.5,", "-17.5,nan,"),
 ])
 def test_a_garbled_input_fails(run, tmp_path, path, old, new):
     file = run / "spec" / path
