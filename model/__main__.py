@@ -588,7 +588,7 @@ def report(folder, runs, norton, grid, powers, quads, phases, blocks, steps):
     print(f"gain_error_db = {errors[6072e6]:.3f}")
     print(f"gain_error_3432_db = {errors[3432e6]:.3f}")
     print(f"gain_error_7656_db = {errors[7656e6]:.3f}")
-    print(f"gain_error_worst_db = {max(errors.values(), key=abs):.3f}")
+    print(f"gain_error_worst_db = {mixer.largest(errors)[1]:.3f}")
     print(f"gm_eff_6072_ms = {middle['gm_eff_ms']:.3f}")
     print(f"gm_check_db = {middle['gm_check_db']:.3f}")
     print(f"iip3_dbm = {iip3:.3f}")
@@ -596,7 +596,12 @@ def report(folder, runs, norton, grid, powers, quads, phases, blocks, steps):
     print(f"iip3_quad_dbm = {mixer.emf_dbm(quad_intercept):.3f}")
     print(f"im3_slope = {quad_slope:.3f}")
     print(f"im3_slope_transconductor = {gm_slope:.3f}")
-    print(f"p1db_in_dbm = {p1db:.3f}")
+    if p1db is None:
+        # a starved transconductor expands rather than compresses, which the fault of the
+        # bias reference shows, so the range is stated instead
+        print(f"p1db_above_dbm = {COMPRESSION_DBM[-1]:.3f}")
+    else:
+        print(f"p1db_in_dbm = {p1db:.3f}")
     for row in lo_rows:
         print(f"gain_lo_{lo_tag(row['p_lo_dbm'])}dbm_db = {row['gain_db']:.3f}")
     sweep_gain = {row["f_rf_mhz"]: row["gain_db"] for row in sweep}

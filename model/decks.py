@@ -71,7 +71,7 @@ def rf_source_lines(ac=1):
 
 # WHOLE MIXER, FROZEN
 
-def preamble(title, includes, rf_emf=0.0, f_rf=6e9, nodesets=None):
+def preamble(title, includes, nodesets=None):
     """The frozen mixer at rest: RF as one differential EMF and the LO sources at 0 V, the
     next stage loading the IF. The source, LO and next-stage resistors make no noise, so that
     a noise run holds the mixer's own noise only."""
@@ -79,9 +79,7 @@ def preamble(title, includes, rf_emf=0.0, f_rf=6e9, nodesets=None):
         f"Khamix model: {title}",
         *include_lines(includes),
         *supply_lines(),
-        f"vrf srfp srfn dc 0 ac 1 sin(0 {2 * rf_emf} {f_rf} 0 0 0)",
-        "rsp srfp rfp 50 noisy=0",
-        "rsn srfn rfn 50 noisy=0",
+        *rf_source_lines(),
         *lo_lines(0, running=False),
         *if_load_lines(),
         "xdut rfp rfn lop lon ifp ifn iref vdd 0 vlob vlobp vlobn iccp iccn qsp qsn qifp qifn khamix_frozen",

@@ -275,7 +275,8 @@ def emf_of_dbm(power_dbm):
 
 def compression_point(powers_dbm, gains_db, drop_db=1.0):
     """Input power at which the gain first falls drop_db under its value at the lowest power,
-    interpolated linearly in dB between the two levels around it."""
+    interpolated linearly in dB between the two levels around it; None when no level falls
+    that far."""
     order = np.argsort(powers_dbm)
     powers = np.asarray(powers_dbm, dtype=float)[order]
     gains = np.asarray(gains_db, dtype=float)[order]
@@ -286,4 +287,12 @@ def compression_point(powers_dbm, gains_db, drop_db=1.0):
         if drops[i] >= drop_db:
             share = (drop_db - drops[i - 1]) / (drops[i] - drops[i - 1])
             return float(powers[i - 1] + share * (powers[i] - powers[i - 1]))
-    raise MeasureError(f"the gain falls by only {max(drops):.2f} dB up to {powers[-1]:.1f} dBm")
+    return None
+
+
+def largest(values):
+    """The value of the largest magnitude, as (name, value)."""
+    items = list(values.items())
+    if not items:
+        raise MeasureError("no values to choose from")
+    return max(items, key=lambda item: abs(item[1]))

@@ -183,9 +183,9 @@ def net_side(net):
 
 def block_cores(frozen_text, transistors):
     """The frozen core cut at the shared drains X into the transconductor block and the quad
-    block (quad, sinks, load, nic and CMFB, with Cc and the probes). Nets are sorted by name:
-    the transconductor's start with xgm_, X is its shared drain, everything else is the quad
-    side. A capacitor between the two sides (under a femtofarad in the drawn core) is kept
+    block (quad, sinks, load, nic and CMFB, with Cc and the probes). Nets are told apart by
+    name: the transconductor's start with xgm_, X is its shared drain, everything else is the
+    quad side. A capacitor between the two sides (under a femtofarad in the drawn core) is kept
     in both, its far end on VSS. Returns the text and the quad side's transistors."""
     header, body = subcircuit(frozen_text, FROZEN_CORE)
     gate_side = {}

@@ -497,11 +497,13 @@ def test_compression_point_of_a_known_curve(order):
     assert mixer.compression_point(powers, gains) == pytest.approx(expected, abs=0.02)
 
 
-def test_compression_that_never_reaches_1_db_fails():
-    with pytest.raises(MeasureError):
-        mixer.compression_point([-30, -20, -10], [12.0, 11.8, 11.5])
+def test_compression_that_never_reaches_1_db_has_no_point():
+    assert mixer.compression_point([-30, -20, -10], [12.0, 11.8, 11.5]) is None
+    assert mixer.compression_point([-30, -20, -10], [12.0, 12.6, 13.3]) is None
     with pytest.raises(MeasureError):
         mixer.compression_point([-30], [12.0])
+    with pytest.raises(MeasureError):
+        mixer.compression_point([-30, -30], [12.0, 10.0])
 
 
 def test_one_tone_and_compression_from_records(tmp_path):
@@ -551,7 +553,15 @@ def test_worst_in_both_orders(values):
     assert mixer.worst(values, lowest=False) == ("rf3432", 9.2)
 
 
+@pytest.mark.parametrize("values", [{3432: -0.25, 6072: 0.16, 7656: 0.2}, {7656: 0.2, 6072: 0.16, 3432: -0.25},
+                                    {3432: 0.25, 6072: -0.16, 7656: -0.2}])
+def test_largest_error_in_every_order_and_sign(values):
+    assert mixer.largest(values) == (3432, values[3432])
+
+
 def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        mixer.largest({})
     with pytest.raises(MeasureError):
         mixer.worst({})
 
