@@ -2,73 +2,207 @@ Python model
 ============
 
 The model (``model/``, the command bench ``model``) predicts the conversion gain over the nine
-band centres at IF 100 and 264 MHz, IIP3, the IF offset and a DSB noise figure from block
-decks that it runs at the corner that signoff gives it. It simulates the netlist under sign-off
-(``$SIGNOFF_NETLIST``), so the core is its extracted netlist, and it checks itself against the
-whole mixer at 6072 MHz.
+band centres at IF 100 and 264 MHz, the gain over the RF band and against LO power, IIP3, the
+input compression point, the IF offset and a DSB noise figure. Its parameters come from block
+decks that it runs at the corner that signoff gives it, on the netlist under sign-off
+(``$SIGNOFF_NETLIST``), so the core is its extracted netlist. The whole mixer runs only in the
+agreement check, which compares the prediction with the ``conversion`` bench's own rig at the
+three locked centres.
 
-Circuit variant
----------------
+Blocks
+------
 
-The decks use a copy of the extracted ``khamix_core`` in which nothing is removed. Its quad gate
-feeds get ports of their own (VLOBP, VLOBN), so a deck can hold the LO at any phase. Zero-volt
-sources measure the RF current through each Cc, the current entering each switch pair and the
-switch drain current into each IF side. Every transistor gets a zero-volt source in series with
-its gate for the offset steps. ``model/netlist.py`` finds these places by the labelled nets of
-the drawn core and stops when one of them is missing.
+The core is cut at the shared drains X. ``model/netlist.py`` sorts the nets of the extracted
+``khamix_core`` by name: nets that start with ``xgm_`` (and RFP, RFN, VBN) belong to the
+transconductor, X is ``xgm_xp`` and ``xgm_xn``, and every other net belongs to the quad side.
+Cc and the 4 fF that the extraction puts beside it go with the quad side, since they join X
+to the source nodes. A capacitor between the two sides (under 1 fF in the drawn core) is kept
+in both, its far end on VSS. A transistor or resistor across the cut stops the model, and so
+does a missing Cc, feed or switch. The split therefore follows the net names, and a resized
+device moves with its nets.
+
+Each block is placed in a copy of the ``khamix`` top with the bias block and the wire loads,
+without the elements on the other block's pins:
+
+==================  ===================================================================
+Side                Contents
+==================  ===================================================================
+transconductor      termination, transconductor and its feeds, bias block; X is a port
+quad side           Cc, quad with its sinks and split gate feeds (VLOBP, VLOBN), load,
+                    nic, CMFB, bias block, the next stage in the deck
+==================  ===================================================================
+
+Zero-volt sources measure the Cc current, the current entering each switch pair and
+the switch drain current into each IF side, and every quad-side transistor has a zero-volt
+source in series with its gate for the offset steps.
+
+Decks
+-----
+
+==============  ==================================================================  ===============
+Deck            Circuit and analysis                                                Gives
+==============  ==================================================================  ===============
+``gm_ac``       transconductor side, AC from 3.0 to 8.2 GHz in 4 MHz steps: the     Norton at X
+                RF EMF with X open, then 1 A into XP and out of XN
+``eta_lo*``     quad side with the LO running, fed through Cc by the Norton         eta_q, gate
+                equivalent at X, -40 dBm probe at f_LO + f_LO/N (N near             amplitude,
+                f_LO/250 MHz), 30 ns of settling, one probe IF period               Cc current
+``lo_*``        the same at LO 5972 MHz, LO from -6 to +3 dBm in 1.5 dB steps       eta_q(P_LO)
+``quad_input``  quad side at eight frozen LO phases, AC of 1 A into X through Cc,   Y_L, division,
+                each band's centre +- 264 MHz                                       steering
+``if_port``     quad side at the frozen phases, X terminated by the                 Z_IF, IF sweep
+                transconductor side with the RF source silent, AC into the IF
+``quad_tones``  quad side, two Norton tones at 6080 and 6120 MHz, LO 5920 MHz,      quad IM3
+                -30, -25 and -20 dBm a tone, 30 ns then 50 ns under a Hann window
+``gm_tones``    transconductor side into Y_L at 6100 MHz behind a DC block, two     transconductor
+                tones at -20, -15 and -10 dBm, 10 ns then 50 ns under a Hann        IM3
+                window
+``quad_tone``   quad side, one Norton tone at 6072 MHz, LO 5972 MHz, -30 to -5 dBm  compression
+``gm_tone``     transconductor side into Y_L at 6072 MHz, one tone, same levels     compression
+``noise``       frozen whole mixer, ``.noise`` at the frozen phases                 noise figure
+``offset``      quad side at the frozen phases, operating points with each          offset
+                mismatch step
+``whole_*``     whole mixer through the ``conversion`` rig at 3432, 6072 and 7656   agreement
+                MHz, IF 100 MHz
+==============  ==================================================================  ===============
+
+The Norton equivalent is a current source at each X with the output admittance as R || C at
+the tone's frequency, so the quad side's Cc is driven as the real X node drives it and the
+division at X against the moving source nodes is kept. An ideal current into Cc would hide
+it. The two block sides each hold a bias block, so ``if_port`` gives the transconductor side
+a 100 uA reference of its own.
+
+The transients step at 4 ps at most. The quad side's steps are bound near 4 ps by the
+truncation error, and eta_q moves by 0.15% between 2 and 4 ps. The two-tones keep 2 ps,
+because at 4 ps the IM3 of the -30 dBm tones reads 0.2 dB of IIP3 high.
 
 Gain
 ----
 
 G(f_RF, f_IF) = (2/pi) gm_eff(f_RF) eta_q(f_LO) Z_IF(f_IF), IF volts per RF volt at the pins.
 
-==========  ===============================================================================
-Factor      Deck
-==========  ===============================================================================
-gm_eff      AC at f_RF at eight frozen LO phases over half a period, RF current through Cc
-            per pin volt, averaged over the phases
-eta_q       periodic transient at f_LO with a -40 dBm RF probe and the IF loaded, the IF
-            channel current over (2/pi) times the Cc current, after 30 ns of settling
-Z_IF        AC of the IF port at the same frozen phases with the next stage connected, the
-            inverse of the phase-averaged admittance
-==========  ===============================================================================
+The transconductor deck gives, per side, the X voltage V_oc with X open and the X voltage Z_out
+for a test current, and the pin voltages of both runs (V_pin,oc and the reverse transfer
+H_pin). With the quad's frozen-phase input admittance Y_L on each X:
 
-The frozen phases sample the LO at its gate amplitude, which the transient measures. The probe
-IF of the transient is f_LO/N near 250 MHz, so that its window holds whole periods of every
-tone. The model also prints a quasi-static eta_q from the frozen phases, and the division of
-the Cc current into the switches at the balanced and the fully switched phase.
+- v_X = V_oc / (1 + Z_out Y_L)
+- i_Cc = Y_L v_X
+- v_pin = V_pin,oc - Y_L v_X H_pin
+- gm_eff = abs(i_Cc / v_pin), both differential
 
-Linearity, offset and noise
----------------------------
+Y_L is the time average of the frozen phases' admittances at the band's gate amplitude. eta_q
+is the IF channel current over (2/pi) times the Cc current of the running deck. It is run on a
+grid of LO frequencies (every band centre less 100 MHz and the ends of the sweep, 3000 and
+7900 MHz) and interpolated linearly for IF 264 MHz and for the sweep. Z_IF is the inverse of
+the phase-averaged IF admittance.
 
-- IIP3 comes from the whole mixer with the LO running, the CMFB closed and the IF loaded, at
-  -30, -25 and -20 dBm a tone. Each record is two 25 ns common periods after 30 ns of settling,
-  read through a Hann window, and a1 and a3 are fitted over the three levels. The ``twotone``
-  bench reads one rectangular 25 ns period at -30 dBm after 150 ns of settling and agrees
-  with the model within 0.3 dB at every corner (design review, finding 22).
-- The offset is the root sum of one-sigma steps of each transistor's threshold, length, width
-  and mobility factor, with the kit's mismatch coefficients, each read as the change of the IF
-  DC averaged over the frozen phases.
-- The noise figure comes from ``.noise`` at the frozen phases, because ngspice has no periodic
-  noise analysis. The termination and the transconductor count through Cc at f_LO +- f_IF and,
-  at a ninth of the power, at 3 f_LO +- f_IF. Every other device counts at the IF, averaged over
-  the phases, which for white sources carries all their converted images. The source noise is
-  4kT0 times 100 ohm, and the source, LO and next-stage resistors are noiseless in these decks.
+``gm_check_db`` compares the Cc current of the running deck at its probe frequency with the
+frozen-phase prediction i_Cc from Y_L, in dB. It is about -0.6 dB at tt and ss_hot_bcs: the
+running source nodes take less current than the frozen phases predict (design review, finding
+9). gm_eff stays on the frozen phases, and the agreement check judges the product.
+
+The sweep runs from 3100 to 8000 MHz in 20 MHz steps, each point with the Y_L and Z_IF of the
+nearest band. The LO power is the available power of the differential LO source (50 ohm a side,
+0.447 V EMF a side is 0 dBm). Each LO power gets its own running deck, and Y_L and Z_IF at the
+gate amplitude that it measured.
+
+Linearity
+---------
+
+With x the RF EMF, the transconductor gives i = a1 x + a3 x^3 into Y_L and the quad side
+v = b1 i + b3 i^3. The intercepts of both, each referred to the RF input, are
+A1^2 = (4/3) abs(a1/a3) from the transconductor's two-tone and A2^2 = (4/3) abs(b1/b3) / abs(a1)^2
+from the quad side's, whose Norton tones carry the transconductor's gain. The cascade is
+
+1 / A^2 = 1 / A1^2 + 1 / A2^2
+
+with the third-order terms added in phase, which bounds the intercept from below. IIP3 is the
+available power of a tone of EMF A per side.
+
+The compression comes from one tone at the same seven levels in both blocks. The
+transconductor's gain drop lowers the quad side's drive, whose own drop is read at that drive,
+interpolated in log amplitude. The input 1 dB compression point is interpolated linearly in dB
+between the two levels around it. A mixer whose gain does not fall by 1 dB up to -5 dBm
+prints ``p1db_above_dbm`` instead, because a starved transconductor expands rather than
+compresses.
+
+Noise and offset
+----------------
+
+- The noise figure comes from ``.noise`` of the frozen whole mixer at the frozen phases, because
+  ngspice has no periodic noise analysis. The termination and the transconductor count through
+  Cc at f_LO +- f_IF and, at a ninth of the power, at 3 f_LO +- f_IF. Every other device counts
+  at the IF, averaged over the phases. The conversion to the IF uses the block decks' eta_q and
+  Z_IF. The source noise is 4kT0 times 100 ohm, and the source, LO and next-stage resistors are
+  noiseless.
+- The offset is the root sum of one-sigma steps of each quad-side transistor's threshold,
+  length, width and mobility factor, with the kit's mismatch coefficients, each read as the
+  change of the IF DC averaged over the frozen phases. The transconductor is AC-coupled and
+  is left out.
+
+Outputs
+-------
+
+======================  ====================================================================
+Table                   Contents
+======================  ====================================================================
+``model.csv``           each band centre and IF: gm_eff, eta_q, Z_IF, gain, gate amplitude,
+                        source share, gm check, noise figure
+``gain_rf_sweep.csv``   gain, gm_eff, eta_q and Z_IF from 3100 to 8000 MHz
+``gain_lo_power.csv``   gain against LO power at 6072 MHz
+``compression.csv``     gain and each block's drop against RF input power at 6072 MHz
+``norton.csv``          short-circuit current, output resistance and capacitance at X
+``if_sweep.csv``        IF port from 10 MHz to 10 GHz, phase-averaged
+``noise_blocks.csv``    IF output noise by block at 6072 MHz
+======================  ====================================================================
+
+``make plots`` draws the sweep, the gain against LO power and the compression at the five
+corners. The model prints every figure that it printed before the block decks, and adds the
+block figures, the agreement at 3432 and 7656 MHz, the sweep's extremes, the gain at each LO
+power and ``p1db_in_dbm``.
 
 Agreement and checks
 --------------------
 
 ``gain_error_db`` is the model's gain at 6072 MHz, IF 100 MHz less that of the whole mixer at
-the same corner, which the model simulates through the ``conversion`` bench's own rig narrowed
-to that pair, on the extracted core. A deck that prints an ngspice error, or
-whose operating point needs gmin or source stepping, fails the bench. Every frozen deck starts
-from node sets of the balanced operating point, which the ss_cold corner needs. The model's
-own code has tests with stand-ins of known answer (``tests/test_model.py``).
+the same corner, and ``gain_error_3432_db`` and ``gain_error_7656_db`` are the same at the other
+locked centres. A deck that prints an ngspice error, or whose operating point needs gmin or
+source stepping without success, fails the bench. The frozen and running quad decks start from
+node sets of both block sides at rest, and the noise deck from those of the frozen mixer. The
+model's own code has tests with stand-ins of known answer (``tests/test_model.py``).
 
-The decks of one corner run side by side, one ngspice thread each, on every core that the
-process may use. The two-tones, the whole mixer and the 18 periodic transients go first, and the
-frozen and offset decks follow, since they need the gate amplitudes of the transients. At tt on
-the 8 idle cores of the build machine (``signoff sim signoff/khamix.toml model --corner tt``)
-a corner took 91 s, against 359 s with the decks one after another, and printed the same
-figures to the last digit. The model reads no layout and no schematic of the core, so a change
-to the drawn core reaches it through ``make extract``.
+The decks run side by side, one ngspice thread each, on every core that the process may use,
+each as soon as the decks it needs have ended. Run by ``taskset -c 4,5 signoff sim
+signoff/khamix.toml model --corner tt`` and ``--corner ss_hot_bcs`` on the extracted core,
+joined fingers:
+
+========================  ========  ==========  =====
+Figure                    tt        ss_hot_bcs  unit
+========================  ========  ==========  =====
+gain_6072_model_db        12.289    10.448      dB
+gain_error_3432_db        -0.246    -0.239      dB
+gain_error_db             -0.160    -0.146      dB
+gain_error_7656_db        -0.146    -0.150      dB
+gm_eff_6072_ms            29.933    26.285      mS
+gm_check_db               -0.604    -0.570      dB
+eta_q_6072                0.8165    0.7977
+iip3_transconductor_dbm   14.236    10.063      dBm
+iip3_quad_dbm             0.593     1.281       dBm
+iip3_dbm                  0.409     0.741       dBm
+p1db_in_dbm               -9.966    -9.233      dBm
+gain_lo_m6p0dbm_db        11.046    9.185       dB
+gain_lo_p1p5dbm_db        12.431    10.508      dB
+gain_lo_p3p0dbm_db        12.334    10.092      dB
+gain_sweep_min_db         11.646    9.744       dB
+gain_sweep_max_db         13.009    11.274      dB
+nf_dsb_db                 11.686    13.493      dB
+========================  ========  ==========  =====
+
+The gain peaks near +1.5 dBm of LO and falls above it. A corner took 203 s of wall time and
+384 s of CPU time at tt on those two cores, and 194 s and 363 s at ss_hot_bcs, against 194 s
+and 353 s at both corners for the model with whole-mixer transients. Under the planted fault of
+the bias reference (``tests/faults/bias_reference_width.patch``, tt) the model ran through and
+printed a noise figure of 25.4 dB and ``p1db_above_dbm``.
+
+The model reads no layout and no schematic of the core, so a change to the drawn core reaches
+it through ``make extract``.
