@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import decks, mixer, netlist
-from model.ngspice import DeckPool, device_noise, operating_point, read_columns, read_printed, run_deck
+from model.ngspice import DeckPool, device_noise, operating_point, read_columns, read_printed
 from tools.measure import MeasureError, finite, run_folder
 
 BANDS_HZ = [3432e6 + 528e6 * n for n in range(9)]

@@ -263,10 +263,6 @@ def cascade_intercept(first, second):
     return 1 / math.sqrt(1 / first**2 + 1 / second**2)
 
 
-def available_dbm(amplitude_per_side):
-    return emf_dbm(amplitude_per_side)
-
-
 def emf_of_dbm(power_dbm):
     """EMF amplitude per side of a differential source behind 50 ohm a side with this
     available power, the inverse of emf_dbm."""

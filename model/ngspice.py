@@ -32,15 +32,6 @@ def run_deck(folder, name, text):
     return folder
 
 
-def run_decks(folder, texts, workers=None):
-    """Runs each deck of {name: text} as run_deck does, side by side, and returns {name: folder}.
-    The first failure in the given order is raised once every run has ended."""
-    workers = workers or len(os.sched_getaffinity(0))
-    with ThreadPoolExecutor(workers) as pool:
-        runs = {name: pool.submit(run_deck, folder, name, text) for name, text in texts.items()}
-    return {name: run.result() for name, run in runs.items()}
-
-
 class DeckPool:
     """Runs decks as run_deck does, side by side on every core that the process may use, as
     they are submitted, so that a deck can wait on the results of earlier ones. Leaving the
@@ -93,14 +84,6 @@ def read_columns(path, columns):
     if not rows:
         raise MeasureError(f"{Path(path).name}: no data")
     return np.array(rows)
-
-
-def read_complex_point(path, vectors):
-    """The complex values of an AC run at one frequency, in the order written."""
-    rows = read_columns(path, 1 + 2 * vectors)
-    if len(rows) != 1:
-        raise MeasureError(f"{Path(path).name}: {len(rows)} frequencies where one belongs")
-    return [complex(rows[0][1 + 2 * i], rows[0][2 + 2 * i]) for i in range(vectors)]
 
 
 def read_printed(path):

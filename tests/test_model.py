@@ -12,8 +12,7 @@ from model.__main__ import (BANDS_HZ, COMPRESSION_DBM, MISMATCH_LIB, SWEEP_HZ, a
                             gm_load, if_impedance, lo_grid, lo_tag, mismatch_coefficients, mismatch_steps,
                             nearest_band, noise_estimate, norton_at, norton_source, one_tone, point_of, quad_input,
                             read_figure, read_norton, sections, switching_factors, two_tone)
-from model.ngspice import (DeckPool, device_noise, read_columns, read_complex_point, read_printed, run_deck,
-                           run_decks)
+from model.ngspice import DeckPool, device_noise, read_columns, read_printed, run_deck
 from tools.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -895,15 +894,6 @@ def test_columns_read_as_written(tmp_path):
     assert read_columns(tmp_path / "data.txt", 2).tolist() == [[0.0, 1.5e-3], [1e-12, -2.5e-3]]
 
 
-def test_complex_point_of_two_rows_fails(tmp_path):
-    write_point(tmp_path / "point.txt", [1 + 2j])
-    assert read_complex_point(tmp_path / "point.txt", 1) == [1 + 2j]
-    with open(tmp_path / "point.txt", "a") as file:
-        file.write("7.0e9 1.0 2.0\n")
-    with pytest.raises(MeasureError):
-        read_complex_point(tmp_path / "point.txt", 1)
-
-
 @pytest.mark.parametrize("text", [None, "frequency = 1e6\nonoise_r1 1e-9\n", "onoise_r1 = 1e-9, 2e-9\n",
                                   "onoise_r1 = nan\n"])
 def test_garbled_printout_fails(tmp_path, text):
@@ -938,7 +928,9 @@ def test_failed_operating_point_fails_the_run(tmp_path, monkeypatch):
 def test_decks_side_by_side_each_in_its_own_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     text = (CASES / "model_noise.sp").read_text()
-    runs = run_decks(tmp_path, {"second": text.replace("r2 out 0 3k", "r2 out 0 1k"), "first": text}, workers=2)
+    with DeckPool(tmp_path, workers=2) as pool:
+        pool.submit({"second": text.replace("r2 out 0 3k", "r2 out 0 1k"), "first": text})
+        runs = pool.wait(["second", "first"])
     assert list(runs) == ["second", "first"]
     assert runs["first"] == tmp_path / "first"
     thermal = 4 * 1.380649e-23 * 300.15
@@ -953,7 +945,9 @@ def test_a_failed_deck_fails_the_batch_after_the_others_ended(tmp_path, monkeypa
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     texts = {"good": (CASES / "model_noise.sp").read_text(), "broken": (CASES / "model_error_vector.sp").read_text()}
     with pytest.raises(MeasureError, match="broken"):
-        run_decks(tmp_path, {name: texts[name] for name in order}, workers=2)
+        with DeckPool(tmp_path, workers=2) as pool:
+            pool.submit({name: texts[name] for name in order})
+            pool.wait(list(order))
     assert "onoise_spectrum" in (tmp_path / "good" / "noise.txt").read_text()
 
 
