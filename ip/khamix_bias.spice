@@ -44,14 +44,14 @@ xmp3 VBT VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=2        ; 1:4 to the OTA tail di
 
 * SWITCH REPLICA
 * The resistor stands in for the quad source at the LO crossing.
-xms VLOB VLOB SREP VSS sg13_lv_nmos w=4u l=0.13u ng=1   ; one switch finger, 0.625 mA in 96 um
+xms VLOB VLOB SREP VSS sg13_lv_nmos w=4u l=0.13u ng=1   ; one switch finger, 0.3125 mA in 48 um
 xrs SREP VSS VSS rppd w=1u l=40u b=0                    ; 10.5 kohm, 0.25 V at 24 uA
 
 * SINK REPLICA
 * The cascode copies the switch, so the replica drain sits where the quad source sits.
 * Keep a full 5 um finger on xmq: a 2.5 um finger carries 14% less at the same Vgs.
 xmqc VBQ VLOB DQ VSS sg13_lv_nmos w=12u l=0.13u ng=3    ; switch density
-xmq DQ VBQ VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1       ; one sink finger, 1.25 mA in 80 um
+xmq DQ VBQ VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1       ; one sink finger, 0.625 mA in 40 um
 
 * OTA TAIL
 xmt VBT VBT VSS VSS sg13_lv_nmos w=2u l=1u ng=1         ; copied 1:1 by the OTA tail

@@ -11,7 +11,7 @@ xrsn IFN SENSE VSS rhigh w=0.5u l=34u b=0
 xmt TAIL VBT VSS VSS sg13_lv_nmos w=2u l=1u ng=1        ; 1:1 copy of the bias tail diode, 9.6 uA
 xm1 MIRROR SENSE TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=2   ; long for Vgs, so TAIL stays 0.15 V under VCMP at ss_cold; two halves for the common centroid
 xm2 VCMP VREF TAIL VSS sg13_lv_nmos w=0.5u l=1u ng=2
-xm3 MIRROR MIRROR VDD VDD sg13_lv_pmos w=1.28u l=0.2u ng=1 ; load source density, 1.5 mA in 400 um
+xm3 MIRROR MIRROR VDD VDD sg13_lv_pmos w=1.28u l=0.2u ng=1 ; load source density, 1.75 mA in 480 um
 xm4 VCMP MIRROR VDD VDD sg13_lv_pmos w=1.28u l=0.2u ng=1
 
 * COMPENSATION
