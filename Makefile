@@ -61,11 +61,12 @@ extract: layout
 VIEWS ?= design fingers fingers_rf joined_rf joined
 VIEW_CORNERS ?= tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold
 VIEW_BENCHES ?= sparam conversion model
+VIEW_JOBS ?= 2
 views: extract
 	@mkdir -p build/views
 	$(PYTHON) -m layout.views rf build/extracted/khamix_core.spice build/views/khamix_core_fingers_rf.spice
 	$(PYTHON) -m layout.views rf build/extracted/khamix_core_merged.spice build/views/khamix_core_joined_rf.spice
-	$(PYTHON) -m tools.views --views "$(VIEWS)" --corners "$(VIEW_CORNERS)" --benches "$(VIEW_BENCHES)" -j 2
+	$(PYTHON) -m tools.views --views "$(VIEWS)" --corners "$(VIEW_CORNERS)" --benches "$(VIEW_BENCHES)" -j $(VIEW_JOBS)
 
 # pictures of drawn blocks for the docs; the renderer needs KLayout's Python module
 RENDER_CELLS ?= khamix_core

@@ -5,7 +5,7 @@ The model (``model/``, the command bench ``model``) predicts the conversion gain
 band centres at IF 100 and 264 MHz, the gain over the RF band and against LO power, IIP3, the
 input compression point, the IF offset and a DSB noise figure. Its parameters come from block
 decks that it runs at the corner that signoff gives it, on the netlist under sign-off
-(``$SIGNOFF_NETLIST``), so the core is its extracted netlist. The whole mixer runs only in the
+(``$SIGNOFF_NETLIST``), so the core is its extracted design view. The whole mixer runs only in the
 agreement check, which compares the prediction with the ``conversion`` bench's own rig at the
 three locked centres.
 
@@ -172,37 +172,38 @@ node sets of both block sides at rest, and the noise deck from those of the froz
 model's own code has tests with stand-ins of known answer (``tests/test_model.py``).
 
 The decks run side by side, one ngspice thread each, on every core that the process may use,
-each as soon as the decks it needs have ended. Run by ``taskset -c 4,5 signoff sim
-signoff/khamix.toml model --corner tt`` and ``--corner ss_hot_bcs`` on the extracted core,
-joined fingers:
+each as soon as the decks it needs have ended. Run by ``signoff sim signoff/khamix.toml model
+--corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold -j 5`` on six cores, on the drawn core's design
+view (extraction note), the five corners took 8.5 minutes:
 
-========================  ========  ==========  =====
-Figure                    tt        ss_hot_bcs  unit
-========================  ========  ==========  =====
-gain_6072_model_db        12.289    10.448      dB
-gain_error_3432_db        -0.246    -0.239      dB
-gain_error_db             -0.160    -0.146      dB
-gain_error_7656_db        -0.146    -0.150      dB
-gm_eff_6072_ms            29.933    26.285      mS
-gm_check_db               -0.604    -0.570      dB
-eta_q_6072                0.8165    0.7977
-iip3_transconductor_dbm   14.236    10.063      dBm
-iip3_quad_dbm             0.593     1.281       dBm
-iip3_dbm                  0.409     0.741       dBm
-p1db_in_dbm               -9.966    -9.233      dBm
-gain_lo_m6p0dbm_db        11.046    9.185       dB
-gain_lo_p1p5dbm_db        12.431    10.508      dB
-gain_lo_p3p0dbm_db        12.334    10.092      dB
-gain_sweep_min_db         11.646    9.744       dB
-gain_sweep_max_db         13.009    11.274      dB
-nf_dsb_db                 11.686    13.493      dB
-========================  ========  ==========  =====
+========================  ==========  ==========  ==========  ==========  ==========  =====
+Figure                    tt          ss_cold     ss_hot      ss_hot_bcs  ff_cold     unit
+========================  ==========  ==========  ==========  ==========  ==========  =====
+gain_6072_model_db        13.021      14.124      12.109      11.005      13.585      dB
+gain_error_3432_db        0.162       0.364       0.127       0.206       0.264       dB
+gain_error_db             0.186       0.349       0.111       0.209       0.304       dB
+gain_error_7656_db        0.158       0.303       0.068       0.152       0.289       dB
+gm_eff_6072_ms            25.439      26.601      22.485      22.101      28.067      mS
+gm_check_db               -0.834      -0.939      -0.775      -0.781      -0.883      dB
+eta_q_6072                0.8802      0.8856      0.8370      0.8541      0.9148
+iip3_transconductor_dbm   11.301      4.894       6.340       7.095       14.122      dBm
+iip3_quad_dbm             -1.838      -4.915      -2.900      -0.421      -1.509      dBm
+iip3_dbm                  -2.044      -5.347      -3.389      -1.129      -1.626      dBm
+p1db_in_dbm               -11.870     -13.458     -12.286     -10.772     -11.692     dBm
+gain_lo_m6p0dbm_db        11.858      13.283      11.094      9.842       12.463      dB
+gain_lo_p1p5dbm_db        13.134      13.940      11.894      11.021      13.748      dB
+gain_lo_p3p0dbm_db        12.985      12.731      10.726      10.538      13.840      dB
+gain_sweep_min_db         12.112      13.233      11.109      10.044      12.791      dB
+gain_sweep_max_db         13.961      15.060      13.233      12.063      14.350      dB
+nf_dsb_db                 10.573      9.135       11.569      12.372      9.617       dB
+========================  ==========  ==========  ==========  ==========  ==========  =====
 
-The gain peaks near +1.5 dBm of LO and falls above it. A corner took 203 s of wall time and
-384 s of CPU time at tt on those two cores, and 194 s and 363 s at ss_hot_bcs, against 194 s
-and 353 s at both corners for the model with whole-mixer transients. Under the planted fault of
-the bias reference (``tests/faults/bias_reference_width.patch``, tt) the model ran through and
-printed a noise figure of 25.4 dB and ``p1db_above_dbm``.
+The quad side sets the intercept, and at ss_cold its own IIP3 of -4.9 dBm gives the worst
+figure. The model predicts 0.07 to 0.36 dB more gain than the whole mixer at the three
+centres. The gain peaks near +1.5 dBm of LO at the typical and the slow, hot corners, and
+above +3 dBm at ff_cold. Under the planted fault of the bias reference
+(``tests/faults/bias_reference_width.patch``, tt, run on the previous drawing) the model ran
+through and printed a noise figure of 25.4 dB and ``p1db_above_dbm``.
 
 The model reads no layout and no schematic of the core, so a change to the drawn core reaches
 it through ``make extract``.

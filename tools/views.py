@@ -216,8 +216,8 @@ def main():
             chosen = {"view": views, "bench": benches, "corner": corners}[name]
             if not chosen or any(item not in known for item in chosen):
                 raise ViewError(f"unknown or no {name} in {chosen}; known: {list(known)}")
-        if options.jobs > 2:
-            raise ViewError("at most two jobs")
+        if options.jobs < 1:
+            raise ViewError("at least one job")
         OUT.mkdir(parents=True, exist_ok=True)
         failed = []
         if not options.table_only:

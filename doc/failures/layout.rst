@@ -252,7 +252,9 @@ so every bank reads the same from either end and the two side sources and the MI
 one centroid over both banks. IFP and IFN keep neighbouring columns, because their match sets
 the IF offset. MID has its own Metal3 stripe between the IF stripes, directly over the box
 that joins the resistors' inner heads, and the box reaches it through one via stack. The load
-now spans -46.3 to 46.3 um. The frame, the block heights and the other blocks are unchanged.
+now spans -46.3 to 46.3 um. The frame, the block heights and the other blocks are unchanged,
+and the region and capacitance tables under Core were taken on the drawing before this
+revision.
 
 Two faults were met on the way:
 
