@@ -267,9 +267,59 @@ ff_cold                 +1.28 dBm      +1.74 dBm      3.02           +1.76 dBm
 
 "Bench before" is the bench with 30 ns of settling, run at the five corners from the previous
 revision of its rig. The IM3 of the last two periods agreed within 0.15% to 1.22% at -30 dBm
-and 0.36% to 1.46% at -25 dBm. Finding 20, the model's parameters from block benches, is not
-done in this revision: the model still takes eta_q and its third-order terms from
-whole-mixer transients.
+and 0.36% to 1.46% at -25 dBm. The table was made before the quad was halved (noise figure
+note), and findings 20, 27 and 28 follow below.
+
+Pessimistic views and the block model
+-------------------------------------
+
+These findings were run on the drawn core with the quad at half current and the load fed at
+MID (noise figure note), at the five corners. "Sign-off" is ``signoff run signoff/khamix.toml
+--only =spec`` and ``signoff sim signoff/khamix.toml model`` on the design view, which is the
+joined netlist with each gate behind its drawn resistance (extraction note). The views are
+``make views``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 20
+     - The model's eta_q and IIP3 came from whole-mixer transients, where the specification
+       asks for block benches, so its 1 dB agreement tested little of the model.
+     - costs the model its meaning
+     - The core is cut at the shared drains. The transconductor side gives a Norton
+       equivalent at X and its own two-tone into the quad's input admittance, the quad side
+       gives eta_q, Z_IF, that admittance and its own two-tone, and IIP3 is the cascade of
+       the two intercepts (model note). The whole mixer runs in the agreement check alone.
+     - Model on the design view: the error against the whole mixer is +0.07 to +0.36 dB at
+       3432, 6072 and 7656 MHz at every corner, worst +0.36 dB at 3432 MHz and ss_cold. The
+       model's IIP3 is within 0.37 dB of the two-tone bench at every corner (-5.35 against
+       -4.98 dBm at ss_cold, -2.04 against -2.02 dBm at tt).
+   * - 27
+     - An ideal current into Cc would hide the division at X.
+     - biases model_agreement
+     - The quad deck is driven through Cc by the transconductor's Norton current with its
+       output resistance and capacitance at X, at each RF frequency. ``gm_check_db`` compares
+       the running deck's Cc current with the frozen-phase prediction.
+     - ``gm_check_db`` reads -0.78 to -0.94 dB over the corners: the running source nodes
+       take less current than the frozen phases predict, which the running eta_q carries, so
+       the product agrees within 0.36 dB (finding 20).
+   * - 28
+     - Every run used the kit's default MOS mode, while the kit's maintainers advise its RF
+       mode for RF work. On the joined netlist the RF mode puts 42.7 ohm on a 21-finger gm
+       NMOS, a fixed offset per instance that does not shrink with the fingers.
+     - risks nf_dsb
+     - The gate resistance is taken from the drawing (3.5 ohm on the gm NMOS, 5.2 ohm on the
+       PMOS, 3.8 ohm on a switch), which the RF mode finger by finger confirms within about
+       15% (5.7 and 4.3 ohm). The design stands on the design view, and the joined RF mode is
+       stated beside it as the disputed case (extraction note). The quad was halved and the
+       load fed at MID to buy noise margin (noise figure note).
+     - ``make views``: VIEWS_TABLE_HERE
 
 Headroom at ss_cold
 -------------------

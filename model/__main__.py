@@ -440,6 +440,22 @@ def nodes_of(nodesets, prefixes, names=()):
 QUAD_TOP_NODES = ("lop", "lon", "slop", "slon", "ifp", "ifn", "vlob", "vlobp", "vlobn", "iref")
 
 
+def mixer_nodesets(rest, frozen_text):
+    """Node sets for the frozen mixer from the block sides at rest: the bias block and the
+    top nodes as they are, and the quad side's nets renamed into the whole core."""
+    _, body = netlist.subcircuit(frozen_text, netlist.FROZEN_CORE)
+    core_nets = {word.lower() for line in body for word in line.split()[1:] if "=" not in word}
+    sets = {}
+    for node, value in rest.items():
+        if node.startswith("xdut.xbias.") or node in QUAD_TOP_NODES:
+            sets[node] = value
+        elif node.startswith("xdut.xq.") and node[len("xdut.xq."):] in core_nets:
+            sets["xdut.xcore." + node[len("xdut.xq."):]] = value
+    if not sets:
+        raise MeasureError("no node of the block sides at rest is a node of the mixer")
+    return sets
+
+
 def main():
     folder = run_folder()
     header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -454,9 +470,10 @@ def main():
     with DeckPool(folder) as pool:
         # the whole mixer is the longest chain of nothing, so it starts first
         pool.submit(whole_mixer_decks(includes))
-        pool.submit({"rest_mixer": decks.operating_point_deck(includes),
-                     "rest_blocks": decks.block_rest_deck(includes)})
+        # the frozen mixer's own rest converges at ss_cold only from the block sides' levels
+        pool.submit({"rest_blocks": decks.block_rest_deck(includes)})
         rest = operating_point(read_printed(pool.wait(["rest_blocks"])["rest_blocks"] / "op.txt"))
+        pool.submit({"rest_mixer": decks.operating_point_deck(includes, mixer_nodesets(rest, frozen.read_text()))})
         quad_nodes = nodes_of(rest, ("xdut.",), QUAD_TOP_NODES)
         pool.submit({"gm_ac": decks.gm_ac_deck(includes, nodes_of(rest, ("xgm.",), ("rfp", "rfn", "xp", "xn")))})
         norton = read_norton(pool.wait(["gm_ac"])["gm_ac"])

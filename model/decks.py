@@ -89,9 +89,9 @@ def preamble(title, includes, nodesets=None):
     return lines + nodeset_lines(nodesets)
 
 
-def operating_point_deck(includes):
+def operating_point_deck(includes, nodesets=None):
     """The frozen mixer at rest, every node printed."""
-    lines = preamble("operating point at rest", includes)
+    lines = preamble("operating point at rest", includes, nodesets=nodesets)
     return "\n".join(lines + control(["op", "print all > op.txt"]))
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import __main__ as model_main
 from model import decks, mixer, netlist
 from model.__main__ import (BANDS_HZ, COMPRESSION_DBM, MISMATCH_LIB, SWEEP_HZ, admittance_of, compression, drive,
                             gm_load, if_impedance, lo_grid, lo_tag, mismatch_coefficients, mismatch_steps,
@@ -859,6 +860,20 @@ def test_write_frozen_holds_every_variant(tmp_path):
                  "khamix_quad_side"):
         assert len([line for line in text.split("\n") if line.split()[:2] == [".subckt", name]]) == 1
     assert [device[4] for device in transistors] == ["xm3", "xm4", "xm5", "xm6", "xm7", "xm8", "xm9", "xm10"]
+
+
+def test_mixer_nodesets_rename_the_quad_side_into_the_core():
+    frozen, _ = netlist.frozen_core(CORE_TEXT)
+    rest = {"xdut.xbias.vbp": 0.45, "ifp": 0.78, "xdut.xq.xnic_sp": 0.2, "xdut.xq.model_ccp": 0.24,
+            "xdut.xq.nowhere": 0.9, "xgm.xbias.vbp": 0.44, "srfp": 0.0}
+    assert model_main.mixer_nodesets(rest, frozen) == {
+        "xdut.xbias.vbp": 0.45, "ifp": 0.78, "xdut.xcore.xnic_sp": 0.2, "xdut.xcore.model_ccp": 0.24}
+
+
+def test_mixer_nodesets_of_an_unrelated_rest_fail():
+    frozen, _ = netlist.frozen_core(CORE_TEXT)
+    with pytest.raises(MeasureError):
+        model_main.mixer_nodesets({"xgm.xbias.vbp": 0.44, "srfp": 0.0}, frozen)
 
 
 # MISMATCH
