@@ -6,13 +6,14 @@ ultra-wideband receiver, on IHP SG13G2 with its 1.2 V devices only. It converts 
 centres from 3432 to 7656 MHz to an IF of up to 264 MHz with a low-side LO, and it drives a
 next stage of 1 pF and 2 kohm differential directly.
 
-- Conversion gain of 10 dB or more at every corner and band (9.1 dB finger by finger), 12.4 dB
-  typical at 6072 MHz
+- Conversion gain of 10 dB or more at every corner and band (FBF_GAIN dB finger by finger),
+  12.8 dB typical at 6072 MHz
 - IF flat within 1 dB from 100 to 264 MHz
-- Input matched to 100 ohm differential from 3.1 to 8 GHz, S11 under -10.8 dB on the joined
-  extracted netlist and under -9.6 dB on Magic's finger by finger netlist
-- IIP3 near 0 dBm typical
-- 11 mW from 1.2 V with the LO applied
+- Input matched to 100 ohm differential from 3.1 to 8 GHz, S11 under -10.2 dB on the design
+  view of the extracted core and under -9.0 dB on Magic's finger by finger netlist
+- DSB noise figure of 10.6 dB typical and 12.4 dB at worst
+- IIP3 near -2 dBm typical, input 1 dB compression near -12 dBm
+- 9.3 mW from 1.2 V with the LO applied
 - No inductors: the core is 323 by 153 um
 
 Block diagram
@@ -28,14 +29,16 @@ Block diagram
        |     |   Cc, 3.5 pF                             |     |
     [quad]  SP, SN with their own sinks  <-- switches --+-----+
                \   /
-          IFP ------- IFN   <-- [load] PMOS sources, two rppd halves across
+          IFP ------- IFN   <-- [load] PMOS sources, two rppd halves across, a third source at MID
                  |          <-- [nic]  cross-coupled NMOS, 0.8 pF between the sources
     [cmfb]  rhigh sense --> five-transistor OTA --> load gates
     [bias]  IREF --> mirror held at the X replica --> VBN VBQ VBT VLOB VREF
 
 Each RF side drives a complementary common-source pair whose summed RF current leaves the
 shared drain through Cc into one pair of the NMOS quad. The IF develops across the rppd load,
-and the OTA drives the gates of its PMOS sources to hold the IF common mode at 0.72 VDD. The
+and the OTA drives the gates of its PMOS sources to hold the IF common mode at 0.72 VDD. A third
+of the load current enters at MID, the middle of the two rppd halves, so that the noise of its
+source stays common mode. The
 cross-coupled pair cancels part of the IF capacitance, so the load can be raised while the
 IF pole stays near 500 MHz. Every bias comes from the 100 uA reference through a cascode
 mirror. The transconductor's reference transistor is held at the level of its shared drain,
@@ -97,12 +100,13 @@ Electrical characteristics
 
 The conditions above apply, and every row of the specification is listed. Worst is the worst
 over the five corners of the locked limits, with its corner, and typical is tt (1.2 V, 27 C).
-The source is the extracted core simulated as transistors (the drawn core's extracted netlist,
-with the bias block and the termination as schematic), the CMFB bench's mixer built from the
-schematic blocks, or the Python model, which runs its own block decks on the extracted core.
-Every figure comes from the sign-off run that ``make check`` makes (``signoff run
-signoff/khamix.toml``), except the finger by finger figures, which come from the comparison
-of extracted netlists (extraction note) and bound the design from below.
+The source is the extracted core simulated as transistors on its design view (the drawn core's
+extracted netlist, fingers joined, each gate behind its drawn poly resistance, with the bias
+block and the termination as schematic), the CMFB bench's mixer built from the schematic
+blocks, or the Python model, which runs its own block decks on that same netlist. Every figure
+comes from the sign-off run that ``make check`` makes (``signoff run signoff/khamix.toml``),
+except the finger by finger figures, which come from ``make views`` (extraction note) and
+bound the design from below.
 
 .. list-table::
    :header-rows: 1
@@ -117,87 +121,86 @@ of extracted netlists (extraction note) and bound the design from below.
    * - Conversion gain (function_tt)
      - 6072 MHz, IF 100 MHz, tt only
      - >= 7 dB
-     - 12.45 dB (tt)
-     - 12.45 dB
+     - 12.84 dB (tt)
+     - 12.84 dB
      - extracted
    * - Conversion gain (conversion_gain)
      - 3432, 6072 and 7656 MHz, IF 100 MHz
      - >= 7 dB
-     - 10.03 dB (ss_hot_bcs, 7656 MHz); finger by finger 9.12 dB
-     - 11.91 dB; finger by finger 11.01 dB
+     - 10.08 dB (ss_hot_bcs, 7656 MHz); finger by finger FBF_GAIN dB
+     - 12.13 dB; finger by finger FBF_GAIN_TT dB
      - extracted
    * - IF flatness (if_flatness)
      - gain at IF 264 less IF 100 MHz, same three bands
      - within 1 dB
-     - -0.59 dB (ss_hot_bcs, 3432 MHz)
-     - -0.33 dB
+     - -0.62 dB (ss_hot_bcs, 3432 MHz)
+     - -0.31 dB
      - extracted
    * - IIP3 (iip3_model)
      - tones 6080 and 6120 MHz, LO 5920 MHz
      - >= -14 dBm
-     - -3.37 dBm (ss_cold)
-     - +0.46 dBm
+     - -5.35 dBm (ss_cold)
+     - -2.04 dBm
      - model
    * - IIP3, transient two-tone (iip3_tt)
      - as above, -30 dBm a tone, tt only
      - >= -14 dBm
-     - +0.48 dBm (tt)
-     - +0.48 dBm
+     - -2.02 dBm (tt)
+     - -2.02 dBm
      - extracted
    * - Input match (s11)
      - 3.1 to 8 GHz, balanced quad bias
      - <= -8 dB
-     - -10.89 dB (ff_cold); finger by finger -9.67 dB (ss_cold)
-     - -11.18 dB; finger by finger -9.91 dB
+     - -10.24 dB (ff_cold); finger by finger -9.08 dB (ff_cold)
+     - -10.64 dB; finger by finger -9.38 dB
      - extracted
    * - Input match, stretch (s11_stretch)
      - as above
      - <= -10 dB
-     - -10.89 dB (ff_cold), met on the joined netlist only; finger by finger -9.67 dB
-       (ss_cold), missed at four corners
-     - -11.18 dB
+     - -10.24 dB (ff_cold); finger by finger -9.08 dB (ff_cold), missed at every corner
+     - -10.64 dB
      - extracted
    * - CMFB phase margin (cmfb_phase_margin)
      - both quad states, next stage floating or grounded
      - >= 55 deg
-     - 82.7 deg (ff_cold)
-     - 83.7 deg
+     - 77.4 deg (ff_cold)
+     - 81.0 deg
      - schematic blocks
    * - IF offset (if_offset)
      - LO applied, 3 sigma of 30 mismatch samples, tt
      - within 30 mV
-     - 13.13 mV (tt)
-     - 13.13 mV
+     - 9.65 mV (tt)
+     - 9.65 mV
      - extracted
    * - DSB noise figure (nf_dsb)
      - 6072 MHz, IF 100 MHz
      - <= 14 dB
-     - 13.51 dB (ss_hot_bcs)
-     - 11.68 dB
+     - 12.37 dB (ss_hot_bcs)
+     - 10.57 dB
      - model
    * - DSB noise figure, stretch (nf_dsb_stretch)
      - as above
      - <= 12 dB
-     - 13.51 dB (ss_hot_bcs), missed at ss_hot and ss_hot_bcs
-     - 11.68 dB
+     - 12.37 dB (ss_hot_bcs), missed there alone
+     - 10.57 dB
      - model
    * - Power (power)
      - 1.2 V, LO applied, IREF included, tt only
      - <= 12 mW
-     - 10.97 mW (tt)
-     - 10.97 mW
+     - 9.27 mW (tt)
+     - 9.27 mW
      - extracted
    * - Start-up (startup)
      - supply at 90% to IF common mode and supply current within 1% of the live operating point
      - <= 1000 ns
-     - 481 ns (ss_cold)
-     - 323 ns
+     - 466 ns (ss_cold)
+     - 309 ns
      - extracted
    * - Model agreement (model_agreement)
      - model less transistors, 6072 MHz, IF 100 MHz
      - within 1 dB
-     - -0.28 dB (ss_hot)
-     - -0.17 dB
+     - +0.35 dB (ss_cold)
+     - +0.19 dB
      - model and extracted
 
 The project holds more characteristics under rows of its own, in the same run.
@@ -212,41 +215,61 @@ The project holds more characteristics under rows of its own, in the same run.
      - Typical
    * - IIP3 of the two-tone at every corner (iip3_every_corner)
      - >= -14 dBm
-     - -3.08 dBm (ss_cold)
-     - +0.48 dBm
+     - -4.98 dBm (ss_cold)
+     - -2.02 dBm
    * - Gate-side conductance, 0.1 to 20 GHz (gate_conductance)
      - >= -5 mS
-     - 0.56 mS (ss_cold)
-     - 0.67 mS
+     - 0.55 mS (ss_cold)
+     - 0.69 mS
    * - Kick decay ratio, next stage at 70% (nic_stability)
      - <= 0.5
-     - 1.5e-7 (ss_cold)
-     - 1.7e-8
+     - 3.8e-6 (ss_cold)
+     - 1.6e-7
    * - Bias loop overshoot after a 5% IREF step, 0.5 pF on the pin (bias_loop_overshoot)
      - <= 15%
-     - 7.56% (ff_cold)
-     - 2.27%
+     - 7.55% (ff_cold)
+     - 2.26%
    * - Start-up with the reference 1 us late from a PMOS mirror (startup_late_reference)
      - <= 1000 ns
-     - 745 ns (ss_cold)
-     - 433 ns
+     - 729 ns (ss_cold)
+     - 419 ns
    * - IF amplitude 9.47 ns after a hop from 6600 to 7656 MHz (hop_settling)
      - within 0.1 dB
-     - +0.0064 dB (ss_hot_bcs)
-     - -0.0007 dB
+     - +0.0035 dB (ss_hot_bcs)
+     - +0.0002 dB
    * - Differential LO power into the RF source, 7556 MHz, 30 mismatch samples at tt (lo_leakage)
      - <= -50 dBm
-     - -70.57 dBm (sample 1)
-     - -102 to -71 dBm over the samples
+     - -69.87 dBm (sample 10)
+     - -99.8 to -69.9 dBm over the samples
 
-Power at ff_cold (1.32 V, -40 C) is 12.28 mW (``signoff sim`` of the ``power`` bench at that
-corner), outside the row, which states 1.2 V. Over the nine band centres the model gives
-9.07 dB of gain at worst (ss_hot_bcs, 7656 MHz, IF 264 MHz) and a noise figure of up to
-14.01 dB (ss_hot_bcs, 7656 MHz), which the specification does not bound there. Its offset
-estimate at tt, 12.79 mV at 3 sigma, agrees with the mismatch samples, and it reads 9.0 to
-12.9 mV over the corners. The model's IIP3 lies within 0.3 dB of the transient two-tone at
-every corner, and the two-tone's IM3 rises with a slope of 2.99 to 3.11 from -30 to -25 dBm a
-tone.
+The model, on the same netlist and in the same run, gives these figures, which no row bounds:
+
+====================================  ==============================  ==========
+Figure                                Worst                           Typical
+====================================  ==============================  ==========
+Gain, nine band centres, IF 264 MHz   9.51 dB (ss_hot_bcs, 7656 MHz)  11.91 dB
+Gain, 3.1 to 8 GHz sweep, IF 100 MHz  10.04 dB (ss_hot_bcs)           12.11 dB
+Input 1 dB compression, 6072 MHz      -13.46 dBm (ss_cold)            -11.87 dBm
+Gain at -6 dBm of LO, 6072 MHz        9.84 dB (ss_hot_bcs)            11.86 dB
+Model error at 3432 and 7656 MHz      +0.36 dB (ss_cold, 3432 MHz)    +0.16 dB
+Offset estimate, 3 sigma              10.26 mV (ff_cold)              9.46 mV
+====================================  ==============================  ==========
+
+Power at ff_cold (1.32 V, -40 C) is outside the row, which states 1.2 V. The model's IIP3 lies
+within 0.37 dB of the transient two-tone at every corner, and the two-tone's IM3 rises with a
+slope of 3.00 to 3.05 from -30 to -25 dBm a tone. The compression point lies about 10 dB under
+the IIP3, as a third-order characteristic gives, and the quad side sets both.
+
+Views of the extracted core
+---------------------------
+
+The design stands on the design view. The other views bound it: Magic's finger by finger
+netlist counts each finger's fringe once more and reads more input capacitance, and the kit's
+RF mode on the joined netlist puts a fixed 40 ohm on each transconductor NMOS gate, whose
+scaling with the fingers is disputed (extraction note). ``make views``, worst over the five
+corners:
+
+VIEWS_DATASHEET_TABLE
 
 Receiver operation
 ------------------
@@ -260,51 +283,60 @@ start-up follower lifts the mirror's gate, so the source must tolerate its pin a
 ==========  ============  ==================================================
 Corner      IREF pin      Start-up with the reference 1 us after the supply
 ==========  ============  ==================================================
-tt          0.50 V        433 ns
-ss_cold     0.31 V        745 ns
-ss_hot      0.35 V        668 ns
-ss_hot_bcs  0.34 V        544 ns
-ff_cold     0.66 V        304 ns
+tt          0.50 V        419 ns
+ss_cold     0.31 V        729 ns
+ss_hot      0.35 V        659 ns
+ss_hot_bcs  0.34 V        530 ns
+ff_cold     0.66 V        290 ns
 ==========  ============  ==================================================
 
 A band hop is phase-continuous in both the LO and the RF, with the IF at 264 MHz. From 6600 to
 7656 MHz the IF amplitude over the first IF period after the 9.47 ns guard interval lies within
-0.0064 dB of its settled value at every corner, and from 4488 to 3432 MHz within 0.0118 dB.
-At the hot corners most of that is the bench's own start-up, which runs with a time constant
-near 20 ns.
+0.0035 dB of its settled value at every corner. The hop from 4488 to 3432 MHz read within
+0.0118 dB on the circuit before the quad was halved and was not rerun. At the hot corners most
+of the figure is the bench's own start-up, which runs with a time constant near 20 ns.
 
-The LO leaks out of the RF pins mostly as common mode. Over 30 mismatch samples at tt, with
-the LO at 3332, 5972 and 7556 MHz, the differential LO power delivered into the RF source is
--70.57 dBm at worst and the common-mode power -67.06 dBm at worst, both at 7556 MHz, which was
-the worst frequency in every sample. The common-mode figure is read 10 ns after the LO starts
-and still rises by 1 to 2 dB over the next 40 ns. An LNA ahead of the mixer isolates both
-further.
+Over 30 mismatch samples at tt, with the LO at 7556 MHz, the differential LO power delivered
+into the RF source is -69.87 dBm at worst and the common-mode power -77.77 dBm. On the circuit
+before the quad was halved, 7556 MHz was the worst of 3332, 5972 and 7556 MHz in every sample.
+The common-mode figure is read 10 ns after the LO starts and still rises by 1 to 2 dB over the
+next 40 ns. An LNA ahead of the mixer isolates both further.
 
-The figures above come from ``signoff run signoff/khamix.toml --only spec`` on this revision,
-on the extracted core with the bias block and the termination as schematic, with the hop bench
-then running both band groups and the leakage bench all three LO frequencies. The sign-off run
-now reads band group 3 and 7556 MHz alone.
+The figures above come from the sign-off run on the design view, with the bias block and the
+termination as schematic, which reads band group 3 and 7556 MHz alone.
 
 Gain
 ----
 
 .. image:: gain_vs_rf.png
 
-Conversion gain at the nine band centres, IF 100 MHz. The lines are the model, the markers the
-whole mixer simulated on the extracted core (``conversion`` bench). Made by ``make plots``.
+Conversion gain from 3.1 to 8 GHz, IF 100 MHz. The lines are the model's sweep, the markers the
+whole mixer simulated on the design view (``conversion`` bench). Made by ``make plots``.
 
 .. image:: gain_vs_if.png
 
 Conversion gain against IF frequency in the 6072 MHz band, model lines and transistor markers
 as above. Made by ``make plots``.
 
+.. image:: gain_vs_lo.png
+
+Conversion gain at 6072 MHz against the available LO power of the differential source (0 dBm
+is 0.447 V peak EMF a side from 50 ohm), model. The gain peaks near +1.5 dBm at tt and at the
+slow, hot corners. Made by ``make plots``.
+
+.. image:: compression.png
+
+Conversion gain at 6072 MHz against the RF input power of one tone, model. The input 1 dB
+compression point is -11.87 dBm at tt and -13.46 dBm at worst (ss_cold). Made by ``make
+plots``.
+
 Input match
 -----------
 
 .. image:: s11.png
 
-Differential S11 on the extracted core at balanced quad bias (``sparam`` bench). Made by
-``make plots``.
+Differential S11 on the design view at balanced quad bias (``sparam`` bench). Made by ``make
+plots``.
 
 Noise
 -----
@@ -315,9 +347,10 @@ The DSB noise figure is a model estimate, because ngspice has no periodic noise 
 model runs ``.noise`` at eight frozen LO phases over half a period, with the quad's gate bias
 split to hold each phase. The termination and the transconductor count at the RF and image
 frequencies and, at a ninth of the power, at the third LO harmonic. Every other block counts at
-the IF, averaged over the phases. At tt, 6072 MHz, the load's PMOS sources give the most noise
-(6.5 times the source's own), then the transconductor (3.3) and the quad sinks (1.9). Made by
-``make plots``.
+the IF, averaged over the phases. At tt, 6072 MHz, the load's side sources give the most noise
+(3.6 times the source's own), then the transconductor with its gate resistance (3.5), the
+termination (1.2) and the quad sinks (1.1). At ss_hot_bcs the load gives 6.1 and the
+transconductor 5.3. Made by ``make plots``.
 
 Layout
 ------
@@ -325,5 +358,5 @@ Layout
 .. image:: khamix_core.png
 
 The drawn core (``make render``): transconductor sides mirrored about the centre line, the quad
-common-centroid with dummies, the load sources interdigitated, the nic pair and the OTA input
-pair common-centroid.
+common-centroid with dummies, the three load sources interdigitated on one centroid, the nic
+pair and the OTA input pair common-centroid.

@@ -80,3 +80,29 @@ ss, 1.08 V, -40 C, bcs         26.7       261        0.143        2.139       -9
 
 The ff crossing with wcs passives carries the most input capacitance, 282 fF. The extracted
 gate wiring is not in any of these figures.
+
+Stretch row finger by finger
+----------------------------
+
+With the quad at half current (noise figure note), ``make views VIEW_BENCHES=sparam`` reads S11
+of -10.24 dB at worst (ff_cold) on the design view and -9.08 dB on Magic's finger by finger
+netlist (-9.19 dB at ss_cold, -9.38 dB at tt), so s11_stretch is missed finger by finger at
+every corner. The halved quad raised the swing at X and with it the Miller share of the
+transconductor's Cgd, which cost about 0.6 dB on both netlists. Finger by finger the
+transconductor's gates carry about 55 fF more than joined, because each single-finger instance
+carries the kit's fringe whole.
+
+Attempts, each on the joined netlist of the previous drawing with the halved quad and the
+load fed at MID edited in, its transconductor devices split into single-finger instances as
+Magic writes them (``sparam``, ff_cold, where the split netlist with 21 fingers reads -9.07 dB
+against -9.08 dB on the real finger by finger netlist):
+
+1. Fewer, wider fingers, 11 instead of 21 on both transconductor devices: -8.91 dB. The
+   excess capacitance grows with the finger width, so it is not a fixed charge per finger.
+2. More, narrower fingers, 42: -9.21 dB.
+3. 42 fingers with the PMOS pin capacitors at 0.6 pF instead of 1.35 pF, which divides the
+   PMOS's gate drive: -9.55 dB. On the joined netlist the smaller capacitors alone buy
+   0.3 dB of S11 for 0.33 dB of noise figure at ss_hot_bcs.
+
+None reaches -10 dB, and the two that help cost gate resistance or noise figure, so the drawn
+transconductor is unchanged and the stretch row stays missed finger by finger, at -9.08 dB.

@@ -4,11 +4,11 @@ Khamix is a double-balanced, inductorless downconversion mixer IP for a multi-ba
 ultra-wideband receiver on IHP SG13G2. Each RF side drives a complementary common-source pair
 (sg13_lv NMOS and PMOS sharing one current), whose summed RF current leaves the shared drain
 through a MIM capacitor into one pair of an NMOS switching quad. The quad has its own mirrored
-sinks. The IF develops across a differential rppd load fed by PMOS sources, whose gates a
-five-transistor OTA drives to hold the IF common mode. A cross-coupled NMOS pair with a MIM
-between its sources cancels part of the IF capacitance, so the load can be raised while the IF
-pole stays near 500 MHz. A cascode mirror from a 100 uA reference biases everything, with the
-transconductor's reference held at the level of its shared drain.
+sinks. The IF develops across a differential rppd load fed by PMOS sources, one of them at its
+middle, whose gates a five-transistor OTA drives to hold the IF common mode. A cross-coupled
+NMOS pair with a MIM between its sources cancels part of the IF capacitance, so the load can be
+raised while the IF pole stays near 500 MHz. A cascode mirror from a 100 uA reference biases
+everything, with the transconductor's reference held at the level of its shared drain.
 
 ```
    RFP  RFN                                   LOP  LON
@@ -19,7 +19,7 @@ transconductor's reference held at the level of its shared drain.
     |    |  Cc 3.5 pF                          |    |
  [quad] SP, SN with sinks  <----- switches ----+----+
           \  /
-       IFP    IFN  <- [load] PMOS sources, 2 x rppd across
+       IFP    IFN  <- [load] PMOS sources, 2 x rppd across, a source at MID
             |      <- [nic]  cross-coupled NMOS, 0.8 pF between the sources, sinks
  [cmfb] rhigh sense -> 5T OTA -> load gates
  [bias] IREF -> mirror held at the X replica -> VBN VBQ VBT VLOB VREF
@@ -38,52 +38,56 @@ and the termination stay schematic.
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, every row of the
 specification with its worst and typical figure, and the main curves. Every row is met at the
 five corners of the locked limits in the sign-off run of `make check`, apart from the stretch
-row nf_dsb_stretch, which gates nothing. The transistor rows
-simulate the drawn core's extracted netlist (`make extract`) with the bias block and the
-termination as schematic. The model rows come from the Python model, which runs its own block
-decks on that same netlist (`doc/model.rst`).
+row nf_dsb_stretch at ss_hot_bcs, which gates nothing. The transistor rows simulate the drawn
+core's design view (`make extract`: the extracted netlist with its fingers joined and each gate
+behind the resistance of its drawn poly and contacts) with the bias block and the termination
+as schematic. The model rows come from the Python model, which runs its own block decks on that
+same netlist (`doc/model.rst`).
 
 | Row | Limit | Worst | Typical (tt) | From |
 |---|---|---|---|---|
-| function_tt, gain at 6072 MHz | at least 7 dB | 12.45 dB (tt) | 12.45 dB | transistors |
-| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 10.03 dB (ss_hot_bcs); 9.12 dB finger by finger | 11.91 dB | transistors |
-| if_flatness | within 1 dB | -0.59 dB (ss_hot_bcs) | -0.33 dB | transistors |
-| iip3_model | at least -14 dBm | -3.37 dBm (ss_cold) | +0.46 dBm | model |
-| iip3_tt, transient two-tone | at least -14 dBm | +0.48 dBm (tt) | +0.48 dBm | transistors |
-| s11, 3.1 to 8 GHz | at most -8 dB | -10.89 dB (ff_cold); -9.67 dB finger by finger (ss_cold) | -11.18 dB | transistors |
-| s11_stretch | at most -10 dB | -10.89 dB (ff_cold), met on the joined netlist only; -9.67 dB finger by finger | -11.18 dB | transistors |
-| cmfb_phase_margin | at least 55 deg | 82.7 deg (ff_cold) | 83.7 deg | schematic blocks |
-| if_offset, 3 sigma of 30 samples at tt | within 30 mV | 13.13 mV (tt) | 13.13 mV | transistors |
-| nf_dsb, 6072 MHz | at most 14 dB | 13.51 dB (ss_hot_bcs) | 11.68 dB | model |
-| nf_dsb_stretch | at most 12 dB | 13.51 dB (ss_hot_bcs, missed) | 11.68 dB | model |
-| power, LO applied | at most 12 mW | 10.97 mW (tt) | 10.97 mW | transistors |
-| startup, settled on the live operating point | at most 1000 ns | 481 ns (ss_cold) | 323 ns | transistors |
-| model_agreement | within 1 dB | -0.28 dB (ss_hot) | -0.17 dB | model and transistors |
-| gate_conductance (project) | at least -5 mS | 0.56 mS (ss_cold) | 0.67 mS | transistors |
-| cmfb_margin_grounded_load (project) | at least 55 deg | 82.7 deg (ff_cold) | 83.7 deg | schematic blocks |
-| iip3_every_corner (project) | at least -14 dBm | -3.08 dBm (ss_cold) | +0.48 dBm | transistors |
-| nic_stability (project), kick decay ratio | at most 0.5 | 1.5e-7 (ss_cold) | 1.7e-8 | transistors |
-| bias_loop_overshoot (project), 0.5 pF on IREF | at most 15% | 7.56% (ff_cold) | 2.27% | transistors |
+| function_tt, gain at 6072 MHz | at least 7 dB | 12.84 dB (tt) | 12.84 dB | transistors |
+| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 10.08 dB (ss_hot_bcs); FBF_GAIN dB finger by finger | 12.13 dB | transistors |
+| if_flatness | within 1 dB | -0.62 dB (ss_hot_bcs) | -0.31 dB | transistors |
+| iip3_model | at least -14 dBm | -5.35 dBm (ss_cold) | -2.04 dBm | model |
+| iip3_tt, transient two-tone | at least -14 dBm | -2.02 dBm (tt) | -2.02 dBm | transistors |
+| s11, 3.1 to 8 GHz | at most -8 dB | -10.24 dB (ff_cold); -9.08 dB finger by finger (ff_cold) | -10.64 dB | transistors |
+| s11_stretch | at most -10 dB | -10.24 dB (ff_cold); missed finger by finger at every corner | -10.64 dB | transistors |
+| cmfb_phase_margin | at least 55 deg | 77.4 deg (ff_cold) | 81.0 deg | schematic blocks |
+| if_offset, 3 sigma of 30 samples at tt | within 30 mV | 9.65 mV (tt) | 9.65 mV | transistors |
+| nf_dsb, 6072 MHz | at most 14 dB | 12.37 dB (ss_hot_bcs) | 10.57 dB | model |
+| nf_dsb_stretch | at most 12 dB | 12.37 dB (ss_hot_bcs, missed there alone) | 10.57 dB | model |
+| power, LO applied | at most 12 mW | 9.27 mW (tt) | 9.27 mW | transistors |
+| startup, settled on the live operating point | at most 1000 ns | 466 ns (ss_cold) | 309 ns | transistors |
+| model_agreement | within 1 dB | +0.35 dB (ss_cold) | +0.19 dB | model and transistors |
+| gate_conductance (project) | at least -5 mS | 0.55 mS (ss_cold) | 0.69 mS | transistors |
+| cmfb_margin_grounded_load (project) | at least 55 deg | 77.4 deg (ff_cold) | 81.0 deg | schematic blocks |
+| iip3_every_corner (project) | at least -14 dBm | -4.98 dBm (ss_cold) | -2.02 dBm | transistors |
+| nic_stability (project), kick decay ratio | at most 0.5 | 3.8e-6 (ss_cold) | 1.6e-7 | transistors |
+| bias_loop_overshoot (project), 0.5 pF on IREF | at most 15% | 7.55% (ff_cold) | 2.26% | transistors |
 | bias_loop_settled (project) | at most 1% | 0.008% (ss_cold) | 0% | transistors |
-| startup_late_reference (project), IREF from a PMOS mirror 1 us late | at most 1000 ns | 745 ns (ss_cold) | 433 ns | transistors |
-| hop_settling (project), 6600 to 7656 MHz | within 0.1 dB | +0.0064 dB (ss_hot_bcs) | -0.0007 dB | transistors |
-| lo_leakage (project), 7556 MHz, 30 samples at tt | at most -50 dBm | -70.57 dBm (sample 1) | | transistors |
-| core_conversion (core configuration) | at least 7 dB | 11.74 dB (tt) | 11.74 dB | extracted, Magic's fingers |
+| startup_late_reference (project), IREF from a PMOS mirror 1 us late | at most 1000 ns | 729 ns (ss_cold) | 419 ns | transistors |
+| hop_settling (project), 6600 to 7656 MHz | within 0.1 dB | +0.0035 dB (ss_hot_bcs) | +0.0002 dB | transistors |
+| lo_leakage (project), 7556 MHz, 30 samples at tt | at most -50 dBm | -69.87 dBm (sample 10) | | transistors |
+| core_conversion (core configuration) | at least 7 dB | 12.12 dB (tt) | 12.12 dB | extracted, Magic's fingers |
 
-The common-mode loop is opened inside the core, so the `cmfb` bench builds the mixer from the
-schematic blocks. The offset row runs on the extracted core with one mismatch draw per drawn
-device. The model's noise figure first read 14.17 dB at ss_hot_bcs, and the transconductor
-now runs at 2.65 mA a side instead of 2.14 mA (`doc/failures/noise_figure.rst`). The bias
-block is schematic, so the drawn core did not change.
+The quad now runs at half its former current, 0.625 mA a side, and a third of the load's
+current enters at MID, the middle of the two rppd halves, where the noise of its source stays
+common mode. Together they took the model's noise figure at ss_hot_bcs from 13.51 to 12.37 dB
+and the power at tt from 10.97 to 9.27 mW. They cost S11 (-10.89 dB worst before) and IIP3
+(+0.48 dBm at tt before), because the quad's input impedance and its RF current against its DC
+current both rose (`doc/failures/noise_figure.rst`). The common-mode loop is opened inside the
+core, so the `cmfb` bench builds the mixer from the schematic blocks. The offset row runs on the
+extracted core with one mismatch draw per drawn device.
 
-Magic writes every finger of a multi-finger transistor as a device of its own, and the kit's
-models then count each finger's outer fringe capacitance once more. `make extract` joins the
-fingers back into the kit's multi-finger devices, with their junction areas and perimeters
-summed and every wire capacitance kept, and `signoff/khamix.toml` simulates that netlist. The
-core configuration's own row keeps Magic's netlist as written (`doc/extraction.rst`). Magic's
-netlist is the pessimistic bound: in the extraction comparison (`sparam` at the five corners
-and `conversion` at tt and ss_hot_bcs, extracted) S11 reads -9.67 dB at worst (ss_cold) and
-the gain at 7656 MHz 9.12 dB at ss_hot_bcs, so s11_stretch is met on the joined netlist only.
+The drawn gates are contacted at one end, one cut a finger, which gives 3.5 ohm on a
+transconductor NMOS, 5.2 ohm on its PMOS and 3.8 ohm on a switch (`layout/gate_resistance.py`
+on the GDS, with the kit's sheet and contact resistances). The kit's RF mode finger by finger
+gives about the same, while on the joined netlist it puts a fixed 40 ohm on every NMOS instance
+whatever its fingers, a scaling that is disputed, so the design stands on the design view and
+states the RF mode beside it (`doc/extraction.rst`). `make views` runs the benches and the
+model on each view. Magic's finger by finger netlist is the pessimistic bound for the input
+capacitance: S11 reads -9.08 dB at worst there, so s11_stretch is met on the design view only.
 
 Three project rows hold the mixer as a receiver runs it: the start-up with the reference
 arriving 1 us after the supply from a PMOS mirror with 0.5 pF on the pin, a phase-continuous
@@ -96,10 +100,10 @@ its window and prints the IM3 slope from a second level.
 
 `signoff run` ends SIGNOFF PASS on both configurations, `signoff/khamix_core.toml` (DRC
 clean, LVS matched, the core row met, the planted layout fault caught) and
-`signoff/khamix.toml` (every row met, the three planted faults caught), and `signoff/pending` holds
-no item. The design review is in `doc/design_review.rst`, the gain loss chain in
-`doc/loss_chain.rst`, the corner crossings in `doc/crossings.rst`, and the failure notes under
-`doc/failures/`.
+`signoff/khamix.toml` (every row met, the three planted faults caught). `signoff/pending`
+lists what this revision leaves unmet beyond the rows. The design review is in
+`doc/design_review.rst`, the gain loss chain in `doc/loss_chain.rst`, the corner crossings in
+`doc/crossings.rst`, and the failure notes under `doc/failures/`.
 
 ## Tools
 
@@ -128,11 +132,12 @@ small inputs.
 |---|---|
 | `make convert` | the mixer converting 3432, 6072 and 7656 MHz to 100 and 264 MHz at tt, on the core that it draws and extracts first |
 | `make layout` | the drawn blocks and the core under `build/layout/` |
-| `make extract` | the core's extracted netlist, its fingers joined, under `build/extracted/` |
+| `make extract` | the core's extracted netlist, its fingers joined, and its design view with the drawn gate resistance, under `build/extracted/` |
+| `make views` | `sparam`, `conversion` and the model on each view of the extracted core at the five corners, gathered into `build/views/views.csv`; `VIEWS`, `VIEW_CORNERS`, `VIEW_BENCHES` and `VIEW_JOBS` narrow or widen a run |
 | `make render` | `doc/khamix_core.png` from the drawn core |
 | `make blocks` | the block decks under `benches/blocks/` at tt, in plain ngspice |
 | `make crossings` | the benches at the three corner crossings that CI leaves out |
-| `make plots` | the model, conversion and sparam benches at the five corners, and the datasheet's plots from them |
+| `make plots` | the model, conversion and sparam benches at the five corners, and the datasheet's plots from them (gain against RF, IF and LO power, compression, S11, noise figure) |
 
 `make losses` gives the loss chain on the schematic netlists, because it reads devices by name
 and an extracted core renumbers them.
@@ -144,9 +149,9 @@ and an extracted core renumbers them.
 | `ip/` | the blocks and the two levels above them |
 | `benches/` | one deck for each bench that the limits and the project rows name, the core's deck, the loss-chain deck and the crossing script |
 | `benches/blocks/` | block decks and the device characterisation |
-| `layout/` | the drawing script, the PCell script, the renderer and the finger merge |
+| `layout/` | the drawing script, the PCell script, the renderer, the finger merge, the gate resistance and the views |
 | `model/` | the Python model, a command bench of signoff |
-| `tools/` | post-processors for the two-tone, loop-gain and start-up benches |
+| `tools/` | post-processors for the two-tone, loop-gain, start-up, hop and leakage benches, the RF-mode gate deck and the views run |
 | `tests/` | the tests of every measurement, their stand-in cases, and the planted faults |
 | `signoff/` | the two configurations, the locked limits and the open items |
 | `doc/` | the datasheet and its plot script, the model, the design review, the loss chain, the crossings, the extraction and the failure notes |
