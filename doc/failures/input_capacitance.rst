@@ -104,5 +104,6 @@ against -9.08 dB on the real finger by finger netlist):
    PMOS's gate drive: -9.55 dB. On the joined netlist the smaller capacitors alone buy
    0.3 dB of S11 for 0.33 dB of noise figure at ss_hot_bcs.
 
-None reaches -10 dB, and the two that help cost gate resistance or noise figure, so the drawn
-transconductor is unchanged and the stretch row stays missed finger by finger, at -9.08 dB.
+None reaches -10 dB. The narrower fingers buy 0.14 dB, and the smaller capacitors the rest at
+a cost in noise figure, so the drawn transconductor is unchanged and the stretch row stays
+missed finger by finger, at -9.08 dB.
