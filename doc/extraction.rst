@@ -3,7 +3,7 @@ Extracted netlist
 
 ``signoff extract signoff/khamix_core.toml`` writes the drawn core as Magic extracts it, with
 the wiring capacitance of every net (capacitance only). Magic writes each finger of a
-multi-finger transistor as a device of its own, 423 devices for the 21 of the schematic. The
+multi-finger transistor as a device of its own, 295 devices for the 22 of the schematic. The
 kit's MOS models are written for one instance with ng fingers. They divide the outer fringe
 capacitance per width by ng, and with the junction areas given they expect the extractor to
 have summed them over the fingers. A finger simulated alone therefore carries the whole fringe
@@ -25,7 +25,7 @@ Comparison
 ----------
 
 Runs of ``sparam`` at the five corners and of ``conversion`` at tt and ss_hot_bcs, with the
-transconductor at 2.65 mA a side: the schematic with estimated wire loads (``signoff sim
+transconductor at 2.65 mA a side and the quad at its former 1.25 mA: the schematic with estimated wire loads (``signoff sim
 --schematic``), the joined extracted netlist, and Magic's finger by finger netlist (a copy of
 ``signoff/khamix.toml`` without its ``extracted`` key under ``build/``). The bias block and the
 termination are schematic in all three.
@@ -74,16 +74,16 @@ finger and the Metal1 are left out, so the figures are a little low.
 ``python3 layout/gate_resistance.py build/layout/khamix_core.gds`` prints the table below for
 the drawing at this revision. "Placed" counts the device cells in the core; the quad switches,
 the nic pair and the CMFB inputs are drawn as halves, so a switch of the schematic is two
-placed cells of 12 fingers.
+placed cells of 6 fingers, and each load bank holds the three sources.
 
 =============  ======  ====  ======  ======  =======  ============  ==========  ===========
 Cell           Placed  Type  W (um)  L (um)  Fingers  Fed at        Finger ohm  Device ohm
 =============  ======  ====  ======  ======  =======  ============  ==========  ===========
 gm_nmos        2       nmos  3.00    0.13    21       one end, 1    74.2        3.53
 gm_pmos        2       pmos  5.00    0.13    21       one end, 1    110.1       5.24
-quad_switch    8       nmos  4.00    0.13    12       one end, 1    92.2        7.68
-quad_sink      2       nmos  5.00    0.26    16       one end, 1    62.6        3.91
-load_source    2       pmos  5.00    0.20    80       one end, 1    76.8        0.96
+quad_switch    8       nmos  4.00    0.13    6        one end, 1    92.2        15.36
+quad_sink      2       nmos  5.00    0.26    8        one end, 1    62.6        7.82
+load_source    2       pmos  5.00    0.20    48       one end, 1    76.8        1.60
 nic_pair       4       nmos  5.00    0.13    5        one end, 1    110.1       22.03
 nic_sink       2       nmos  5.33    0.26    3        one end, 1    65.5        21.84
 cmfb_input     6       nmos  0.25    1.00    1        one end, 1    16.5        16.46
@@ -97,7 +97,7 @@ load_dummy     4       pmos  5.00    0.20    2        one end, 1    76.8        
 "Fed at" gives the contacted ends and the cuts over each finger. Of the 74.2 ohm of a
 transconductor finger, 53.8 ohm is the distributed poly, 5.4 ohm the narrow poly and 15 ohm
 the cut. In the joined netlist a device carries the finger resistance divided by its ng, so a
-quad switch of 24 fingers takes 3.84 ohm.
+quad switch of 12 fingers takes 7.68 ohm.
 
 The RF mode against the drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -112,13 +112,13 @@ are at 8 GHz; they move by under 0.2 ohm over the band.
 
 ==============================  ======================  ======================  =======================
 Re Zgate at 8 GHz (ohm)         gm NMOS                 quad switch             gm PMOS
-                                63/0.13 um, 21 fingers  96/0.13 um, 24 fingers  105/0.13 um, 21 fingers
+                                63/0.13 um, 21 fingers  48/0.13 um, 12 fingers  105/0.13 um, 21 fingers
 ==============================  ======================  ======================  =======================
-Joined, default mode            1.59                    1.04                    0.05
-Finger by finger, default mode  1.59                    1.04                    0.05
-Joined, RF mode                 42.72                   41.94                   24.34
-Finger by finger, RF mode       5.67                    4.25                    4.23
-Layout (table above)            3.53                    3.84                    5.24
+Joined, default mode            1.59                    2.09                    0.05
+Finger by finger, default mode  1.59                    2.09                    0.05
+Joined, RF mode                 42.72                   43.68                   24.34
+Finger by finger, RF mode       5.67                    8.50                    4.23
+Layout (table above)            3.53                    7.68                    5.24
 ==============================  ======================  ======================  =======================
 
 The gm PMOS column is from the same command with ``--gate xgm_gpp``, its gate and drain at
@@ -127,8 +127,8 @@ The gm PMOS column is from the same command with ``--gate xgm_gpp``, its gate an
 - The default mode holds about 1 to 1.6 ohm on the NMOS, the same joined and finger by finger
   and the same with the channel off (Vgs = 0), so it scales with the fingers as a distributed
   resistance should.
-- Finger by finger, the RF mode adds 4.1 ohm (gm NMOS) and 3.2 ohm (switch) to the default
-  mode, within about 15% of the drawing's 3.5 and 3.8 ohm.
+- Finger by finger, the RF mode adds 4.1 ohm (gm NMOS) and 6.4 ohm (switch) to the default
+  mode, within about 17% of the drawing's 3.5 and 7.7 ohm.
 - Joined, the RF mode gives 42 to 43 ohm whatever the finger count. The kit's RF parameters
   carry a fixed rgo of 40 ohm a device (NMOS) and 22 ohm (PMOS), which is not divided by ng.
 - The kit's RF model takes its poly from rshg (3 ohm/sq NMOS, 20 ohm/sq PMOS) and assumes

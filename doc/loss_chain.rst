@@ -110,3 +110,11 @@ ff_cold      272      27.6                 0.515            2.135      -9.47
 gm_eff here is into the quad's input at rest, so it reads higher than the ``losses`` figure,
 which is taken with the LO running. The S11 column is the whole mixer's ``sparam`` bench, with
 the 30 fF pad-to-core wire on each pin.
+
+Quad at half current
+--------------------
+
+The quad now runs at 0.625 mA a side and a third of the load current enters at MID, to buy
+noise figure (noise figure note, where each lever's share at tt and ss_hot_bcs is given). On
+the model of the design view at 6072 MHz, gm_eff is 25.4 mS at tt and 22.1 mS at ss_hot_bcs,
+and eta_q 0.880 and 0.854 (model note). The tables above were made on the quad at 1.25 mA.
