@@ -37,7 +37,7 @@ NF_STRETCH_DB = 12
 SIZE_IN = (6.4, 4.2)
 DPI = 100
 GAIN_SOURCE = ("Lines: model from block decks. Markers: whole mixer, conversion bench. Both on the extracted core, "
-               "joined fingers, make plots.")
+               "design view, make plots.")
 CONVERSION_LINE = re.compile(r"^(gain_db|if_flatness_db|gain_6072_db)\s*=(.*)$", re.M)
 
 
@@ -258,7 +258,7 @@ def draw_gain_against_lo(data, path):
     axes.axvline(LO_DBM, color="0.3", linestyle=":", linewidth=1.2, label=f"benches, {LO_DBM} dBm")
     axes.set_xlim(*LO_BAND_DBM)
     axes.set_title(f"Conversion gain against LO power, RF {IF_BAND_MHZ} MHz, IF {IF_MHZ} MHz", fontsize=10)
-    save(figure, axes, path, "Model from block decks, extracted core, joined fingers, make plots.")
+    save(figure, axes, path, "Model from block decks, extracted core, design view, make plots.")
 
 
 def draw_compression(data, path):
@@ -268,7 +268,7 @@ def draw_compression(data, path):
         axes.plot(power, gain - gain[0], color=COLOURS[corner], linewidth=1.6, marker=".", label=corner)
     limit(axes, -COMPRESSION_DB, f"{COMPRESSION_DB} dB compression", ":")
     axes.set_title(f"Compression from one tone, RF {IF_BAND_MHZ} MHz, IF {IF_MHZ} MHz", fontsize=10)
-    save(figure, axes, path, "Model from block decks, extracted core, joined fingers, make plots.")
+    save(figure, axes, path, "Model from block decks, extracted core, design view, make plots.")
 
 
 def draw_s11(data, path):
@@ -281,7 +281,7 @@ def draw_s11(data, path):
     axes.set_xlim(S11_BAND_HZ[0] / 1e9, S11_BAND_HZ[1] / 1e9)
     axes.set_ylim(top=max(S11_MAX_DB + 2, axes.get_ylim()[1]))
     axes.set_title("Input match, 100 ohm differential", fontsize=10)
-    save(figure, axes, path, "Extracted core, sparam bench, make plots.")
+    save(figure, axes, path, "Extracted core, design view, sparam bench, make plots.")
 
 
 def draw_noise_figure(data, path):
@@ -294,7 +294,7 @@ def draw_noise_figure(data, path):
     axes.set_xticks(BANDS_MHZ[::2])
     axes.set_ylim(top=max(NF_MAX_DB + 1, axes.get_ylim()[1]))
     axes.set_title(f"DSB noise figure estimate from .noise, IF {IF_MHZ} MHz", fontsize=10)
-    save(figure, axes, path, "Model estimate from .noise at frozen LO phases, extracted core, make plots.")
+    save(figure, axes, path, "Model estimate from .noise at frozen LO phases, extracted core, design view, make plots.")
 
 
 def main(arguments):

@@ -18,14 +18,19 @@ def number(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def finger(fields):
-    drain, gate, source, bulk, model = fields[1:6]
+def parameters(fields):
     params = {}
     for item in fields[6:]:
         key, _, value = item.partition("=")
         if not value:
             raise NetlistError(f"{fields[0]}: unreadable parameter {item!r}")
         params[key.lower()] = value
+    return params
+
+
+def finger(fields):
+    drain, gate, source, bulk, model = fields[1:6]
+    params = parameters(fields)
     for key in ("w", "l", "ad", "as", "pd", "ps"):
         if key not in params:
             raise NetlistError(f"{fields[0]}: no {key}")

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from layout.gate_resistance import LayoutError, finger_table, read_layout
-from layout.merge_fingers import MOS_MODELS, NetlistError, number
+from layout.merge_fingers import MOS_MODELS, NetlistError, number, parameters
 
 
 def transistors(lines):
@@ -19,16 +19,6 @@ def transistors(lines):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise NetlistError("no .ends in the netlist")
     return found
-
-
-def parameters(fields):
-    params = {}
-    for item in fields[6:]:
-        key, _, value = item.partition("=")
-        if not value:
-            raise NetlistError(f"{fields[0]}: unreadable parameter {item!r}")
-        params[key.lower()] = value
-    return params
 
 
 def rf_mode(lines):
