@@ -321,8 +321,8 @@ as above. Made by ``make plots``.
 .. image:: gain_vs_lo.png
 
 Conversion gain at 6072 MHz against the available LO power of the differential source (0 dBm
-is 0.447 V peak EMF a side from 50 ohm), model. The gain peaks near +1.5 dBm at tt and at the
-slow, hot corners. Made by ``make plots``.
+is 0.447 V peak EMF a side from 50 ohm), model. The gain peaks between 0 and +1.5 dBm at every
+corner but ff_cold, where it still rises at +3 dBm. Made by ``make plots``.
 
 .. image:: compression.png
 

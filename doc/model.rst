@@ -200,8 +200,8 @@ nf_dsb_db                 10.573      9.135       11.569      12.372      9.617 
 
 The quad side sets the intercept, and at ss_cold its own IIP3 of -4.9 dBm gives the worst
 figure. The model predicts 0.07 to 0.36 dB more gain than the whole mixer at the three
-centres. The gain peaks near +1.5 dBm of LO at the typical and the slow, hot corners, and
-above +3 dBm at ff_cold. Under the planted fault of the bias reference
+centres. The gain peaks between 0 and +1.5 dBm of LO at every corner but ff_cold, where it
+still rises at +3 dBm. Under the planted fault of the bias reference
 (``tests/faults/bias_reference_width.patch``, tt, run on the previous drawing) the model ran
 through and printed a noise figure of 25.4 dB and ``p1db_above_dbm``.
 
