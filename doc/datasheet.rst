@@ -6,7 +6,7 @@ ultra-wideband receiver, on IHP SG13G2 with its 1.2 V devices only. It converts 
 centres from 3432 to 7656 MHz to an IF of up to 264 MHz with a low-side LO, and it drives a
 next stage of 1 pF and 2 kohm differential directly.
 
-- Conversion gain of 10 dB or more at every corner and band (FBF_GAIN dB finger by finger),
+- Conversion gain of 10 dB or more at every corner and band (9.19 dB finger by finger),
   12.8 dB typical at 6072 MHz
 - IF flat within 1 dB from 100 to 264 MHz
 - Input matched to 100 ohm differential from 3.1 to 8 GHz, S11 under -10.2 dB on the design
@@ -127,8 +127,8 @@ bound the design from below.
    * - Conversion gain (conversion_gain)
      - 3432, 6072 and 7656 MHz, IF 100 MHz
      - >= 7 dB
-     - 10.08 dB (ss_hot_bcs, 7656 MHz); finger by finger FBF_GAIN dB
-     - 12.13 dB; finger by finger FBF_GAIN_TT dB
+     - 10.08 dB (ss_hot_bcs, 7656 MHz); finger by finger 9.19 dB
+     - 12.13 dB; finger by finger 11.24 dB
      - extracted
    * - IF flatness (if_flatness)
      - gain at IF 264 less IF 100 MHz, same three bands
@@ -269,7 +269,21 @@ RF mode on the joined netlist puts a fixed 40 ohm on each transconductor NMOS ga
 scaling with the fingers is disputed (extraction note). ``make views``, worst over the five
 corners:
 
-VIEWS_DATASHEET_TABLE
+======================  ==================  ==================  ==================  ==================  ===============
+Figure, worst (corner)  design              joined              joined_rf           fingers             fingers_rf
+======================  ==================  ==================  ==================  ==================  ===============
+S11 worst (dB)          -10.24 (ff_cold)    -10.19 (ff_cold)    -10.65 (ff_cold)    -9.08 (ff_cold)     -8.90 (ff_cold)
+Lowest gain (dB)        10.08 (ss_hot_bcs)  10.13 (ss_hot_bcs)  8.94 (ss_hot_bcs)   9.19 (ss_hot_bcs)   not run
+Worst IF flatness (dB)  -0.62 (ss_hot_bcs)  -0.62 (ss_hot_bcs)  -0.66 (ss_hot_bcs)  -0.77 (ss_hot_bcs)  not run
+Model DSB NF (dB)       12.37 (ss_hot_bcs)  12.22 (ss_hot_bcs)  not run             not run             not run
+Model IIP3 (dBm)        -5.35 (ss_cold)     -5.39 (ss_cold)     not run             not run             not run
+Model gain error (dB)   +0.35 (ss_cold)     +0.33 (ss_cold)     not run             not run             not run
+NF at tt (dB)           10.57               10.41               not run             not run             not run
+======================  ==================  ==================  ==================  ==================  ===============
+
+The sign-off figures above are the design view's. Finger by finger the gain keeps 2.19 dB over
+its limit and S11 misses the stretch row, and in the joined RF mode the gain falls by 1.1 to
+1.3 dB. Cells marked "not run" are given with their reasons in the extraction note.
 
 Receiver operation
 ------------------

@@ -319,7 +319,11 @@ joined netlist with each gate behind its drawn resistance (extraction note). The
        15% (5.7 and 4.3 ohm). The design stands on the design view, and the joined RF mode is
        stated beside it as the disputed case (extraction note). The quad was halved and the
        load fed at MID to buy noise margin (noise figure note).
-     - ``make views``: VIEWS_TABLE_HERE
+     - ``make views`` at the five corners: the design view reads S11 of -10.24 dB, 10.08 dB of
+       gain and a noise figure of 12.37 dB at worst, the joined RF mode -10.65 dB and 8.94 dB
+       of gain, and Magic's fingers -9.08 dB and 9.19 dB (extraction note). The noise figure
+       at ss_hot_bcs fell from 13.51 to 12.37 dB, 1.63 dB under the row, where 2 dB was
+       sought (noise figure note).
 
 Headroom at ss_cold
 -------------------

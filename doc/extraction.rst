@@ -165,35 +165,36 @@ fingers     ``build/extracted/khamix_core.spice``            default     model's
 fingers_rf  ``build/views/khamix_core_fingers_rf.spice``     rfmode=1    model's, per finger
 ==========  ==============================================  ==========  ======================
 
-The runs below were made on the extracted core (bias block and termination from the
-schematic) at this revision, each with ``-j 2`` on two cores:
+The design view is what ``signoff/khamix.toml`` simulates, so ``make check`` signs off on it.
+The runs below were made with the quad at half current and the load fed at MID, by ``make
+views`` and by the same script called for one view at a time (``python3 -m tools.views --views
+VIEW --benches ...``) at the five corners. The bias block and the termination are schematic in
+every view.
 
-- ``make views VIEW_CORNERS=tt,ss_cold VIEW_BENCHES=sparam``, every view;
-- ``make views VIEWS="design joined" VIEW_CORNERS=tt VIEW_BENCHES="conversion model"``, where
-  the model stopped on the design view (see below);
-- ``make views VIEWS=joined_rf VIEW_CORNERS=tt VIEW_BENCHES=conversion``;
-- ``make views VIEWS=joined VIEW_CORNERS=tt VIEW_BENCHES="conversion model"``.
+======================  ==================  ==================  ==================  ==================  ===============
+Figure, worst (corner)  design              joined              joined_rf           fingers             fingers_rf
+======================  ==================  ==================  ==================  ==================  ===============
+S11 worst (dB)          -10.24 (ff_cold)    -10.19 (ff_cold)    -10.65 (ff_cold)    -9.08 (ff_cold)     -8.90 (ff_cold)
+Lowest gain (dB)        10.08 (ss_hot_bcs)  10.13 (ss_hot_bcs)  8.94 (ss_hot_bcs)   9.19 (ss_hot_bcs)   not run
+Worst IF flatness (dB)  -0.62 (ss_hot_bcs)  -0.62 (ss_hot_bcs)  -0.66 (ss_hot_bcs)  -0.77 (ss_hot_bcs)  not run
+Model DSB NF (dB)       12.37 (ss_hot_bcs)  12.22 (ss_hot_bcs)  not run             not run             not run
+Model IIP3 (dBm)        -5.35 (ss_cold)     -5.39 (ss_cold)     not run             not run             not run
+Model gain error (dB)   +0.35 (ss_cold)     +0.33 (ss_cold)     not run             not run             not run
+NF at tt (dB)           10.57               10.41               not run             not run             not run
+======================  ==================  ==================  ==================  ==================  ===============
 
-==========================  ========  ========  =========  ========  ==========
-Figure                      design    joined    joined_rf  fingers   fingers_rf
-==========================  ========  ========  =========  ========  ==========
-S11 worst, tt (dB)          -11.22    -11.18    -11.60     -9.91     -9.60
-S11 worst, ss_cold (dB)     -11.01    -10.95    -11.51     -9.67     -9.31
-Lowest gain, tt (dB)        11.87     11.91     10.90
-Gain at 7656 MHz, tt (dB)   11.87     11.91     10.90
-Worst IF flatness, tt (dB)  -0.34     -0.34     -0.58
-Model DSB NF, tt (dB)                 11.68
-Model IIP3, tt (dBm)                  0.46
-Model gain error, tt (dB)             -0.17
-==========================  ========  ========  =========  ========  ==========
+- The drawn gate resistance improves S11 by 0.05 dB against the joined netlist and costs
+  0.05 dB of gain and 0.15 dB of noise figure at ss_hot_bcs.
+- Finger by finger, the gain keeps 2.19 dB over the specification's 7 dB, and S11 misses the
+  stretch row's -10 dB at every corner (input capacitance note).
+- The joined RF mode takes 1.1 to 1.3 dB of gain, so its lowest gain, 8.94 dB at ss_hot_bcs,
+  keeps 1.94 dB over the limit. This is the disputed case.
+- Not run: the model on the finger by finger views, and ``conversion`` on ``fingers_rf``,
+  which was stopped after 22 minutes at five corners side by side to free the cores. The model
+  on the joined RF mode at five corners side by side did not end within signoff's 30 minutes a
+  command, so it was run at tt alone (below).
 
-The S11 and conversion figures are from the transistor benches and the last three from the
-model. Empty cells were not run. A ``sparam`` call at two corners took 2.5 to 3.1 s on the
-joined views, 27 s on ``fingers`` and 64 s on ``fingers_rf``. ``conversion`` at tt took 81 s
-(design), 88 s (joined) and 364 s (joined_rf), and the model at tt 194 s (joined).
-
-The drawing's gate resistance costs the design view 0.04 dB of gain at 7656 MHz against the
-joined netlist and improves S11 by 0.04 to 0.05 dB. The joined RF mode takes 1.0 dB of gain
-at 7656 MHz and turns the IF flatness from -0.34 to -0.58 dB. The model cannot read the design
-view at this revision, because it finds the quad switches by their gate nets, which the series
-resistors move.
+A ``sparam`` call at five corners took under 10 s on the joined views and about a minute on
+the finger by finger views. ``conversion`` at five corners side by side, with the other views
+running on the same eight cores, took 8 minutes on the joined views and about 28 minutes on
+``fingers`` and ``joined_rf``.

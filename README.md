@@ -47,7 +47,7 @@ same netlist (`doc/model.rst`).
 | Row | Limit | Worst | Typical (tt) | From |
 |---|---|---|---|---|
 | function_tt, gain at 6072 MHz | at least 7 dB | 12.84 dB (tt) | 12.84 dB | transistors |
-| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 10.08 dB (ss_hot_bcs); FBF_GAIN dB finger by finger | 12.13 dB | transistors |
+| conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 10.08 dB (ss_hot_bcs); 9.19 dB finger by finger | 12.13 dB | transistors |
 | if_flatness | within 1 dB | -0.62 dB (ss_hot_bcs) | -0.31 dB | transistors |
 | iip3_model | at least -14 dBm | -5.35 dBm (ss_cold) | -2.04 dBm | model |
 | iip3_tt, transient two-tone | at least -14 dBm | -2.02 dBm (tt) | -2.02 dBm | transistors |
