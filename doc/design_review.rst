@@ -242,7 +242,8 @@ termination as schematic, unless another run is named.
      - ``sparam`` at the five corners on Magic's finger by finger netlist: -9.67 dB worst
        (ss_cold), -9.91 dB at tt, against -10.89 dB (ff_cold) and -11.18 dB joined.
        ``conversion`` at 7656 MHz, ss_hot_bcs: 9.12 dB finger by finger, 10.03 dB joined.
-       s11_stretch is met on the joined netlist only.
+       s11_stretch is met on the joined netlist only. With the quad at half current the
+       figures are -9.08 and 9.19 dB finger by finger (finding 28).
    * - 22
      - The two-tone bench read drift. When the LO starts, the quad sources pull the IF
        common mode down by about 0.25 V, and the CMFB restores it with a time constant of

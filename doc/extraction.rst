@@ -25,10 +25,11 @@ Comparison
 ----------
 
 Runs of ``sparam`` at the five corners and of ``conversion`` at tt and ss_hot_bcs, with the
-transconductor at 2.65 mA a side and the quad at its former 1.25 mA: the schematic with estimated wire loads (``signoff sim
---schematic``), the joined extracted netlist, and Magic's finger by finger netlist (a copy of
-``signoff/khamix.toml`` without its ``extracted`` key under ``build/``). The bias block and the
-termination are schematic in all three.
+transconductor at 2.65 mA a side and the quad at its former 1.25 mA: the schematic with
+estimated wire loads (``signoff sim --schematic``), the joined extracted netlist, and Magic's
+finger by finger netlist (a copy of ``signoff/khamix.toml`` without its ``extracted`` key under
+``build/``). The bias block and the termination are schematic in all three. The views below
+give the figures of the present circuit.
 
 =====================================  ===========  ===========  ==================
 Figure                                 Schematic    Joined       Finger by finger
