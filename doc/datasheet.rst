@@ -275,15 +275,16 @@ Figure, worst (corner)  design              joined              joined_rf       
 S11 worst (dB)          -10.24 (ff_cold)    -10.19 (ff_cold)    -10.65 (ff_cold)    -9.08 (ff_cold)     -8.90 (ff_cold)
 Lowest gain (dB)        10.08 (ss_hot_bcs)  10.13 (ss_hot_bcs)  8.94 (ss_hot_bcs)   9.19 (ss_hot_bcs)   not run
 Worst IF flatness (dB)  -0.62 (ss_hot_bcs)  -0.62 (ss_hot_bcs)  -0.66 (ss_hot_bcs)  -0.77 (ss_hot_bcs)  not run
-Model DSB NF (dB)       12.37 (ss_hot_bcs)  12.22 (ss_hot_bcs)  not run             not run             not run
-Model IIP3 (dBm)        -5.35 (ss_cold)     -5.39 (ss_cold)     not run             not run             not run
-Model gain error (dB)   +0.35 (ss_cold)     +0.33 (ss_cold)     not run             not run             not run
-NF at tt (dB)           10.57               10.41               not run             not run             not run
+Model DSB NF (dB)       12.37 (ss_hot_bcs)  12.22 (ss_hot_bcs)  12.18 (tt)          not run             not run
+Model IIP3 (dBm)        -5.35 (ss_cold)     -5.39 (ss_cold)     -1.10 (tt)          not run             not run
+Model gain error (dB)   +0.35 (ss_cold)     +0.33 (ss_cold)     +0.31 (tt)          not run             not run
+NF at tt (dB)           10.57               10.41               12.18               not run             not run
 ======================  ==================  ==================  ==================  ==================  ===============
 
 The sign-off figures above are the design view's. Finger by finger the gain keeps 2.19 dB over
 its limit and S11 misses the stretch row, and in the joined RF mode the gain falls by 1.1 to
-1.3 dB. Cells marked "not run" are given with their reasons in the extraction note.
+1.3 dB and the noise figure at tt rises from 10.57 to 12.18 dB (run at tt alone). Cells marked
+"not run" are given with their reasons in the extraction note.
 
 Receiver operation
 ------------------

@@ -178,10 +178,10 @@ Figure, worst (corner)  design              joined              joined_rf       
 S11 worst (dB)          -10.24 (ff_cold)    -10.19 (ff_cold)    -10.65 (ff_cold)    -9.08 (ff_cold)     -8.90 (ff_cold)
 Lowest gain (dB)        10.08 (ss_hot_bcs)  10.13 (ss_hot_bcs)  8.94 (ss_hot_bcs)   9.19 (ss_hot_bcs)   not run
 Worst IF flatness (dB)  -0.62 (ss_hot_bcs)  -0.62 (ss_hot_bcs)  -0.66 (ss_hot_bcs)  -0.77 (ss_hot_bcs)  not run
-Model DSB NF (dB)       12.37 (ss_hot_bcs)  12.22 (ss_hot_bcs)  not run             not run             not run
-Model IIP3 (dBm)        -5.35 (ss_cold)     -5.39 (ss_cold)     not run             not run             not run
-Model gain error (dB)   +0.35 (ss_cold)     +0.33 (ss_cold)     not run             not run             not run
-NF at tt (dB)           10.57               10.41               not run             not run             not run
+Model DSB NF (dB)       12.37 (ss_hot_bcs)  12.22 (ss_hot_bcs)  12.18 (tt)          not run             not run
+Model IIP3 (dBm)        -5.35 (ss_cold)     -5.39 (ss_cold)     -1.10 (tt)          not run             not run
+Model gain error (dB)   +0.35 (ss_cold)     +0.33 (ss_cold)     +0.31 (tt)          not run             not run
+NF at tt (dB)           10.57               10.41               12.18               not run             not run
 ======================  ==================  ==================  ==================  ==================  ===============
 
 - The drawn gate resistance improves S11 by 0.05 dB against the joined netlist and costs
@@ -193,7 +193,9 @@ NF at tt (dB)           10.57               10.41               not run         
 - Not run: the model on the finger by finger views, and ``conversion`` on ``fingers_rf``,
   which was stopped after 22 minutes at five corners side by side to free the cores. The model
   on the joined RF mode at five corners side by side did not end within signoff's 30 minutes a
-  command, so it was run at tt alone (below).
+  command, so it was run at tt alone: 12.18 dB of noise figure against 10.57 dB on the design
+  view, IIP3 -1.11 dBm and a gain error of +0.31 dB. The 40 ohm on each transconductor NMOS
+  adds 1.6 dB of noise figure there.
 
 A ``sparam`` call at five corners took under 10 s on the joined views and about a minute on
 the finger by finger views. ``conversion`` at five corners side by side, with the other views
