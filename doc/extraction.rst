@@ -194,8 +194,8 @@ NF at tt (dB)           10.57               10.41               12.18           
   which was stopped after 22 minutes at five corners side by side to free the cores. The model
   on the joined RF mode at five corners side by side did not end within signoff's 30 minutes a
   command, so it was run at tt alone: 12.18 dB of noise figure against 10.57 dB on the design
-  view, IIP3 -1.11 dBm and a gain error of +0.31 dB. The 40 ohm on each transconductor NMOS
-  adds 1.6 dB of noise figure there.
+  view, IIP3 -1.11 dBm and a gain error of +0.31 dB. The RF mode's gate resistance and charge
+  terms together add 1.6 dB of noise figure there.
 
 A ``sparam`` call at five corners took under 10 s on the joined views and about a minute on
 the finger by finger views. ``conversion`` at five corners side by side, with the other views
