@@ -250,11 +250,16 @@ def draw_gain_against_if(data, path):
     finish_gain(figure, axes, path, f"Conversion gain, RF {IF_BAND_MHZ} MHz")
 
 
+def corner_curves(axes, data, key, relative=False):
+    """One marked line a corner, optionally against its first point."""
+    for corner in CORNERS:
+        x, y = data[corner][key]
+        axes.plot(x, y - y[0] if relative else y, color=COLOURS[corner], linewidth=1.6, marker=".", label=corner)
+
+
 def draw_gain_against_lo(data, path):
     figure, axes = new_figure("LO power, available from the 100 ohm differential source (dBm)", "Conversion gain (dB)")
-    for corner in CORNERS:
-        power, gain = data[corner]["lo_power"]
-        axes.plot(power, gain, color=COLOURS[corner], linewidth=1.6, marker=".", label=corner)
+    corner_curves(axes, data, "lo_power")
     axes.axvline(LO_DBM, color="0.3", linestyle=":", linewidth=1.2, label=f"benches, {LO_DBM} dBm")
     axes.set_xlim(*LO_BAND_DBM)
     axes.set_title(f"Conversion gain against LO power, RF {IF_BAND_MHZ} MHz, IF {IF_MHZ} MHz", fontsize=10)
@@ -263,9 +268,7 @@ def draw_gain_against_lo(data, path):
 
 def draw_compression(data, path):
     figure, axes = new_figure("RF input power, available (dBm)", "Gain change (dB)")
-    for corner in CORNERS:
-        power, gain = data[corner]["compression"]
-        axes.plot(power, gain - gain[0], color=COLOURS[corner], linewidth=1.6, marker=".", label=corner)
+    corner_curves(axes, data, "compression", relative=True)
     limit(axes, -COMPRESSION_DB, f"{COMPRESSION_DB} dB compression", ":")
     axes.set_title(f"Compression from one tone, RF {IF_BAND_MHZ} MHz, IF {IF_MHZ} MHz", fontsize=10)
     save(figure, axes, path, "Model from block decks, extracted core, design view, make plots.")

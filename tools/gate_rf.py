@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from layout.gate_resistance import LayoutError, finger_table, read_layout
-from layout.merge_fingers import MOS_MODELS, NetlistError, number
+from layout.merge_fingers import NetlistError, number, parameters
+from layout.views import transistors
 
 FORMS = [("joined", 0), ("fingers", 0), ("joined", 1), ("fingers", 1)]
 FREQUENCIES = (2e9, 4e9, 6e9, 8e9)
@@ -17,14 +18,7 @@ class GateError(RuntimeError):
 
 
 def mos_lines(path):
-    found = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 6 and fields[0][0] in "xX" and fields[5] in MOS_MODELS:
-            found.append(fields)
-    if not found:
-        raise GateError(f"{path}: no transistor")
-    return found
+    return [fields for _, fields in transistors(Path(path).read_text().splitlines())]
 
 
 def channel(fields):
@@ -38,7 +32,7 @@ def pick(joined, fingers, gate):
         raise GateError(f"no joined transistor on gate net {gate}")
     device = candidates[0]
     parts = [f for f in fingers if channel(f) == channel(device) and f[5] == device[5]]
-    params = dict(item.split("=", 1) for item in device[6:])
+    params = parameters(device)
     count = round(number(params.get("ng", "1")))
     if len(parts) != count:
         raise GateError(f"{device[0]} has ng={count}, Magic's netlist {len(parts)} fingers")
@@ -93,7 +87,7 @@ def run(device, parts, vgs, vds, folder):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(kit), PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     (folder / f"gate_{device[0]}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise GateError(f"ngspice failed on {path} (exit {result.returncode})")
@@ -116,7 +110,7 @@ def main():
         table = finger_table(rows)
         for gate in options.gate or ["xgm_gnp", "xquad_gp"]:
             device, parts = pick(joined, fingers, gate)
-            params = dict(item.split("=", 1) for item in device[6:])
+            params = parameters(device)
             count = round(number(params["ng"]))
             key = ("pmos" if "pmos" in device[5] else "nmos",
                    round(number(params["w"]) / count * 1e6, 3), round(number(params["l"]) * 1e6, 3))
@@ -133,7 +127,7 @@ def main():
                       + "".join(f"{values[round(f / 1e9)].real:>11.2f}" for f in FREQUENCIES)
                       + f"{capacitance:>16.1f}")
             print(f"  {'layout':<22}" + f"{layout:>11.2f}" * len(FREQUENCIES))
-    except (OSError, KeyError, LayoutError, NetlistError, GateError, subprocess.TimeoutExpired) as error:
+    except (OSError, KeyError, LayoutError, NetlistError, GateError) as error:
         sys.exit(f"gate_rf: {error}")
 
 
