@@ -45,7 +45,7 @@ build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 	cd build/blocks/$* && $(NGSPICE_ENV) ngspice -b $(CURDIR)/$< > $(CURDIR)/$@ 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true
 
-# the drawn core blocks under build/layout, device cells from the kit's PCells
+# the drawn core blocks and the core under build/layout, device cells from the kit's PCells
 layout:
 	$(PYTHON) layout/khamix_core.py
 

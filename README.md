@@ -27,9 +27,10 @@ everything, with the transconductor's reference held at the level of its shared 
 
 The circuit is hand-written SPICE, one block a file under `ip/`. The levels `khamix_core` and
 `khamix` wire the blocks together, and `benches/` holds one plain ngspice deck for each bench
-that the limits name. The core (gm, quad, load, nic and CMFB) is drawn by one gdstk script,
-`layout/khamix_core.py`, from devices that the kit's PCells make one at a time. The bias block
-and the termination stay schematic.
+that the limits name. The core (gm, quad, load, nic and CMFB) is drawn in gdstk, one script a
+block under `layout/` named as in `ip/`, from devices that the kit's PCells make one at a time.
+The scripts share their drawing helpers in `layout/draw.py`, and `layout/khamix_core.py`
+assembles the core from the blocks. The bias block and the termination stay schematic.
 
 ![The drawn core](doc/khamix_core.png)
 
@@ -149,7 +150,7 @@ and an extracted core renumbers them.
 | `ip/` | the blocks and the two levels above them |
 | `benches/` | one deck for each bench that the limits and the project rows name, the core's deck, the loss-chain deck and the crossing script |
 | `benches/blocks/` | block decks and the device characterisation |
-| `layout/` | the drawing script, the PCell script, the renderer, the finger merge, the gate resistance and the views |
+| `layout/` | the drawing scripts and their helpers, the PCell script, the renderer, the finger merge, the gate resistance and the views |
 | `model/` | the Python model, a command bench of signoff |
 | `tools/` | post-processors for the two-tone, loop-gain, start-up, hop and leakage benches, the RF-mode gate deck and the views run |
 | `tests/` | the tests of every measurement, their stand-in cases, and the planted faults |
