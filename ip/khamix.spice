@@ -2,10 +2,10 @@
 .include khamix_bias.spice
 .include khamix_core.spice
 
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 xterm RFP RFN VSS khamix_term
-xbias IREF VBN VBQ VBT VLOB VREF VDD VSS khamix_bias
-xcore RFP RFN LOP LON IFP IFN VBN VBQ VBT VLOB VREF VDD VSS khamix_core
+xbias IREF PD VBN VBQ VBT VLOB VREF PDBI VDD VSS khamix_bias
+xcore RFP RFN LOP LON IFP IFN VBN VBQ VBT VLOB VREF PDBI VDD VSS khamix_core
 
 * WIRE LOADS
 * pad to core on each RF side, core to pin on each IF side, bias runs

@@ -1,4 +1,4 @@
-.subckt khamix_bias IREF VBN VBQ VBT VLOB VREF VDD VSS
+.subckt khamix_bias IREF PD VBN VBQ VBT VLOB VREF PDBI VDD VSS
 
 * REFERENCE
 * IREF enters the drain of xmn0, and the error amplifier below drives VBN until that
@@ -19,15 +19,18 @@ xnr XR VBN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1       ; 1/21 of the transcondu
 
 * ERROR AMPLIFIER
 * A resistor feeds the tail so that the amplifier needs no other bias to start.
-xrtail VDD TAIL VSS rhigh w=0.5u l=3.3u b=0             ; 10 kohm, 10 to 20 uA
+xstail TAILF PDI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; power-down cut, 0.1 of the feed's drop
+xrtail TAILF TAIL VSS rhigh w=0.5u l=3.3u b=0           ; 10 kohm, 10 to 20 uA
 xea1 EAD DREF TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
 xea2 VBN XR TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
 xel1 EAD EAD VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xel2 VBN EAD VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * Start-up. With VBN low, XR rests near VDD and the pair is off. IREF then lifts DREF,
-* and xsu0 follows it into VBN. Running, xsu0 carries under 0.1 nA.
-xsu0 VDD DREF VBN VSS sg13_lv_nmos w=1u l=1u ng=1
+* and xsu0 follows it into VBN. Running, xsu0 carries under 0.1 nA. In power-down the
+* reference lifts DREF towards VDD while VBN is held low, so the drain is cut.
+xssu SUD PDI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xsu0 SUD DREF VBN VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * PMOS FEED
 * xmn1c holds VCN at XR, so xmn1 mirrors xmn0 at the same drain voltage.
@@ -58,9 +61,13 @@ xmt VBT VBT VSS VSS sg13_lv_nmos w=2u l=1u ng=1         ; copied 1:1 by the OTA 
 
 * CMFB REFERENCE
 * 7 and 18 equal segments give 0.72 VDD. The split cap has the same ratio, so VREF
-* follows a VDD ramp at once instead of through the 190 kohm source.
-xrtop VDD VREF VSS rhigh w=0.5u l=10u b=6               ; 7 segments
-xrbot VREF VSS VSS rhigh w=0.5u l=10u b=17              ; 18 segments
+* follows a VDD ramp at once instead of through the 190 kohm source. Power-down cuts the
+* divider at both ends and leaves VREF on the split cap, because through 190 kohm it would
+* come back in microseconds. The switches' on-resistances keep nearly the 7:18 ratio.
+xsrt RTOP PDI VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; about 0.6% of the upper leg
+xrtop RTOP VREF VSS rhigh w=0.5u l=10u b=6              ; 7 segments
+xrbot VREF RBOT VSS rhigh w=0.5u l=10u b=17             ; 18 segments
+xsrb RBOT PDBI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; about 0.5% of the lower leg
 xcrt VREF VDD cap_cmim w=37.1u l=37.1u                  ; 2.06 pF, 18/7 of the lower plate
 xcrb VREF VSS cap_cmim w=23u l=23u                      ; 0.8 pF
 
@@ -70,4 +77,27 @@ xcbn VBNZ VSS cap_cmim w=36.5u l=36.5u                  ; 2 pF
 xcbq VBQ VSS cap_cmim w=36.5u l=36.5u                   ; 2 pF
 xclo VLOB VSS cap_cmim w=36.5u l=36.5u                  ; 2 pF
 xcbt VBT VSS cap_cmim w=26u l=26u                       ; 1 pF
+
+* POWER-DOWN BUFFER
+* No switch takes the pin itself: a Schmitt stage and an inverter on the mixer's own VDD
+* make both phases, so a slow edge, an open pin or a 1.2 V level at VDD 1.32 V switches
+* every node at once. The long devices keep the input's leakage at that level small.
+xpdr1 PD VDD PDR VSS sg13_lv_nmos w=0.15u l=10u ng=1    ; weak pull-down, so an open pin runs
+xpdr2 PDR VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xsn1 SNM PD VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xsn2 PDBI PD SNM VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xsn3 VDD PDBI SNM VSS sg13_lv_nmos w=0.5u l=0.5u ng=1   ; hysteresis
+xsp1 SPM PD VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xsp2 PDBI PD SPM VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xsp3 VSS PDBI SPM VDD sg13_lv_pmos w=1u l=0.5u ng=1     ; hysteresis
+xin1 PDI PDBI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xip1 PDI PDBI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* POWER-DOWN SWITCHES
+* Every bias line rests at a rail, and the sinks, the OTA tail and the LO gates are off.
+xsbn VBN PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsbq VBQ PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsbt VBT PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xslo VLOB PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsbp VBP PDBI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends khamix_bias

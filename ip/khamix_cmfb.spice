@@ -1,4 +1,4 @@
-.subckt khamix_cmfb IFP IFN VREF VCMP VBT VDD VSS
+.subckt khamix_cmfb IFP IFN VREF VCMP VBT PDBI VDD VSS
 
 * SENSE DIVIDER
 * The pole against the OTA input stays above 300 MHz with rhigh at its ss_cold value.
@@ -16,4 +16,7 @@ xm4 VCMP MIRROR VDD VDD sg13_lv_pmos w=1.28u l=0.2u ng=1
 
 * COMPENSATION
 xcc VCMP VDD cap_cmim w=51.6u l=51.6u                   ; 4 pF dominant pole
+
+* POWER-DOWN
+xspu VCMP PDBI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; load sources off
 .ends khamix_cmfb
