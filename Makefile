@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: check test signoff convert blocks losses crossings layout extract views render plots clean
+.PHONY: check test signoff convert blocks losses crossings layout extract views pd_cases render plots clean
 
 # the tests run beside the layout and the sign-off, to save CI time
 check:
@@ -71,6 +71,22 @@ views: extract
 	$(PYTHON) -m layout.views rf build/extracted/khamix_core.spice build/views/khamix_core_fingers_rf.spice
 	$(PYTHON) -m layout.views rf build/extracted/khamix_core_merged.spice build/views/khamix_core_joined_rf.spice
 	$(PYTHON) -m tools.views --views "$(VIEWS)" --corners "$(VIEW_CORNERS)" --benches "$(VIEW_BENCHES)" -j $(VIEW_JOBS)
+
+# the power-down cases of the design review on the extracted mixer, each bench's output under
+# build/pd_cases; the leakage also at ff, 1.32 V and 85 C, which no locked corner reaches
+PD_CASES ?= pd_ramp pd_cycle pd_no_reference pd_slow
+PD_CORNERS ?= tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold
+pd_cases: extract
+	@mkdir -p build/pd_cases
+	for bench in $(PD_CASES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(PD_CORNERS) --out build/pd_cases/$$bench > build/pd_cases/$$bench.log 2>&1 || exit 1; \
+		grep "^$$bench " build/pd_cases/$$bench.log; \
+	done
+	$(SIGNOFF) sim $(CONFIG) pd --corner ff_cold --at temp=85 --out build/pd_cases/pd_ff_hot
+	$(SIGNOFF) sim $(CONFIG) pd_level --corner ff_cold --out build/pd_cases/pd_level_ff
+	$(SIGNOFF) sim $(CONFIG) pd_level --corner tt --at vdd=1.32 --out build/pd_cases/pd_level_tt
+	$(SIGNOFF) sim $(CONFIG) pd_droop --corner tt,ss_hot,ss_hot_bcs --out build/pd_cases/pd_droop
+	$(SIGNOFF) sim $(CONFIG) pd_droop --corner ff_cold --at temp=85 --out build/pd_cases/pd_droop_ff_hot
 
 # pictures of drawn blocks for the docs; the renderer needs KLayout's Python module
 RENDER_CELLS ?= khamix_core

@@ -61,13 +61,15 @@ xmt VBT VBT VSS VSS sg13_lv_nmos w=2u l=1u ng=1         ; copied 1:1 by the OTA 
 
 * CMFB REFERENCE
 * 7 and 18 equal segments give 0.72 VDD. The split cap has the same ratio, so VREF
-* follows a VDD ramp at once instead of through the 190 kohm source. Power-down cuts the
-* divider at both ends and leaves VREF on the split cap, because through 190 kohm it would
-* come back in microseconds. The switches' on-resistances keep nearly the 7:18 ratio.
-xsrt RTOP PDI VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; about 0.6% of the upper leg
-xrtop RTOP VREF VSS rhigh w=0.5u l=10u b=6              ; 7 segments
-xrbot VREF RBOT VSS rhigh w=0.5u l=10u b=17             ; 18 segments
-xsrb RBOT PDBI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; about 0.5% of the lower leg
+* follows a VDD ramp at once instead of through the divider. Power-down cuts the divider at
+* both ends and leaves VREF on the split cap, but over a long power-down at 85 C leakage
+* still pulls it towards VDD. The divider is rppd, 27 kohm at VREF, so on wake VREF comes back
+* with an 80 ns time constant, inside the bias's own start; rhigh of that value would need
+* segments so short that their bends move the ratio.
+xsrt RTOP PDI VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; about 1% of each leg, in the legs' ratio
+xrtop RTOP VREF VSS rppd w=0.5u l=10u b=6               ; 7 segments, 38 kohm
+xrbot VREF RBOT VSS rppd w=0.5u l=10u b=17              ; 18 segments, 98 kohm
+xsrb RBOT PDBI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcrt VREF VDD cap_cmim w=37.1u l=37.1u                  ; 2.06 pF, 18/7 of the lower plate
 xcrb VREF VSS cap_cmim w=23u l=23u                      ; 0.8 pF
 

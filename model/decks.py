@@ -54,8 +54,8 @@ def frozen_feed_lines():
             "vdh vdh 0 dc 0"]
 
 
-QUAD_SIDE = "xdut xp xn lop lon ifp ifn iref vdd 0 vlob vlobp vlobn iccp iccn qsp qsn qifp qifn khamix_quad_side"
-GM_SIDE = "xgm xp xn rfp rfn iref vdd 0 khamix_gm_side"
+QUAD_SIDE = "xdut xp xn lop lon ifp ifn iref 0 vdd 0 vlob vlobp vlobn iccp iccn qsp qsn qifp qifn khamix_quad_side"
+GM_SIDE = "xgm xp xn rfp rfn iref 0 vdd 0 khamix_gm_side"
 
 
 def gm_beside_quad():
@@ -82,7 +82,7 @@ def preamble(title, includes, nodesets=None):
         *rf_source_lines(),
         *lo_lines(0, running=False),
         *if_load_lines(),
-        "xdut rfp rfn lop lon ifp ifn iref vdd 0 vlob vlobp vlobn iccp iccn qsp qsn qifp qifn khamix_frozen",
+        "xdut rfp rfn lop lon ifp ifn iref 0 vdd 0 vlob vlobp vlobn iccp iccn qsp qsn qifp qifn khamix_frozen",
         *frozen_feed_lines(),
         "itest ifn ifp dc 0 ac 0",
     ]

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools import settle, tian, twotone
+from tools import pd_cases, settle, tian, twotone, wake
+from tools.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 VALUE = re.compile(r"^([a-z_0-9]+)\s*=\s*(\S+)", re.M)
@@ -174,3 +175,68 @@ def test_cmfb_margin_of_a_known_loop(tmp_path, monkeypatch, capsys):
     assert printed["phase_margin_deg"] == pytest.approx(min(floating, grounded), abs=0.3)
     assert printed["crossover_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
     assert printed["loop_gain_db"] == pytest.approx(20 * math.log10(abs(known_loop(np.array([1e4]), 0)[0])), abs=0.05)
+
+
+# POWER-DOWN AND WAKE
+# The reference mirror is the kit's PMOS, so these cases run with the kit's models.
+
+def test_power_down_current_of_a_known_leak(tmp_path):
+    found = run_bench("bench_pd.sp", tmp_path, kit=True)
+    assert found["pd_current_ua"] == pytest.approx([0.5], rel=1e-3)
+    assert found["iref_pin_over_vdd_mv"][0] <= 0
+    assert found["pd_input_cap_ff"] == pytest.approx([20], rel=1e-3)
+
+
+def test_power_down_with_the_pin_over_vdd_gives_no_figure(tmp_path):
+    found = run_bench("bench_pd_pin_over.sp", tmp_path, kit=True)
+    assert found["iref_pin_over_vdd_mv"][0] == pytest.approx(298, abs=5)
+    assert "pd_current_ua" not in found
+
+
+def test_wake_of_a_known_lag(tmp_path, monkeypatch, capsys):
+    # the common mode is the slower: 1% at tau ln(100) after the release, to the next IF period
+    run_bench("bench_wake.sp", tmp_path, kit=True)
+    printed = post(wake, tmp_path, monkeypatch, capsys)
+    assert printed["wake_ns"] == pytest.approx(100 * math.log(100), abs=6)
+    assert printed["target_live"] == 1
+    assert printed["if_settled_mv"] == pytest.approx(1e3 * 10 * 0.01 * 0.894 / 2, rel=0.01)
+
+
+def test_wake_of_a_mixer_that_stays_powered_down_misses(tmp_path, monkeypatch, capsys):
+    run_bench("bench_wake_dead.sp", tmp_path, kit=True)
+    printed = post(wake, tmp_path, monkeypatch, capsys)
+    assert printed["wake_ns"] > 1000
+    assert printed["if_settled_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_power_down_cycle_of_a_known_lag(tmp_path, monkeypatch, capsys):
+    run_bench("bench_pd_cycle.sp", tmp_path, kit=True)
+    printed = post(pd_cases, tmp_path, monkeypatch, capsys)
+    assert printed["hold_current_ua"] == pytest.approx(0.5, rel=0.03)
+    assert printed["wake_ns"] == pytest.approx(100 * math.log(100), abs=3)
+    assert printed["cm_final_error_pct"] == pytest.approx(0, abs=0.01)
+    assert printed["idd_final_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_power_down_thresholds_of_a_lagged_buffer_both_ways(tmp_path, monkeypatch, capsys):
+    # PD moves 1.2 mV/ns and the buffer turns 100 ns behind its half-way point, so 0.12 V late
+    run_bench("bench_pd_slow.sp", tmp_path, kit=True)
+    printed = post(pd_cases, tmp_path, monkeypatch, capsys)
+    assert printed["pd_threshold_rising_v"] == pytest.approx(0.72, abs=0.01)
+    assert printed["pd_threshold_falling_v"] == pytest.approx(0.48, abs=0.01)
+
+
+def test_power_down_cycle_that_never_wakes_misses(tmp_path, monkeypatch, capsys):
+    run_bench("bench_pd_cycle_dead.sp", tmp_path, kit=True)
+    printed = post(pd_cases, tmp_path, monkeypatch, capsys)
+    assert printed["wake_ns"] > 1000
+    assert printed["idd_final_error_pct"] < -99
+
+
+def test_power_down_case_file_garbled(tmp_path):
+    path = tmp_path / "case.txt"
+    path.write_text("0 1 2 3\n1e-9 1 2 3\n2e-9 1 2 3\n")
+    with pytest.raises(MeasureError):
+        pd_cases.read_case(path)
+    with pytest.raises(MeasureError):
+        pd_cases.read_case(tmp_path / "absent.txt")

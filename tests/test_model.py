@@ -346,7 +346,7 @@ def test_decks_beside_each_other_keep_their_own_reference():
     for text in (decks.block_rest_deck(["core.spice"]), decks.if_port_deck(["core.spice"], [], [], None)):
         lines = text.split("\n")
         assert "iref vdd iref 100u" in lines and "irefg vdd irefg 100u" in lines
-        assert [line for line in lines if line.startswith("xgm ")] == ["xgm xp xn rfp rfn irefg vdd 0 khamix_gm_side"]
+        assert [line for line in lines if line.startswith("xgm ")] == ["xgm xp xn rfp rfn irefg 0 vdd 0 khamix_gm_side"]
 
 
 def test_conversion_gain_of_known_factors():
@@ -843,8 +843,8 @@ def test_block_sides_take_the_bias_and_their_own_pins():
     sides = netlist.block_sides((ROOT / "ip" / "khamix.spice").read_text(), ports)
     gm_text, quad_text = sides.split(".ends khamix_gm_side")
     gm, quad = device_lines(gm_text), device_lines(quad_text)
-    assert gm_text.split("\n")[0].split() == [".subckt", "khamix_gm_side", "XP", "XN", "RFP", "RFN", "IREF", "VDD",
-                                               "VSS"]
+    assert gm_text.split("\n")[0].split() == [".subckt", "khamix_gm_side", "XP", "XN", "RFP", "RFN", "IREF", "PD",
+                                               "VDD", "VSS"]
     assert {"xterm", "xbias", "xwrp", "xwbn", "xgm"} <= set(gm) and not {"xwlp", "xwip", "xq"} & set(gm)
     assert gm["xgm"][1:] == ["RFP", "RFN", "VBN", "XP", "XN", "VDD", "VSS", "khamix_gm_block"]
     assert {"xbias", "xwlp", "xwip", "xq"} <= set(quad) and not {"xterm", "xwrp", "xgm"} & set(quad)

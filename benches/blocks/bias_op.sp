@@ -14,7 +14,7 @@ Khamix bias block with the transconductor and quad as its loads
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vgmsupply vdd vddgm 0
 iref vdd iref dc 100u
-xbias iref vbn vbq vbt vlob vref vdd 0 khamix_bias
+xbias iref 0 vbn vbq vbt vlob vref pdbi vdd 0 khamix_bias
 
 * LOADS
 * RF pins terminated, LO pins on 50 ohm, IF held at the common-mode reference

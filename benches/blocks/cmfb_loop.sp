@@ -15,8 +15,8 @@ khamix common-mode feedback loop gain
 * load gates (GATE). VDDB feeds bias and CMFB, VDDL the load.
 .subckt cm_loop IFP IFN OUT GATE VDDB VDDL VSS
 iref VDDB IREF dc 100u
-xbias IREF VBN VBQ VBT VLOB VREF VDDB VSS khamix_bias
-xcmfb IFP IFN VREF OUT VBT VDDB VSS khamix_cmfb
+xbias IREF VSS VBN VBQ VBT VLOB VREF PDBI VDDB VSS khamix_bias
+xcmfb IFP IFN VREF OUT VBT PDBI VDDB VSS khamix_cmfb
 xload IFP IFN GATE VDDL VSS khamix_load
 xnic IFP IFN VBQ VSS khamix_nic
 iquadp IFP VSS dc 1.25m

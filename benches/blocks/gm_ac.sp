@@ -12,7 +12,7 @@ Khamix transconductor from the RF pins into the quad
 vdd vdd 0 {vdd}
 vgmsupply vdd vddgm 0
 iref vdd iref 100u
-xbias iref vbn vbq vbt vlob vref vdd 0 khamix_bias
+xbias iref 0 vbn vbq vbt vlob vref pdbi vdd 0 khamix_bias
 rvbt vbt 0 1meg
 
 * RF SOURCE

@@ -13,12 +13,12 @@ rlon lon 0 50
 
 * MIXER WITH THE LOOP OPEN AT THE OTA OUTPUT
 xterm rfp rfn 0 khamix_term
-xbias iref vbn vbq vbt vlob vref vdd 0 khamix_bias
+xbias iref 0 vbn vbq vbt vlob vref pdbi vdd 0 khamix_bias
 xgm rfp rfn sp sn vbn vdd 0 khamix_gm
 xquad sp sn lop lon ifp ifn vlobp vlobn vbq 0 khamix_quad
 xload ifp ifn vcmpl vdd 0 khamix_load
 xnic ifp ifn vbq 0 khamix_nic
-xcmfb ifp ifn vref vcmpo vbt vdd 0 khamix_cmfb
+xcmfb ifp ifn vref vcmpo vbt pdbi vdd 0 khamix_cmfb
 
 * frozen LO phase through the quad's two bias ports
 vstatep vlobp vlob dc {0.45*state}

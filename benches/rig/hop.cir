@@ -24,7 +24,7 @@ blon slon 0 v = -{alo}*sin(2*pi*({lo_from}*min(time, {thop}) + {lo_to}*max(time 
 rlop slop lop 50
 rlon slon lon 50
 
-xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix
+xdut rfp rfn lop lon ifp ifn iref 0 vdd 0 khamix
 
 * IF LOAD
 cif ifp ifn 1p

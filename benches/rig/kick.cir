@@ -12,7 +12,7 @@ rrfn rfn 0 50
 rlop lop 0 50
 rlon lon 0 50
 
-xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix
+xdut rfp rfn lop lon ifp ifn iref 0 vdd 0 khamix
 
 * NEXT STAGE AT 70% OF ITS CAPACITANCE, floating or grounded
 * cnext is the floating form's value; the datasheet's smallest load comes from runs with less

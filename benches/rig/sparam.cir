@@ -10,7 +10,7 @@ rrfp srfp rfp 50
 rrfn srfn rfn 50
 rlop lop 0 50
 rlon lon 0 50
-xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix
+xdut rfp rfn lop lon ifp ifn iref 0 vdd 0 khamix
 cif ifp ifn 1p
 rif ifp ifn 2k
 
@@ -21,8 +21,8 @@ vgp gp 0 dc 0 ac 0.5
 vgn gn 0 dc 0 ac 0.5 180
 rlop2 lop2 0 50
 rlon2 lon2 0 50
-xbias2 iref2 vbn2 vbq2 vbt2 vlob2 vref2 vdd 0 khamix_bias
-xcore2 gp gn lop2 lon2 ifp2 ifn2 vbn2 vbq2 vbt2 vlob2 vref2 vdd 0 khamix_core
+xbias2 iref2 0 vbn2 vbq2 vbt2 vlob2 vref2 pdbi2 vdd 0 khamix_bias
+xcore2 gp gn lop2 lon2 ifp2 ifn2 vbn2 vbq2 vbt2 vlob2 vref2 pdbi2 vdd 0 khamix_core
 cif2 ifp2 ifn2 1p
 rif2 ifp2 ifn2 2k
 

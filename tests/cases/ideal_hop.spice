@@ -1,7 +1,7 @@
 * Behavioural stand-in with the mixer's ports: a multiplier whose gain moves from gain_from to
 * gain_to through a lag of tau_gain that starts at the hop, with 100 ohm per side of IF source
 * resistance.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg

@@ -1,6 +1,6 @@
 * Behavioural stand-in with the mixer's ports whose own LO stays at the first band: it ignores
 * the LO pins and multiplies the RF by a fixed sine at lo_from, so the IF leaves 264 MHz at the hop.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg

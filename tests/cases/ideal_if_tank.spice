@@ -1,7 +1,7 @@
 * Behavioural stand-in with the mixer's ports whose IF is a tank on each side: a resistance,
 * an inductance and a capacitance from each IF pin to a 0.8 V bias. The capacitance moves by
 * tank_dc in the grounded form of the next stage.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg

@@ -1,6 +1,6 @@
 * Behavioural stand-in with the mixer's ports for the LO leakage bench: a capacitive gate load
 * on each LO pin, and a resistor and capacitor from each LO pin into its own RF pin.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 cgatep LOP VSS {c_gate}

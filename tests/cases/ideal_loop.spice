@@ -6,12 +6,13 @@ rtermp RFP VSS 50
 rtermn RFN VSS 50
 .ends khamix_term
 
-.subckt khamix_bias IREF VBN VBQ VBT VLOB VREF VDD VSS
+.subckt khamix_bias IREF PD VBN VBQ VBT VLOB VREF PDBI VDD VSS
 riref IREF VSS 1k
 rvbn VBN VSS 1k
 rvbq VBQ VSS 1k
 rvbt VBT VSS 1k
 rvlob VLOB VSS 1k
+rpdbi PDBI VSS 1k
 vref VREF VSS 0.8
 .ends khamix_bias
 
@@ -43,7 +44,7 @@ cn IFN VSS 0.2p
 rin VCMP VSS 20k
 .ends khamix_load
 
-.subckt khamix_cmfb IFP IFN VREF VCMP VBT VDD VSS
+.subckt khamix_cmfb IFP IFN VREF VCMP VBT PDBI VDD VSS
 esense sense VSS value = {(v(ifp) + v(ifn))/2}
 gota VSS VCMP value = {1e-3*(v(sense) - v(vref))}
 rout VCMP VSS 100k

@@ -1,7 +1,7 @@
 * Behavioural stand-in with the mixer's ports for the late-reference bench. It comes alive as
 * the reference current flows: the IF common mode is two thirds of the supply and the supply
 * current 1 mA/V of it, each scaled by the reference current over 100 uA through a lag of tau.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg

@@ -1,7 +1,7 @@
 * Behavioural stand-in with the mixer's ports for the supply benches. The IF common mode is
 * two thirds of the supply through a lag of tau_cm, the supply current 1 mA/V of the supply
 * through a lag of tau_idd, and the IF carries a fixed differential offset.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg

@@ -2,7 +2,7 @@
 * the IF common mode is two thirds of the supply and the supply current 1 mA/V of it, each
 * through a lag of tau. Dead, the common mode rests at 0.85 of that and only the reference
 * flows. live_op sets the state of the operating point and live_tran that of the transient.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg

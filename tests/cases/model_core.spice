@@ -1,6 +1,6 @@
 * stand-in for the extracted core: the feeds, Cc, the four switches (one source-first), a sink
 * and a device of every other block, with Magic's device and net names
-.subckt khamix_core RFP RFN LOP LON IFP IFN VBN VBQ VBT VLOB VREF VDD VSS
+.subckt khamix_core RFP RFN LOP LON IFP IFN VBN VBQ VBT VLOB VREF PDBI VDD VSS
 XM1 VSS xgm_gnp xgm_xp VSS sg13_lv_nmos w=6.3e-05 l=0.13u ng=21 ad=1.242e-11 pd=7.428e-05 as=1.242e-11 ps=7.428e-05 pre_layout=0
 XM2 VDD xgm_gpp xgm_xp VDD sg13_lv_pmos w=0.000105 l=0.13u ng=21 ad=2.07e-11 pd=0.00011828 as=2.07e-11 ps=0.00011828 pre_layout=0
 X1 xgm_gnp RFP cap_cmim l=30u w=30u

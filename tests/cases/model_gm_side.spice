@@ -1,7 +1,7 @@
 * linear stand-in of the transconductor side: each pin terminated in 50 ohm, a gate behind
 * 1 pF, 20 mS from the gate into X, 50 fF from the gate to X, 300 ohm and 150 fF at X
 .param vdd=1.2
-.subckt khamix_gm_side XP XN RFP RFN IREF VDD VSS
+.subckt khamix_gm_side XP XN RFP RFN IREF PD VDD VSS
 riref IREF VSS 1k
 rtp RFP VSS 50
 cip RFP GP 1p

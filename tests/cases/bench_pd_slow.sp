@@ -1,0 +1,8 @@
+Power-down by slow PD edges on a stand-in whose PDBI follows the lagged run
+.lib cornerMOSlv.lib mos_tt
+.param vdd=1.2 tau=100n gain=10 ipd_leak=0.5u stuck=0 idd_design=1.2m cm_ratio=0.3333
+.param vdd_start=1.2 t_ramp=1n pd_start=0 pd_high=1.2 t_enter=200n pd_edge=1u t_release=2500n t_stop=4200n
+.param ref_off=10u ref_low=100u ref_on=11u
+.include ideal_power_down.spice
+.include ../../benches/rig/pd_case.cir
+.end
