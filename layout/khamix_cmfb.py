@@ -24,13 +24,15 @@ def draw_cmfb(library, compensation=True):
     pair = Device("cmfb_input", "nmos", w=f"{half:g}u", l=f"{CMFB_INPUT_L:g}u", ng="1")
     tail = Device("cmfb_tail", "nmos", w="2u", l="1u", ng="1")
     load = Device("cmfb_load", "pmos", w=f"{CMFB_MIRROR_W:g}u", l=f"{CMFB_MIRROR_L:g}u", ng="1")
+    pullup = Device("cmfb_pullup", "pmos", w="1u", l="0.13u", ng="1")
     sense = Device("cmfb_sense", "rhigh", w="0.5u", l="34u", b="0")
-    for device in (pair, tail, load, sense):
+    for device in (pair, tail, load, pullup, sense):
         library.add(device.cell)
     cell = library.new_cell("khamix_cmfb")
 
     below = {"SENSE": (-1.7, -1.3), "VREF": (-2.4, -2.0), "VBT": (-3.1, -2.7)}
-    above = {"TAIL": (1.0, 1.4), "MIRROR": (3.6, 4.0), "VCMP": (4.4, 4.8)}
+    # PDBI is 0.5 um tall, so the lone pad under its via meets the Metal2 area rule (M2.d).
+    above = {"TAIL": (1.0, 1.4), "MIRROR": (3.6, 4.0), "VCMP": (4.4, 4.8), "PDBI": (5.57, 6.07)}
     reach = {}
 
     def touch(net, x):
@@ -103,8 +105,24 @@ def draw_cmfb(library, compensation=True):
         metal = gate_strap(cell, load, activ_left, row, left=extra if side < 0 else 0, right=extra if side > 0 else 0)
         drop(cell, side * stub, (metal[1] + metal[3]) / 2, above["MIRROR"])
         touch("MIRROR", side * stub)
-    box(cell, NWELL, -3.9, row - 0.9, 3.9, well_tie[1] + 0.3)
-    tap(cell, -3.5, well_tie[0], 3.5, well_tie[1], substrate=False)
+
+    # POWER-DOWN PULL-UP right of the mirror, source inside, drain on VCMP
+    # The well grows on both sides alike, so the mirror halves keep equal well edges.
+    pullup_x = stub + 1.2
+    place(cell, pullup, pullup_x, row)
+    source, drain = column_centres(pullup, pullup_x)
+    box(cell, METAL1, source - 0.08, row + 0.2, source + 0.08, well_tie[0] + 0.1)
+    box(cell, METAL1, drain - 0.105, row - 0.02, drain + 0.105, row + 0.5)
+    drop(cell, drain, row + 0.155, above["VCMP"])
+    touch("VCMP", drain)
+    gate = stub + 0.65
+    finger = pullup_x + (pullup.fingers[0][0] + pullup.fingers[0][2]) / 2
+    metal = gate_strap(cell, pullup, pullup_x, row, left=finger - gate - 0.05)
+    drop(cell, gate, (metal[1] + metal[3]) / 2, above["PDBI"])
+    touch("PDBI", gate)
+    well = pullup_x + max(a[2] for a in pullup.active) + 0.6
+    box(cell, NWELL, -well, row - 0.9, well, well_tie[1] + 0.3)
+    tap(cell, -well + 0.4, well_tie[0], well - 0.4, well_tie[1], substrate=False)
 
     for net, (y0, y1) in {**below, **above}.items():
         low, high = reach[net]
@@ -150,6 +168,7 @@ def draw_cmfb(library, compensation=True):
     label(cell, METAL3, "VCMP", -2.0, sum(above["VCMP"]) / 2)
     label(cell, METAL3, "VREF", 0, sum(below["VREF"]) / 2)
     label(cell, METAL3, "VBT", 0, sum(below["VBT"]) / 2)
+    label(cell, METAL3, "PDBI", reach["PDBI"][0], sum(above["PDBI"]) / 2)
     return cell
 
 

@@ -27,7 +27,7 @@ COMPENSATION_X = 68.7               # CMFB capacitor beside the load, over the r
 COMPENSATION_Y = 33.5
 IF_X = 13.0                         # IF risers, just outside the nic capacitor and the sense divider
 QUAD_VSS_X = 42.95                  # quad VSS drops, outside the LO capacitors
-BIAS_X = {"VBN": -70.0, "VBT": -45.6, "VBQ": -41.5, "VLOB": 0.0, "VREF": 45.6}
+BIAS_X = {"VBN": -70.0, "VBT": -45.6, "VBQ": -41.5, "VLOB": 0.0, "PDBI": 41.5, "VREF": 45.6}
 VBN_BUS = (-45.6, -45.0)
 RING_WIDTH = 3.0
 
@@ -199,12 +199,12 @@ def draw_core(library):
     y = (strip[1] + strip[3]) / 2
     stack(cell, METAL3, METAL5, link[0], y - 1.2, link[1], y + 1.2)
     box(cell, METAL5, link[0], y - 1.2, COMPENSATION_X + 0.5, y + 1.2)
-    for net in ("VBT", "VREF"):
+    for net, width in (("VBT", 0.6), ("VREF", 0.6), ("PDBI", 0.3)):
         bus = shape("cmfb", METAL3, net)
         x = BIAS_X[net]
         box(cell, METAL3, min(x - 0.4, bus[0]), bus[1], max(x + 0.4, bus[2]), bus[3])
         stack(cell, METAL3, METAL4, x - 0.4, bus[1], x + 0.4, bus[3])
-        riser(cell, x, bus[3], edge[1])
+        riser(cell, x, bus[3], edge[1], width=width)
 
     # PORTS
     for net in BIAS_X:

@@ -270,3 +270,26 @@ strip, so that no VSS runs under the LO capacitors. The Metal3 runs from the Cc 
 to the quad's source stripes grow from 6 to 24 um. On the whole core, IFP and IFN now carry
 75.9 and 76.9 fF of wiring capacitance (110.9 and 112.4 fF before), of which 13.5 fF is to MID
 and 3.0 fF between them. MID carries 46.6 fF, 15.4 fF of it to VDD.
+
+Power-down pull-up
+------------------
+
+The CMFB's pull-up xspu (w=1u l=0.13u, one finger) sits right of the PMOS mirror in the same
+NWell, 1.2 um past the mirror's right gate drop. Its inner column is the source and rises to the
+well tie; its outer column is the drain and drops to the VCMP bus. The NWell and its tie grow to
+-6.8 and 6.8 um on both sides alike, so the two mirror halves keep equal distances to the well
+edge, and the input row and the mirror are drawn as before. The gate bar runs left to a via
+stack onto a short PDBI bus on Metal3, which the core runs out to x = 41.5 um (the mirror place
+of VBQ) and down a 0.3 um Metal4 riser to the bottom edge, where PDBI is labelled with the other
+bias ports.
+The frame and the core's size are unchanged.
+
+One failure was met: the lone Metal2 pad under the PDBI via was 0.12 um2 against 0.144 (M2.d,
+1 error). The PDBI bus is now 0.5 um tall, so the pad grows with it.
+
+DRC is clean, LVS matches 43 devices and 14 ports, and ``signoff run`` on the core passes with
+the planted quad fault caught. From ``signoff extract`` on the core, VCMP carries 62.0 fF of
+wiring capacitance against 61.0 fF before, 0.3 fF of the rise to the mirror gate net and 0.4 fF
+to PDBI; the pull-up's drain junction and overlap come on top as device terms. PDBI itself
+carries 11.2 fF, 6.5 fF of it to VSS, 1.7 fF to VREF and 1.4 fF to VDD. VREF falls from 15.1 to
+14.5 fF, because the riser takes part of its capacitance to VSS.
