@@ -14,7 +14,7 @@ rrfn rfn 0 50
 rlop lop 0 50
 rlon lon 0 50
 
-xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix
+xdut rfp rfn lop lon ifp ifn iref 0 vdd 0 khamix
 cif ifp ifn 1p
 rif ifp ifn 2k
 

@@ -20,7 +20,7 @@ vlon slon 0 sin(0 {alo} {flo} 0 0 180)
 rlop slop lop 50
 rlon slon lon 50
 
-xdut rfp rfn lop lon ifp ifn iref vdd 0 khamix
+xdut rfp rfn lop lon ifp ifn iref 0 vdd 0 khamix
 
 * IF LOAD
 cif ifp ifn 1p

@@ -1,6 +1,6 @@
 * Behavioural stand-in with the mixer's ports: VBN follows the reference current through a
 * second-order low-pass of known damping, 20 mV per 10 uA in steady state.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg

@@ -1,6 +1,6 @@
 * Behavioural stand-in with the mixer's ports: a multiplier with a cubic term, matched RF pins,
 * unterminated LO pins and 100 ohm per side of IF source resistance.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg

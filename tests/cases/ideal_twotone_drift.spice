@@ -1,6 +1,6 @@
 * Behavioural stand-in with the mixer's ports: the cubic multiplier of ideal_mixer.spice,
 * whose conversion gain settles exponentially from 1 + drift_gain at t = 0 with drift_tau.
-.subckt khamix RFP RFN LOP LON IFP IFN IREF VDD VSS
+.subckt khamix RFP RFN LOP LON IFP IFN IREF PD VDD VSS
 rtermp RFP VSS 50
 rtermn RFN VSS 50
 rlop LOP VSS 1meg
