@@ -45,17 +45,19 @@ build/blocks/%.log: benches/blocks/%.sp ip/*.spice
 	cd build/blocks/$* && $(NGSPICE_ENV) ngspice -b $(CURDIR)/$< > $(CURDIR)/$@ 2>&1
 	@grep -E '^[a-z_0-9]+ *= ' $@ || true
 
-# the drawn core blocks, the core and the termination under build/layout, device cells from
-# the kit's PCells
+# the drawn core blocks, the core, the termination and the bias block under build/layout,
+# device cells from the kit's PCells
 layout:
 	$(PYTHON) layout/khamix_core.py
 	$(PYTHON) layout/khamix_term.py
+	$(PYTHON) layout/khamix_bias.py
 
-# the core's extracted netlist, its fingers joined into the kit's multi-finger devices, and
-# the termination's
+# the core's extracted netlist, its fingers joined into the kit's multi-finger devices, the
+# termination's and the bias block's
 extract: layout
 	$(SIGNOFF) extract signoff/khamix_core.toml
 	$(SIGNOFF) extract signoff/khamix_term.toml
+	$(SIGNOFF) extract signoff/khamix_bias.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/khamix_core.spice build/extracted/khamix_core_merged.spice
 	$(PYTHON) -m layout.views design build/extracted/khamix_core_merged.spice build/layout/khamix_core.gds build/extracted/khamix_core_design.spice
 

@@ -23,8 +23,8 @@ xstail TAILF PDI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; power-down cut, 0.1 of
 xrtail TAILF TAIL VSS rhigh w=0.5u l=3.3u b=0           ; 10 kohm, 10 to 20 uA
 xea1 EAD DREF TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
 xea2 VBN XR TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
-xel1 EAD EAD VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-xel2 VBN EAD VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+xel1 EAD EAD VSS VSS sg13_lv_nmos w=2u l=1u ng=2        ; two fingers, so that the loads interleave ABBA
+xel2 VBN EAD VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 
 * Start-up. With VBN low, XR rests near VDD and the pair is off. IREF then lifts DREF,
 * and xsu0 follows it into VBN. Running, xsu0 carries under 0.1 nA. In power-down the
