@@ -7,16 +7,17 @@ import gdstk
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from layout.draw import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1, VIA1,
-                         VIA3, Device, box, column_centres, cuts, drop, gate_strap, label, main,
-                         place, snap, stack, tap, via2_at)
+from layout.draw import (METAL1, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1, VIA3, Device, box,
+                         column_centres, drop, gate_strap, label, main, place, snap, stack, tap)
 
 LANE = 0.4              # um, Metal3 lane width
-PITCH = 0.8             # um between lanes
-GAP = 0.6               # um between devices in a row
-GROUP_GAP = 1.6         # um between groups
+PITCH = 0.8             # um from lane to lane
+GAP = 0.6               # um between actives in a row
+GROUP_GAP = 1.6         # um between groups, room for a supply stack
+RING_WIDTH = 0.5
+CAPACITOR_GAP = 2.5     # um between bottom plates
 
-# MOS CELLS: kind, w, l, ng
+# TRANSISTOR CELLS: kind, w, l, ng
 MOS = {
     "pulldown": ("nmos", "0.15u", "10u", 1),
     "schmitt_n": ("nmos", "1u", "0.5u", 1),
@@ -47,8 +48,10 @@ MOS = {
 }
 
 # ROWS: instance, cell, column nets from left to right, gate
-# A dummy has every terminal on the row's rail.
+# None is a gap between groups. A dummy has every terminal on the row's rail. Every device
+# keeps the PCell's orientation, so matched fingers face the same way.
 NMOS_ROW = [
+    # power-down buffer
     ("xpdr1", "pulldown", ["PDR", "PD"], "VDD"),
     ("xpdr2", "pulldown", ["VSS", "PDR"], "VDD"),
     ("xsn1", "schmitt_n", ["VSS", "SNM"], "PD"),
@@ -56,27 +59,32 @@ NMOS_ROW = [
     ("xsn3", "hysteresis_n", ["SNM", "VDD"], "PDBI"),
     ("xin1", "switch_n", ["VSS", "PDI"], "PDBI"),
     None,
+    # power-down switches
     ("xsbn", "switch_n", ["VSS", "VBN"], "PDI"),
     ("xsbq", "switch_n", ["VSS", "VBQ"], "PDI"),
     ("xsbt", "switch_n", ["VSS", "VBT"], "PDI"),
     ("xslo", "switch_n", ["VSS", "VLOB"], "PDI"),
     ("xsrb", "switch_n", ["VSS", "RBOT"], "PDBI"),
     None,
+    # start-up
     ("xsu0", "follower", ["VBN", "SUD"], "DREF"),
     ("xmsu", "startup", ["VCN", "VBP"], "VBN"),
     None,
+    # reference with its copies
     ("dummy", "reference", None, None),
     ("xnr", "replica_n", ["VSS", "XR"], "VBN"),
     ("xmn0", "reference", ["VSS", "DREF"], "VBN"),
     ("xmn1", "feed_n", ["VSS", "VCN"], "VBN"),
     ("dummy", "reference", None, None),
     None,
+    # VG devices, the feed cascode split about the lift
     ("dummy", "cascode_dummy", None, None),
     ("xmn1c", "feed_cascode", ["VCN", "VBP", "VCN"], "VG"),
     ("xmg", "lift", ["XR", "VG"] * 5 + ["XR"], "VG"),
     ("xmn1c", "feed_cascode", ["VCN", "VBP", "VCN"], "VG"),
     ("dummy", "cascode_dummy", None, None),
     None,
+    # error amplifier loads, ABBA
     ("dummy", "load_half", None, None),
     ("xel1", "load_half", ["VSS", "EAD"], "EAD"),
     ("xel2", "load_half", ["VSS", "VBN"], "EAD"),
@@ -84,23 +92,28 @@ NMOS_ROW = [
     ("xel1", "load_half", ["VSS", "EAD"], "EAD"),
     ("dummy", "load_half", None, None),
     None,
+    # switch, sink and tail replicas
     ("xms", "switch_replica", ["SREP", "VLOB"], "VLOB"),
     ("xmqc", "sink_cascode", ["DQ", "VBQ", "DQ", "VBQ"], "VLOB"),
     ("xmq", "sink_replica", ["VSS", "DQ"], "VBQ"),
     ("xmt", "tail_diode", ["VSS", "VBT"], "VBT"),
 ]
 
-# PMOS feed, finger by finger: the order reads the same from either end
+# PMOS feed finger by finger: xmp0 A, xmp1 B, xmp2 C, xmp3 D
+# The order reads the same from either end, so every mirror shares the row's centre, and the
+# odd xmp1 finger takes the middle.
 FEED = {"A": "VBP", "B": "VLOB", "C": "VBQ", "D": "VBT"}
 FEED_HALF = "CACBCACDCACBCAC"
 FEED_ORDER = FEED_HALF + "B" + FEED_HALF[::-1]
 
 PMOS_ROW = [
+    # power-down buffer
     ("xsp1", "schmitt_p", ["VDD", "SPM"], "PD"),
     ("xsp2", "schmitt_p", ["SPM", "PDBI"], "PD"),
     ("xsp3", "hysteresis_p", ["SPM", "VSS"], "PDBI"),
     ("xip1", "inverter_p", ["VDD", "PDI"], "PDBI"),
     None,
+    # power-down switches
     ("xstail", "tail_switch", ["VDD", "TAILF"], "PDI"),
     ("xssu", "switch_p", ["VDD", "SUD"], "PDI"),
     ("xsrt", "divider_switch", ["VDD", "RTOP", "VDD"], "PDI"),
@@ -108,6 +121,7 @@ PMOS_ROW = [
     None,
     ("xpr", "replica_p", ["VDD", "VG"], "XR"),
     None,
+    # error amplifier pair, ABBA
     ("dummy", "pair_half", None, None),
     ("xea1", "pair_half", ["TAIL", "EAD"], "DREF"),
     ("xea2", "pair_half", ["TAIL", "VBN"], "XR"),
@@ -115,12 +129,13 @@ PMOS_ROW = [
     ("xea1", "pair_half", ["TAIL", "EAD"], "DREF"),
     ("dummy", "pair_half", None, None),
     None,
+    # feed mirror
     ("dummy", "feed_finger", None, None),
-    *[("xmp", "feed_finger", ["VDD", FEED[k]], "VBP") for k in FEED_ORDER],
+    *[("xmp", "feed_finger", ["VDD", FEED[key]], "VBP") for key in FEED_ORDER],
     ("dummy", "feed_finger", None, None),
 ]
 
-# LANES, bottom to top in each band
+# LANES, bottom to top: under the NMOS row, over it, under the PMOS row and over it
 LOW = ["SREP", "VBNZ", "VBQ", "VLOB", "VBT", "EAD", "VG", "VBN", "DREF", "PDI", "PDBI", "PD", "VDD"]
 NMOS_DRAINS = ["PDR", "PD", "SNM", "PDBI", "VDD", "PDI", "VBN", "VBQ", "VBT", "VLOB", "RBOT", "SUD",
                "VCN", "VBP", "XR", "DREF", "VG", "EAD", "SREP", "DQ", "VREF", "RTOP", "TAIL", "TAILF"]
@@ -128,7 +143,7 @@ PMOS_GATES = ["PD", "PDBI", "PDI", "XR", "DREF", "VBP"]
 HIGH = ["SPM", "PDBI", "VSS", "PDI", "TAILF", "SUD", "RTOP", "VBP", "VG", "TAIL", "EAD",
         "VBN", "VLOB", "VBQ", "VBT", "VREF", "IREF", "DREF"]
 
-# TRUNKS: Metal4 from a net's lowest lane to its highest
+# TRUNKS: Metal4 from a net's lowest lane to its highest, at these x
 TRUNKS = {"PD": 8.5, "PDI": 9.5, "PDBI": 10.5, "SUD": 12.0, "XR": 20.0, "DREF": 25.0, "EAD": 27.0,
           "VBN": 30.0, "VG": 33.0, "VBP": 45.0, "SREP": 78.0, "VLOB": 81.0, "VBQ": 83.0, "VBT": 85.0,
           "VREF": 95.0, "RTOP": 97.0, "TAIL": 99.0, "TAILF": 101.0}
@@ -149,6 +164,9 @@ class Band:
     def __contains__(self, net):
         return net in self.lanes
 
+    def centre(self, net):
+        return sum(self.lanes[net]) / 2
+
     def touch(self, net, x):
         low, high = self.reach.get(net, (x, x))
         self.reach[net] = (min(low, x), max(high, x))
@@ -159,9 +177,14 @@ class Band:
             box(cell, METAL3, low - 0.3, y0, high + 0.3, y1)
 
 
+def via3_at(cell, x, y):
+    box(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def turned(cell, device, quarter_turns, x, y):
-    """Place device turned, its outline's lower left corner at (x, y). Returns the map of
-    the device's own points into the cell."""
+    """Place device turned, the lower left corner of its outline at (x, y).
+
+    Returns the map of the device's own points into the cell, and the outline."""
     angle = quarter_turns * math.pi / 2
     cos, sin = round(math.cos(angle)), round(math.sin(angle))
 
@@ -169,29 +192,22 @@ def turned(cell, device, quarter_turns, x, y):
         return cos * px - sin * py, sin * px + cos * py
 
     corners = [rotate(px, py) for px in (device.x0, device.x1) for py in (device.y0, device.y1)]
-    origin = (x - min(c[0] for c in corners), y - min(c[1] for c in corners))
+    low_x, low_y = min(c[0] for c in corners), min(c[1] for c in corners)
+    high_x, high_y = max(c[0] for c in corners), max(c[1] for c in corners)
+    origin = (x - low_x, y - low_y)
     cell.add(gdstk.Reference(device.cell, origin, rotation=angle))
 
     def at(px, py):
         rx, ry = rotate(px, py)
         return snap(origin[0] + rx), snap(origin[1] + ry)
 
-    def outline():
-        xs, ys = zip(*(at(*c) for c in [(device.x0, device.y0), (device.x1, device.y1)]))
-        return min(xs), min(ys), max(xs), max(ys)
-
-    at.outline = outline
-    return at
+    return at, (x, y, x + high_x - low_x, y + high_y - low_y)
 
 
 def heads(device, at):
-    """Centres of the resistor's two contact heads in the cell, in the device's own order."""
-    pads = sorted(device.boxes(METAL1), key=lambda b: (b[1], b[0]))
+    """Centres of a resistor's two contact heads in the cell."""
+    pads = device.boxes(METAL1)
     return [at((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in pads]
-
-
-def via1_at(cell, x, y):
-    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def draw_bias(library):
@@ -216,7 +232,7 @@ def draw_bias(library):
     def height(device):
         return max(a[3] for a in device.active)
 
-    # ROW GEOMETRY
+    # ROWS AND BANDS, bottom to top
     nmos_top = max(height(cells[entry[1]]) for entry in NMOS_ROW if entry)
     pmos_top = max(height(cells[entry[1]]) for entry in PMOS_ROW if entry)
     low = Band(-1.3 - (len(LOW) - 1) * PITCH - LANE, LOW)
@@ -229,6 +245,7 @@ def draw_bias(library):
     bands = [low, nmos_drains, pmos_gates, high]
 
     def lay_row(entries, y, rail, below, above, tie):
+        """Gates down to the band below, columns up to the band above or to the rail's tie."""
         x = 0.0
         gaps = []
         for entry in entries:
@@ -236,13 +253,13 @@ def draw_bias(library):
                 gaps.append(x - GAP + GROUP_GAP / 2)
                 x += GROUP_GAP - GAP
                 continue
-            name, kind, columns, gate = entry
+            _, kind, columns, gate = entry
             device = cells[kind]
             place(cell, device, x, y)
             top = y + height(device)
             centres = column_centres(device, x)
             if columns is None:
-                # dummy: gate bar joined to the first column, every column up to the rail
+                # dummy, gate bar tied to its first column
                 finger = x + (device.fingers[0][0] + device.fingers[0][2]) / 2
                 metal = gate_strap(cell, device, x, y, left=finger - 0.25 - centres[0] + 0.08)
                 box(cell, METAL1, centres[0] - 0.08, metal[1], centres[0] + 0.08, y + 0.1)
@@ -265,87 +282,83 @@ def draw_bias(library):
     nmos_end, _ = lay_row(NMOS_ROW, 0.0, "VSS", low, nmos_drains, substrate_tie)
     pmos_end, pmos_gaps = lay_row(PMOS_ROW, pmos_y, "VDD", pmos_gates, high, well_tie)
 
-    # ties and well
+    # WELL, its tie and the VDD trunk from the first group gap
     box(cell, NWELL, -1.0, pmos_y - 0.9, pmos_end + 1.0, well_tie[1] + 0.4)
-    box(cell, PSD, -0.18, pmos_y - 0.3, pmos_end + 0.18, pmos_y + pmos_top + 0.3)
+    box(cell, PSD, -0.18, pmos_y - 0.3, pmos_end + 0.18, pmos_y + pmos_top + 0.3)    # pSD.b across the gaps
     tap(cell, -0.5, well_tie[0], pmos_end + 0.5, well_tie[1], substrate=False)
     supply_x = pmos_gaps[0]
     stack(cell, METAL1, METAL5, supply_x - 0.5, well_tie[0], supply_x + 0.5, well_tie[1])
     box(cell, METAL4, supply_x - 0.2, low["VDD"][0], supply_x + 0.2, well_tie[1])
     for band in (low, nmos_drains):
-        via3_at = (supply_x, sum(band["VDD"]) / 2)
-        cuts(cell, VIA3, supply_x - 0.095, via3_at[1] - 0.095, supply_x + 0.095, via3_at[1] + 0.095)
+        via3_at(cell, supply_x, band.centre("VDD"))
         band.touch("VDD", supply_x)
 
-    # DIVIDER AND TAIL RESISTORS, right of the NMOS row under the feed, heads up to the lanes
-    region = nmos_end + 2.5
-    lane_floor = nmos_drains.bottom - 0.6
-    at = turned(cell, lower, 2, region, lane_floor - (lower.y1 - lower.y0))
+    # DIVIDER AND TAIL RESISTORS, right of the NMOS row under the feed
+    # Turned heads up to the NMOS drain lanes; a head left at the bottom rises beside its body.
+    floor = nmos_drains.bottom - 0.6
+    at, outline = turned(cell, lower, 2, nmos_end + 2.5, floor - (lower.y1 - lower.y0))
     for (x, y), net in zip(heads(lower, at), ["VREF", "RBOT"]):
         drop(cell, x, y, nmos_drains[net])
         nmos_drains.touch(net, x)
-    region = at.outline()[2] + 1.2
-    for device, nets in ((upper, ["RTOP", "VREF"]), (tail, ["TAIL", "TAILF"])):
-        at = turned(cell, device, 2, region, lane_floor - (device.y1 - device.y0))
-        outline = at.outline()
-        (x_low, y_low), (x_high, y_high) = sorted(heads(device, at), key=lambda p: p[1])
-        drop(cell, x_high, y_high, nmos_drains[nets[1]])
-        nmos_drains.touch(nets[1], x_high)
+    x = outline[2] + 1.2
+    for device, (bottom_net, top_net) in ((upper, ("RTOP", "VREF")), (tail, ("TAIL", "TAILF"))):
+        at, outline = turned(cell, device, 2, x, floor - (device.y1 - device.y0))
+        (x_low, y_low), (x_high, y_high) = sorted(heads(device, at), key=lambda point: point[1])
+        drop(cell, x_high, y_high, nmos_drains[top_net])
+        nmos_drains.touch(top_net, x_high)
         side = outline[2] + 0.5
         box(cell, METAL1, x_low - 0.23, y_low - 0.13, side + 0.15, y_low + 0.13)
-        drop(cell, side, y_low, nmos_drains[nets[0]])
-        nmos_drains.touch(nets[0], side)
-        region = side + 1.2
-    right = region
+        drop(cell, side, y_low, nmos_drains[bottom_net])
+        nmos_drains.touch(bottom_net, side)
+        x = side + 1.2
+    right = x
 
-    # SERIES RESISTORS, end to end under the gate lanes
+    # ZERO AND SWITCH REPLICA RESISTORS, end to end under the gate lanes
     body_top = low.bottom - 1.2
     x = 0.0
-    for device, nets in ((zero, ["VBNZ", "VBN"]), (source, ["VSS", "SREP"])):
-        at = turned(cell, device, 1, x, body_top - (device.x1 - device.x0))
-        ends = sorted(heads(device, at))
-        for (hx, hy), net in zip(ends, nets):
+    for device, nets in ((zero, ("VBNZ", "VBN")), (source, ("VSS", "SREP"))):
+        at, outline = turned(cell, device, 1, x, body_top - (device.x1 - device.x0))
+        for (head_x, head_y), net in zip(sorted(heads(device, at)), nets):
             if net == "VSS":
-                vss_drop = (hx, hy)
+                ground_head = (head_x, head_y)
             else:
-                drop(cell, hx, hy, low[net])
-                low.touch(net, hx)
-        x = at.outline()[2] + 1.2
-    rppd_bottom = body_top - 1.4
+                drop(cell, head_x, head_y, low[net])
+                low.touch(net, head_x)
+        x = outline[2] + 1.2
+    resistor_bottom = body_top - 1.4
 
     # TRUNKS
     for net, x in TRUNKS.items():
-        levels = [band[net] for band in bands if net in band]
-        for band in bands:
-            if net in band:
-                band.touch(net, x)
-                y = sum(band[net]) / 2
-                box(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        box(cell, METAL4, x - 0.2, min(l[0] for l in levels), x + 0.2, max(l[1] for l in levels))
+        levels = [band for band in bands if net in band]
+        for band in levels:
+            via3_at(cell, x, band.centre(net))
+            band.touch(net, x)
+        box(cell, METAL4, x - 0.2, min(band[net][0] for band in levels), x + 0.2,
+            max(band[net][1] for band in levels))
 
-    # RING
-    bottom_zone = (rppd_bottom - 3.4, rppd_bottom - 1.0)
+    # SUBSTRATE RING
+    # The NMOS tie runs into the ring, because a tie that meets VSS only through the
+    # substrate is an open for the sign-off.
+    bottom_zone = (resistor_bottom - 3.4, resistor_bottom - 1.0)
     top_zone = (high.top + 1.0, high.top + 3.4)
-    inner = (-2.5, bottom_zone[0] - 0.8, right + 1.0, top_zone[1] + 0.8)
-    width = 0.5
-    x0, y0, x1, y1 = inner
-    tap(cell, x0 - width, y0 - width, x1 + width, y0)
-    tap(cell, x0 - width, y1, x1 + width, y1 + width)
-    tap(cell, x0 - width, y0, x0, y1, margin=0.3)
-    tap(cell, x1, y0, x1 + width, y1, margin=0.3)
+    x0, y0, x1, y1 = -2.5, bottom_zone[0] - 0.8, right + 1.0, top_zone[1] + 0.8
+    tap(cell, x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y0)
+    tap(cell, x0 - RING_WIDTH, y1, x1 + RING_WIDTH, y1 + RING_WIDTH)
+    tap(cell, x0 - RING_WIDTH, y0, x0, y1, margin=0.3)
+    tap(cell, x1, y0, x1 + RING_WIDTH, y1, margin=0.3)
     tap(cell, x0, substrate_tie[0], nmos_end + 0.5, substrate_tie[1])
-    box(cell, METAL1, vss_drop[0] - 0.15, y0 - 0.1, vss_drop[0] + 0.15, vss_drop[1] + 0.13)
-    vss = high["VSS"]
-    stack(cell, METAL1, METAL3, x0 - width, vss[0] - 0.3, x0, vss[1] + 0.3)
-    high.touch("VSS", x0 - width / 2)
+    box(cell, METAL1, ground_head[0] - 0.15, y0 - 0.1, ground_head[0] + 0.15, ground_head[1] + 0.13)
+    stack(cell, METAL1, METAL3, x0 - RING_WIDTH, high["VSS"][0] - 0.3, x0, high["VSS"][1] + 0.3)
+    high.touch("VSS", x0 - RING_WIDTH / 2)
 
-    # CAPACITORS, outside the ring, each top plate tabbed across it to a landing and a riser
-    def capacitors(row, y_edge, facing, zone, band):
-        x = x0 - width
+    # CAPACITORS outside the ring
+    # Each top plate is tabbed across the ring to a landing, whose riser drops to the lane.
+    def capacitors(row, edge_y, facing, zone, band):
+        x = x0 - RING_WIDTH
         for device, net, plate_net, tab in row:
             plate = device.boxes(TOPMETAL1)[0]
             origin_x = x - device.x0
-            origin_y = y_edge - device.y1 if facing > 0 else y_edge - device.y0
+            origin_y = edge_y - (device.y1 if facing > 0 else device.y0)
             place(cell, device, origin_x, origin_y)
             tab_x = origin_x + tab
             landing = (tab_x - 1.2, zone[0], tab_x + 1.2, zone[1])
@@ -356,41 +369,40 @@ def draw_bias(library):
                 box(cell, TOPMETAL1, landing[0], zone[0], landing[2], origin_y + plate[1] + 1.0)
             lane = band[net]
             box(cell, METAL4, tab_x - 0.2, min(zone[0], lane[0]), tab_x + 0.2, max(zone[1], lane[1]))
-            y = sum(lane) / 2
-            box(cell, VIA3, tab_x - 0.095, y - 0.095, tab_x + 0.095, y + 0.095)
+            via3_at(cell, tab_x, band.centre(net))
             band.touch(net, tab_x)
+
+            plate_edge = edge_y - 0.5 * facing
             if plate_net == "VSS":
+                ring = (y0 - RING_WIDTH, y0) if facing > 0 else (y1, y1 + RING_WIDTH)
                 strap_x = tab_x + 4.0
-                ring_y = (y0 - width, y0) if facing > 0 else (y1, y1 + width)
-                edge = origin_y + device.y1 if facing > 0 else origin_y + device.y0
-                box(cell, METAL5, strap_x - 1.5, min(edge, ring_y[0]) - 0.5 * facing, strap_x + 1.5, max(edge, ring_y[1]))
-                stack(cell, METAL1, METAL5, strap_x - 1.5, ring_y[0], strap_x + 1.5, ring_y[1])
+                box(cell, METAL5, strap_x - 1.5, min(plate_edge, ring[0]), strap_x + 1.5, max(plate_edge, ring[1]))
+                stack(cell, METAL1, METAL5, strap_x - 1.5, ring[0], strap_x + 1.5, ring[1])
             else:
-                box(cell, METAL5, supply_x - 1.0, well_tie[0], supply_x + 1.0, origin_y + device.y0 + 0.5)
-            x = origin_x + device.x1 + 2.5
+                box(cell, METAL5, supply_x - 1.0, well_tie[0], supply_x + 1.0, plate_edge)
+            x = origin_x + device.x1 + CAPACITOR_GAP
 
     capacitors([(decoupling, "VBNZ", "VSS", 4.0), (decoupling, "VBQ", "VSS", 22.0),
-                (decoupling, "VLOB", "VSS", 11.0)], y0 - width - 1.0, 1, bottom_zone, low)
+                (decoupling, "VLOB", "VSS", 9.5)], y0 - RING_WIDTH - 1.0, 1, bottom_zone, low)
     capacitors([(upper_cap, "VREF", "VDD", 19.5), (lower_cap, "VREF", "VSS", 10.0),
                 (reference_cap, "IREF", "VSS", 9.0), (tail_cap, "VBT", "VSS", 6.0)],
-               y1 + width + 1.0, -1, top_zone, high)
-    link_x = high.reach["IREF"][0] - 1.2 - 3.0
+               y1 + RING_WIDTH + 1.0, -1, top_zone, high)
 
-    # REFERENCE LINK, in the top zone beside the IREF landing
-    at = turned(cell, link, 1, link_x, top_zone[0])
-    for (hx, hy), net in zip(sorted(heads(link, at)), ["DREF", "IREF"]):
-        drop(cell, hx, hy, high[net])
-        high.touch(net, hx)
+    # REFERENCE LINK in the top zone, beside the IREF landing
+    at, _ = turned(cell, link, 1, high.reach["IREF"][0] - 4.2, top_zone[0])
+    for (x, y), net in zip(sorted(heads(link, at)), ("DREF", "IREF")):
+        drop(cell, x, y, high[net])
+        high.touch(net, x)
 
     for band in bands:
         band.draw(cell)
 
     # PORTS
     for net in ("PD", "PDBI", "VBN", "VBQ", "VBT", "VLOB", "VREF"):
-        label(cell, METAL4, net, TRUNKS[net], sum(nmos_drains[net]) / 2)
-    label(cell, METAL3, "IREF", high.reach["IREF"][1], sum(high["IREF"]) / 2)
+        label(cell, METAL4, net, TRUNKS[net], nmos_drains.centre(net))
+    label(cell, METAL3, "IREF", high.reach["IREF"][1], high.centre("IREF"))
     label(cell, METAL1, "VDD", supply_x, sum(well_tie) / 2)
-    label(cell, METAL1, "VSS", x0 - width / 2, (y0 + y1) / 2)
+    label(cell, METAL1, "VSS", x0 - RING_WIDTH / 2, (y0 + y1) / 2)
     return cell
 
 

@@ -33,7 +33,10 @@ The scripts share their drawing helpers in `layout/draw.py`, and `layout/khamix_
 assembles the core from the blocks. The termination is drawn too (`layout/khamix_term.py`, two
 rppd mirrored about the centre line inside a substrate ring) and judged on its own by
 `signoff/khamix_term.toml`, but the whole mixer still simulates its schematic. The bias block
-stays schematic.
+is drawn as well (`layout/khamix_bias.py`, an NMOS and a PMOS row with the matched groups
+interleaved between dummies, its resistors beside them and the decoupling capacitors above and
+below a substrate ring) and judged on its own by `signoff/khamix_bias.toml`; the mixer
+simulates its schematic too.
 
 ![The drawn core](doc/khamix_core.png)
 
@@ -106,8 +109,10 @@ its window and prints the IM3 slope from a second level.
 clean, LVS matched, the core row met, the planted layout fault caught) and
 `signoff/khamix.toml` (every row met, the three planted faults caught). The termination's own
 configuration, `signoff/khamix_term.toml`, ends SIGNOFF PASS too (DRC clean, LVS matched, 42.1
-to 49.9 ohm per side over the five corners against 40 to 56 ohm); `make check` does not run it
-yet. `signoff/pending`
+to 49.9 ohm per side over the five corners against 40 to 56 ohm), and so does the bias block's,
+`signoff/khamix_bias.toml` (DRC clean, LVS matched, 2.64 to 2.66 mA in a transconductor side
+on its VBN over the five corners against 2.4 to 2.9 mA); `make check` runs neither yet.
+`signoff/pending`
 lists what this revision leaves unmet beyond the rows. The design review is in
 `doc/design_review.rst`, the gain loss chain in `doc/loss_chain.rst`, the corner crossings in
 `doc/crossings.rst`, and the failure notes under `doc/failures/`.
@@ -138,10 +143,10 @@ small inputs.
 | Target | What it does |
 |---|---|
 | `make convert` | the mixer converting 3432, 6072 and 7656 MHz to 100 and 264 MHz at tt, on the core that it draws and extracts first |
-| `make layout` | the drawn blocks, the core and the termination under `build/layout/` |
-| `make extract` | the core's extracted netlist, its fingers joined, and its design view with the drawn gate resistance, and the termination's extracted netlist, under `build/extracted/` |
+| `make layout` | the drawn blocks, the core, the termination and the bias block under `build/layout/` |
+| `make extract` | the core's extracted netlist, its fingers joined, and its design view with the drawn gate resistance, and the termination's and the bias block's extracted netlists, under `build/extracted/` |
 | `make views` | `sparam`, `conversion` and the model on each view of the extracted core at the five corners, gathered into `build/views/views.csv`; `VIEWS`, `VIEW_CORNERS`, `VIEW_BENCHES` and `VIEW_JOBS` narrow or widen a run |
-| `make render` | `doc/khamix_core.png` from the drawn core; `RENDER_CELLS` and `RENDER_DIR` picture other drawn cells, such as `khamix_term`, elsewhere |
+| `make render` | `doc/khamix_core.png` from the drawn core; `RENDER_CELLS` and `RENDER_DIR` picture other drawn cells, such as `khamix_term` or `khamix_bias`, elsewhere |
 | `make blocks` | the block decks under `benches/blocks/` at tt, in plain ngspice |
 | `make crossings` | the benches at the three corner crossings that CI leaves out |
 | `make plots` | the model, conversion and sparam benches at the five corners, and the datasheet's plots from them (gain against RF, IF and LO power, compression, S11, noise figure) |
@@ -160,5 +165,5 @@ and an extracted core renumbers them.
 | `model/` | the Python model, a command bench of signoff |
 | `tools/` | post-processors for the two-tone, loop-gain, start-up, hop and leakage benches, the RF-mode gate deck and the views run |
 | `tests/` | the tests of every measurement, their stand-in cases, and the planted faults |
-| `signoff/` | the mixer's and the core's configurations, the termination's, the locked limits and the open items |
+| `signoff/` | the mixer's and the core's configurations, the termination's and the bias block's, the locked limits and the open items |
 | `doc/` | the datasheet and its plot script, the model, the design review, the loss chain, the crossings, the extraction and the failure notes |
