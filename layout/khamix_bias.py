@@ -376,12 +376,15 @@ def draw_bias(library):
             if plate_net == "VSS":
                 ring = (y0 - RING_WIDTH, y0) if facing > 0 else (y1, y1 + RING_WIDTH)
                 strap_x = tab_x + 4.0
-                box(cell, METAL5, strap_x - 1.5, min(plate_edge, ring[0]), strap_x + 1.5, max(plate_edge, ring[1]))
+                box(cell, METAL5, strap_x - 1.5, min(plate_edge, ring[0]), strap_x + 1.5,
+                    max(plate_edge, ring[1]))
                 stack(cell, METAL1, METAL5, strap_x - 1.5, ring[0], strap_x + 1.5, ring[1])
             else:
+                # VDD plate down to the stack on the well tie
                 box(cell, METAL5, supply_x - 1.0, well_tie[0], supply_x + 1.0, plate_edge)
             x = origin_x + device.x1 + CAPACITOR_GAP
 
+    # device, top plate, bottom plate, tab from the plate's left edge, clear of the trunks
     capacitors([(decoupling, "VBNZ", "VSS", 4.0), (decoupling, "VBQ", "VSS", 22.0),
                 (decoupling, "VLOB", "VSS", 9.5)], y0 - RING_WIDTH - 1.0, 1, bottom_zone, low)
     capacitors([(upper_cap, "VREF", "VDD", 19.5), (lower_cap, "VREF", "VSS", 10.0),
