@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/khamix.toml
-CONFIGS := signoff/khamix_core.toml signoff/khamix.toml
+CONFIGS := signoff/khamix_core.toml signoff/khamix_term.toml signoff/khamix_bias.toml signoff/khamix.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
