@@ -33,6 +33,7 @@ Block diagram
                  |          <-- [nic]  cross-coupled NMOS, 0.8 pF between the sources
     [cmfb]  rhigh sense --> five-transistor OTA --> load gates
     [bias]  IREF --> mirror held at the X replica --> VBN VBQ VBT VLOB VREF
+            PD --> Schmitt stage and inverter --> PDI, PDBI to every power-down switch
 
 Each RF side drives a complementary common-source pair whose summed RF current leaves the
 shared drain through Cc into one pair of the NMOS quad. The IF develops across the rppd load,
@@ -57,6 +58,8 @@ LON     input      LO, negative side
 IFP     output     IF, positive side, common mode 0.72 VDD
 IFN     output     IF, negative side
 IREF    input      100 uA reference current from a source at VDD, 1 pF at most on the pin
+PD      input      power-down, 1.2 V CMOS level, high = powered down; a weak pull-down holds
+                   an open pin in operation
 VDD     supply     1.2 V
 VSS     ground
 ======  =========  ==============================================================
