@@ -42,14 +42,21 @@ def read_named_values(path, names):
     return found
 
 
-def read_if_wave(path):
-    """Time and the differential IF, as a deck's wrdata writes them."""
+def read_table(path, columns, what):
+    """A wrdata table of time and columns - 1 signals, at least three rows, every value finite
+    and the times rising. what names the columns for the error."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path.name}: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 3:
-        raise MeasureError(f"{path.name}: expected time and the differential IF, found {table.shape}")
+    if table.shape[1] != columns or table.shape[0] < 3:
+        raise MeasureError(f"{path.name}: expected {what}, found {table.shape}")
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path.name}: times must rise and every value must be finite")
+    return table
+
+
+def read_if_wave(path):
+    """Time and the differential IF, as a deck's wrdata writes them."""
+    table = read_table(path, 2, "time and the differential IF")
     return table[:, 0], table[:, 1]

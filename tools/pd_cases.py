@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from tools.measure import MeasureError, read_named_values, run_folder
+from tools.measure import MeasureError, read_named_values, read_table, run_folder
 from tools.settle import read_target, settle, window_mean
 
 COLUMNS = ("vdd", "pd", "cm", "idd", "iref", "vref", "pdbi")
@@ -12,14 +12,7 @@ FINAL = 100e-9
 
 
 def read_case(path):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path.name}: {error}") from None
-    if table.shape[1] != 1 + len(COLUMNS) or table.shape[0] < 3:
-        raise MeasureError(f"{path.name}: expected time and {len(COLUMNS)} signals, found {table.shape}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path.name}: times must rise and every value must be finite")
+    table = read_table(path, 1 + len(COLUMNS), f"time and {len(COLUMNS)} signals")
     return table[:, 0], dict(zip(COLUMNS, table[:, 1:].T))
 
 

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from tools.measure import MeasureError, read_named_values, run_folder
+from tools.measure import MeasureError, read_named_values, read_table, run_folder
 
 BAND = 0.01
 SIGNALS = ("cm", "idd")
@@ -32,14 +32,7 @@ def read_target(path):
 
 
 def read_waves(path):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path.name}: {error}") from None
-    if table.shape[1] != 1 + 1 + len(SIGNALS) or table.shape[0] < 3:
-        raise MeasureError(f"{path.name}: expected time, start wave and {len(SIGNALS)} signals, found {table.shape}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path.name}: times must rise and every value must be finite")
+    table = read_table(path, 1 + 1 + len(SIGNALS), f"time, start wave and {len(SIGNALS)} signals")
     return table[:, 0], table[:, 1], dict(zip(SIGNALS, table[:, 2:].T))
 
 

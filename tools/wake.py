@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from tools.measure import MeasureError, read_named_values, run_folder
+from tools.measure import MeasureError, read_named_values, read_table, run_folder
 from tools.settle import read_target
 
 CM_BAND = 0.01
@@ -22,15 +22,7 @@ def read_timing(path):
 def read_waves(path):
     """Time, the wake wave (VDD less PD, which rises as PD falls), the IF common mode and the
     differential IF."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path.name}: {error}") from None
-    if table.shape[1] != 4 or table.shape[0] < 3:
-        raise MeasureError(f"{path.name}: expected time, wake, cm and IF, found {table.shape}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path.name}: times must rise and every value must be finite")
-    return table.T
+    return read_table(path, 4, "time, wake, cm and IF").T
 
 
 def release(time, wave):
