@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: check test signoff convert blocks losses crossings layout extract views pd_cases render plots clean
+.PHONY: check test signoff convert blocks losses crossings layout extract bias_extract views pd_cases render plots clean
 
 # the tests run beside the layout and the sign-off, to save CI time
 check:
@@ -57,9 +57,17 @@ layout:
 extract: layout
 	$(SIGNOFF) extract signoff/khamix_core.toml
 	$(SIGNOFF) extract signoff/khamix_term.toml
-	$(SIGNOFF) extract signoff/khamix_bias.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/khamix_core.spice build/extracted/khamix_core_merged.spice
 	$(PYTHON) -m layout.views design build/extracted/khamix_core_merged.spice build/layout/khamix_core.gds build/extracted/khamix_core_design.spice
+	$(MAKE) bias_extract
+
+# the bias block alone, drawn, extracted, its fingers joined and its wiring capacitors under
+# 0.1 fF dropped; the planted faults in the bias block remake it with this
+bias_extract:
+	$(PYTHON) layout/khamix_bias.py
+	$(SIGNOFF) extract signoff/khamix_bias.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/khamix_bias.spice build/extracted/khamix_bias_merged.spice
+	$(PYTHON) -m layout.views trimmed build/extracted/khamix_bias_merged.spice build/extracted/khamix_bias_design.spice
 
 # sparam, conversion and the model on each view of the extracted core, gathered into
 # build/views/views.csv; VIEWS, VIEW_CORNERS and VIEW_BENCHES narrow a run, and earlier runs
@@ -91,7 +99,7 @@ pd_cases: extract
 	$(SIGNOFF) sim $(CONFIG) pd_droop --corner ff_cold --at temp=85 --out build/pd_cases/pd_droop_ff_hot
 
 # pictures of drawn blocks for the docs; the renderer needs KLayout's Python module
-RENDER_CELLS ?= khamix_core
+RENDER_CELLS ?= khamix_core khamix_bias
 RENDER_DIR ?= doc
 render: layout
 	@mkdir -p $(RENDER_DIR)

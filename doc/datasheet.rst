@@ -323,6 +323,35 @@ next 40 ns. An LNA ahead of the mixer isolates both further.
 The figures above come from the sign-off run on the design view, with the bias block and the
 termination as schematic, which reads band group 3 and 7556 MHz alone.
 
+Power-down
+----------
+
+PD high powers the mixer down. The pin drives a Schmitt stage and an inverter on the mixer's
+own VDD, and their two phases drive every switch, so a slow edge, an open pin or a 1.2 V level
+at VDD 1.32 V switches the whole mixer at once. In power-down VBN, VBQ, VBT and VLOB rest at
+VSS, the PMOS feed gate and the load sources' gates at VDD, and the error amplifier's tail,
+the start-up follower's drain and both ends of the VREF divider are cut. The LO may keep
+running, because the quad's sinks are off and the switches carry no DC current.
+
+IREF carries no current in power-down: the reference transistor is off, so the pin rises to
+its source's compliance, VDD for a PMOS mirror, and sinks under 2 nA there. The reference may
+stay on or be switched off, and the mixer wakes in the same time either way. An ideal current
+source must not drive the pin in power-down, because nothing holds the pin's voltage.
+
+@PDTABLE@
+
+The thresholds come from PD edges of 2 us (``pd_slow``). The current with PD at 1.2 V and VDD
+at 1.32 V is 0.16 uA at tt and 0.36 uA at ff_cold (``pd_level``), and at ff, 1.32 V, 85 C,
+where no locked corner goes, 0.38 uA with the LO applied. The rows read the 80 ns from 20 ns
+after the LO starts, and most of that figure is charge that the LO moves into the floating
+nodes: at ss_hot on the schematic the same bench continued to 1 us read 4.5 nA from 900 ns on
+(design review, finding 25). The wake is timed
+from where a long power-down leaves every node. The split MIM holds VREF through a short
+power-down (3.6 mV of droop after 100 us at tt, 63 mV after 1 ms at ss_hot_bcs, 41 mV after
+10 us at ff, 1.32 V, 85 C), and a long one lets VREF rise to 0.99 VDD, from which it comes back
+inside the wake. The figures outside the rows come from ``make pd_cases`` on the whole mixer
+with all three blocks extracted.
+
 Gain
 ----
 

@@ -326,6 +326,80 @@ joined netlist with each gate behind its drawn resistance (extraction note). The
        at ss_hot_bcs fell from 13.51 to 12.37 dB, 1.63 dB under the row, where 2 dB was
        sought (noise figure note).
 
+Review of the power-down plan
+-----------------------------
+
+The power-down mode was reviewed before it was built, and each finding was then run on the
+built mode. The figures below come from ``make pd_cases`` on the whole mixer with all three
+blocks extracted (the core on its design view, the bias block and the termination on Magic's
+netlists), at the five corners unless another is named, and from the ``pd`` and ``wake`` rows
+of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 23
+     - With the VREF divider cut at its foot alone, VREF rests at VDD in power-down and comes
+       back through the divider, 1.7 to 2.6 us to 1%.
+     - blocks wake
+     - The divider is cut at both ends, so that its split MIM holds VREF through a short
+       power-down. A long one still lets VREF go: leakage through the off switches pulls it
+       to 0.99 VDD, so the divider was also made fast, rppd at 27 kohm from VREF, an 80 ns
+       time constant (power-down note).
+     - ``pd_droop`` from VREF at 0.72 VDD: 3.6 mV after 100 us and 35 mV after 1 ms at tt,
+       6.5 mV and 63 mV at ss_hot_bcs, and 41 mV after 10 us at ff, 1.32 V, 85 C, resting at
+       0.99 VDD everywhere. The ``wake`` row therefore starts from that rest, every node
+       where a long power-down leaves it, and is met at every corner.
+   * - 24
+     - An ideal reference in a power-down bench drives its pin towards breakdown, because
+       nothing on DREF conducts with VBN low, and its current from VDD fails pd_current_tt.
+     - blocks pd_current_tt
+     - Every power-down bench takes the reference from the PMOS mirror of the late-reference
+       bench, whose input branch is counted apart from the mixer's supply. ``pd`` prints no
+       figure when the pin rises more than 10 mV over VDD.
+     - ``pd``: the pin sits at VDD within 0.02 mV at every corner and sinks 0.04 to 1.9 nA.
+       In the cases the pin rises 3 to 7 mV over VDD for a moment when the mixer enters
+       power-down, and 20 to 27 mV when the reference's own input is switched off
+       (``pd_no_reference``). A stand-in whose pin is pushed to 1.5 V gives no figure
+       (``tests/test_benches.py``).
+   * - 25
+     - The leakage budget was never run where leakage peaks, ff, 1.32 V, 85 C, which no
+       locked corner reaches.
+     - the 10 uA budget untested
+     - A recorded run beside the row, with the LO applied as in the row.
+     - ``pd`` at ff_cold with 85 C: 0.38 uA, under the @SSHOT@ uA of ss_hot. The row reads
+       the 80 ns from 20 ns after the LO starts, and most of its figure is charge that the LO
+       moves into the floating nodes. A trial run of ``pd`` at ss_hot on the schematic,
+       continued to 1 us (not kept), read 585 nA from 20 to 100 ns but 4.6 nA from 400 to
+       500 ns and 4.5 nA from 900 to 1000 ns, and the cases without the LO hold 0.06 to
+       0.15 uA. The row's figure is therefore an upper bound.
+   * - 26
+     - Switches driven by the pin itself release at different levels, so a slow edge, an
+       open pin or PD at 1.2 V with VDD at 1.32 V leaves some switches on and others off.
+     - risks pd_current and the wake
+     - PD is buffered on the mixer's VDD by a Schmitt stage and an inverter, and only their
+       phases PDI and PDBI drive the switches. A weak pull-down (two 0.15 by 10 um NMOS in
+       series) holds an open pin low.
+     - ``pd_slow``, PD edges of 2 us: the buffer turns at 0.62 to 0.73 V rising and 0.37 to
+       0.48 V falling, and the mixer lands within 0.02% of its operating point. ``pd_level``
+       with PD at 1.2 V and VDD at 1.32 V: 0.16 uA at tt and 0.36 uA at ff_cold. ``pd_ramp``,
+       power-down held through the supply ramp: 0.07 to 0.14 uA held, and 296 to 744 ns to
+       the live point after the release. ``pd_cycle``, powered down while running and woken:
+       back within 0.02% of the same operating point, 288 to 735 ns. ``pd_no_reference``,
+       the reference away through the power-down and back before the release: the same
+       figures within 1 ns.
+
+A planted fault leaves out the switch on the start-up follower's drain, in the schematic and
+the drawing alike. In power-down the reference then lifts DREF while VBN is held low, xsu0
+conducts into the VBN switch, and ``pd`` reads 113 uA at tt against the 1 uA of
+pd_current_tt.
+
 Headroom at ss_cold
 -------------------
 

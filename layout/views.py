@@ -52,15 +52,40 @@ def gate_resistors(lines, table):
     return out
 
 
+# Wiring capacitances of a few attofarads on nodes that carried none slow every transient
+# through its step control, by about half on the bias block, and move nothing at its DC nodes.
+SMALLEST_WIRING = 1e-16
+
+
+def small_wiring_dropped(lines, smallest=SMALLEST_WIRING):
+    """The netlist without the wiring capacitors (Cw...) under smallest farads."""
+    out, kept = [], 0
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("Cw"):
+            if len(fields) != 4:
+                raise NetlistError(f"{fields[0]}: expected two nets and a value")
+            if number(fields[3]) < smallest:
+                continue
+            kept += 1
+        out.append(line)
+    if not kept:
+        raise NetlistError("no wiring capacitor in the netlist")
+    return out
+
+
 def main():
-    usage = "usage: views.py design JOINED.spice LAYOUT.gds OUT.spice | views.py rf NETLIST.spice OUT.spice"
-    if len(sys.argv) < 2 or (sys.argv[1], len(sys.argv)) not in (("design", 5), ("rf", 4)):
+    usage = ("usage: views.py design JOINED.spice LAYOUT.gds OUT.spice | views.py rf NETLIST.spice OUT.spice"
+             " | views.py trimmed NETLIST.spice OUT.spice")
+    if len(sys.argv) < 2 or (sys.argv[1], len(sys.argv)) not in (("design", 5), ("rf", 4), ("trimmed", 4)):
         sys.exit(usage)
     try:
         lines = Path(sys.argv[2]).read_text().splitlines()
         if sys.argv[1] == "design":
             rows, _ = read_layout(sys.argv[3])
             view = gate_resistors(lines, finger_table(rows))
+        elif sys.argv[1] == "trimmed":
+            view = small_wiring_dropped(lines)
         else:
             view = rf_mode(lines)
     except (OSError, RuntimeError, LayoutError, NetlistError) as error:

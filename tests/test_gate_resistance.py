@@ -5,7 +5,7 @@ import pytest
 
 from layout.gate_resistance import LayoutError, finger_table, read_itf, read_layout
 from layout.merge_fingers import NetlistError
-from layout.views import gate_resistors, rf_mode
+from layout.views import gate_resistors, rf_mode, small_wiring_dropped
 from tests.test_benches import CASES
 
 ITF = CASES / "gate_sheet.itf"
@@ -131,3 +131,20 @@ def test_a_garbled_netlist_fails(broken):
         rf_mode(broken)
     with pytest.raises((NetlistError, KeyError)):
         gate_resistors(broken, {("nmos", 2.0, 0.13): 60.0})
+
+
+def test_trimmed_view_drops_only_the_small_wiring_capacitors():
+    lines = [".subckt block a b VSS", "X1 a b cap_cmim w=1u l=1u", "Cw0 a VSS 2.5e-16", "Cw1 a b 9e-17",
+             "Cw2 b VSS 1e-16", "Cw3 a b 3e-18", ".ends block"]
+    kept = small_wiring_dropped(lines)
+    assert kept == [".subckt block a b VSS", "X1 a b cap_cmim w=1u l=1u", "Cw0 a VSS 2.5e-16",
+                    "Cw2 b VSS 1e-16", ".ends block"]
+
+
+def test_trimmed_view_of_a_garbled_or_empty_netlist_fails():
+    with pytest.raises(NetlistError):
+        small_wiring_dropped([".subckt block a VSS", "Cw0 a VSS", ".ends block"])
+    with pytest.raises(NetlistError):
+        small_wiring_dropped([".subckt block a VSS", "Cw0 a VSS 1x", ".ends block"])
+    with pytest.raises(NetlistError):
+        small_wiring_dropped([".subckt block a VSS", "Cw0 a VSS 1e-18", ".ends block"])

@@ -24,9 +24,20 @@ def test_config_copy_changes_the_extracted_key_alone():
     text = '[[cell]]\nname = "khamix_core"\nextracted = "build/old.spice"\n\n[spice]\noptions = "x"\n'
     copy = config_copy(text, "build/views/new.spice")
     assert copy == text.replace("build/old.spice", "build/views/new.spice")
-    for broken in (text.replace("extracted", "netlist"), text + 'extracted = "again.spice"\n'):
+    broken_texts = (text.replace("extracted", "netlist"), text.replace("[spice]", 'extracted = "again.spice"\n[spice]'),
+                    text.replace("khamix_core", "khamix_bias"))
+    for broken in broken_texts:
         with pytest.raises(ViewError):
             config_copy(broken, "build/views/new.spice")
+
+
+@pytest.mark.parametrize("first", ["core", "bias"])
+def test_config_copy_leaves_the_other_cells_extracted_keys(first):
+    core = '[[cell]]\nname = "khamix_core"\nextracted = "build/core.spice"\n\n'
+    bias = '[[cell]]\nname = "khamix_bias"\nextracted = "build/bias.spice"\n\n'
+    text = (core + bias if first == "core" else bias + core) + '[spice]\noptions = "x"\n'
+    copy = config_copy(text, "build/views/new.spice")
+    assert copy == text.replace("build/core.spice", "build/views/new.spice")
 
 
 @pytest.mark.parametrize("values", [[-0.3, 0.5, -0.1], [0.5, -0.1, -0.3]])

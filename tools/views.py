@@ -40,11 +40,16 @@ class ViewError(RuntimeError):
 # CONFIGURATION COPIES
 
 def config_copy(text, netlist):
-    """The project's configuration with the core's extracted netlist replaced."""
+    """The project's configuration with the core's extracted netlist replaced, the other
+    cells' left as they are."""
+    tables = re.split(r"(?m)^(?=\[)", text)
     pattern = re.compile(r'^(extracted[ \t]*=[ \t]*)"[^"]*"[ \t]*$', re.MULTILINE)
-    if len(pattern.findall(text)) != 1:
-        raise ViewError("the configuration must hold exactly one extracted key")
-    return pattern.sub(lambda match: f'{match.group(1)}"{netlist}"', text)
+    core = [k for k, table in enumerate(tables)
+            if table.startswith("[[cell]]") and re.search(r'(?m)^name[ \t]*=[ \t]*"khamix_core"[ \t]*$', table)]
+    if len(core) != 1 or len(pattern.findall(tables[core[0]])) != 1:
+        raise ViewError("the configuration must hold one khamix_core cell with one extracted key")
+    tables[core[0]] = pattern.sub(lambda match: f'{match.group(1)}"{netlist}"', tables[core[0]])
+    return "".join(tables)
 
 
 # FIGURES FROM THE LOGS

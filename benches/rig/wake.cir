@@ -57,11 +57,11 @@ reset
 
 * WAKE
 save v(vdd) v(pd) v(ifp) v(ifn)
-tran 20p 1320n 0 20p
+tran 25p 1080n 0 25p
 let wakewave = v(vdd) - v(pd)
 let cm = (v(ifp)+v(ifn))/2
 let dif = v(ifp) - v(ifn)
-echo "stop_at 1320e-9" > timing.txt
+echo "stop_at 1080e-9" > timing.txt
 echo "if_hz $&fif" >> timing.txt
 wrdata wake.txt wakewave cm dif
 .endc

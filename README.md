@@ -23,22 +23,29 @@ everything, with the transconductor's reference held at the level of its shared 
             |      <- [nic]  cross-coupled NMOS, 0.8 pF between the sources, sinks
  [cmfb] rhigh sense -> 5T OTA -> load gates
  [bias] IREF -> mirror held at the X replica -> VBN VBQ VBT VLOB VREF
+        PD -> Schmitt stage, inverter -> PDI, PDBI to every power-down switch
 ```
 
 The circuit is hand-written SPICE, one block a file under `ip/`. The levels `khamix_core` and
 `khamix` wire the blocks together, and `benches/` holds one plain ngspice deck for each bench
-that the limits name. The core (gm, quad, load, nic and CMFB) is drawn in gdstk, one script a
-block under `layout/` named as in `ip/`, from devices that the kit's PCells make one at a time.
-The scripts share their drawing helpers in `layout/draw.py`, and `layout/khamix_core.py`
-assembles the core from the blocks. The termination is drawn too (`layout/khamix_term.py`, two
-rppd mirrored about the centre line inside a substrate ring) and judged on its own by
-`signoff/khamix_term.toml`, but the whole mixer still simulates its schematic. The bias block
-is drawn as well (`layout/khamix_bias.py`, an NMOS and a PMOS row with the matched groups
-interleaved between dummies, its resistors beside them and the decoupling capacitors above and
-below a substrate ring) and judged on its own by `signoff/khamix_bias.toml`; the mixer
-simulates its schematic too.
+that the limits name. Every block is drawn in gdstk, one script a block under `layout/` named
+as in `ip/`, from devices that the kit's PCells make one at a time, with the shared drawing
+helpers in `layout/draw.py`. `layout/khamix_core.py` assembles the core (gm, quad, load, nic and
+CMFB) from its blocks. The termination (`layout/khamix_term.py`) is two rppd mirrored about the
+centre line inside a substrate ring. The bias block (`layout/khamix_bias.py`) is an NMOS and a
+PMOS row with the matched groups interleaved between dummies, its resistors beside them and the
+decoupling capacitors above and below a substrate ring. The whole mixer simulates all three
+extracted, and only the wires between the blocks remain as estimated loads in `ip/khamix.spice`.
+
+A pin PD powers the mixer down. It enters the bias block through a Schmitt stage and an
+inverter on the mixer's own VDD, whose two phases drive a switch on every bias line, cut the
+error amplifier's tail, the start-up follower's drain and both ends of the VREF divider, and
+pull the load sources' gates to VDD. No DC path from VDD remains, and the reference's path
+is open.
 
 ![The drawn core](doc/khamix_core.png)
+
+![The drawn bias block](doc/khamix_bias.png)
 
 ## Results
 
@@ -133,9 +140,9 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs the tests of the project's own code, draws and extracts the core, runs
-`signoff run` on `signoff/khamix_core.toml` and `signoff/khamix.toml`, and prints the open
-items. The tests run every bench's measurement on a behavioural stand-in with a known answer
+`make check` runs the tests of the project's own code, draws and extracts every block, runs
+`signoff run` on `signoff/khamix_core.toml`, `signoff/khamix_term.toml`,
+`signoff/khamix_bias.toml` and `signoff/khamix.toml`, and prints the open items. The tests run every bench's measurement on a behavioural stand-in with a known answer
 (`tests/cases/`), the post-processors on synthetic data, the finger merge on a small
 netlist, each step of the model on a stand-in with a known answer, and the plot script on
 small inputs.
@@ -146,7 +153,8 @@ small inputs.
 | `make layout` | the drawn blocks, the core, the termination and the bias block under `build/layout/` |
 | `make extract` | the core's extracted netlist, its fingers joined, and its design view with the drawn gate resistance, and the termination's and the bias block's extracted netlists, under `build/extracted/` |
 | `make views` | `sparam`, `conversion` and the model on each view of the extracted core at the five corners, gathered into `build/views/views.csv`; `VIEWS`, `VIEW_CORNERS`, `VIEW_BENCHES` and `VIEW_JOBS` narrow or widen a run |
-| `make render` | `doc/khamix_core.png` from the drawn core; `RENDER_CELLS` and `RENDER_DIR` picture other drawn cells, such as `khamix_term` or `khamix_bias`, elsewhere |
+| `make render` | `doc/khamix_core.png` and `doc/khamix_bias.png` from the drawn core and bias block; `RENDER_CELLS` and `RENDER_DIR` picture other drawn cells, such as `khamix_term`, elsewhere |
+| `make pd_cases` | the power-down cases of the design review on the whole mixer at the five corners, the leakage at ff, 1.32 V and 85 C, PD at 1.2 V with VDD at 1.32 V, and VREF's droop, under `build/pd_cases/` |
 | `make blocks` | the block decks under `benches/blocks/` at tt, in plain ngspice |
 | `make crossings` | the benches at the three corner crossings that CI leaves out |
 | `make plots` | the model, conversion and sparam benches at the five corners, and the datasheet's plots from them (gain against RF, IF and LO power, compression, S11, noise figure) |
@@ -163,7 +171,7 @@ and an extracted core renumbers them.
 | `benches/blocks/` | block decks and the device characterisation |
 | `layout/` | the drawing scripts and their helpers, the PCell script, the renderer, the finger merge, the gate resistance and the views |
 | `model/` | the Python model, a command bench of signoff |
-| `tools/` | post-processors for the two-tone, loop-gain, start-up, hop and leakage benches, the RF-mode gate deck and the views run |
+| `tools/` | post-processors for the two-tone, loop-gain, start-up, wake, power-down case, hop and leakage benches, the RF-mode gate deck and the views run |
 | `tests/` | the tests of every measurement, their stand-in cases, and the planted faults |
 | `signoff/` | the mixer's and the core's configurations, the termination's and the bias block's, the locked limits and the open items |
 | `doc/` | the datasheet and its plot script, the model, the design review, the loss chain, the crossings, the extraction and the failure notes |
