@@ -103,9 +103,9 @@ Electrical characteristics
 
 The conditions above apply, and every row of the specification is listed. Worst is the worst
 over the five corners of the locked limits, with its corner, and typical is tt (1.2 V, 27 C).
-The source is the extracted core simulated as transistors on its design view (the drawn core's
-extracted netlist, fingers joined, each gate behind its drawn poly resistance, with the bias
-block and the termination as schematic), the CMFB bench's mixer built from the schematic
+The source is the extracted mixer simulated as transistors (the drawn core on its design view,
+fingers joined and each gate behind its drawn poly resistance, and the drawn bias block and
+termination from their own extractions), the CMFB bench's mixer built from the schematic
 blocks, or the Python model, which runs its own block decks on that same netlist. Every figure
 comes from the sign-off run that ``make check`` makes (``signoff run signoff/khamix.toml``),
 except the finger by finger figures, which come from ``make views`` (extraction note) and
@@ -320,8 +320,8 @@ before the quad was halved, 7556 MHz was the worst of 3332, 5972 and 7556 MHz in
 The common-mode figure is read 10 ns after the LO starts and still rises by 1 to 2 dB over the
 next 40 ns. An LNA ahead of the mixer isolates both further.
 
-The figures above come from the sign-off run on the design view, with the bias block and the
-termination as schematic, which reads band group 3 and 7556 MHz alone.
+The figures above come from the sign-off run on the extracted mixer, which reads band group 3
+and 7556 MHz alone.
 
 Power-down
 ----------
@@ -407,3 +407,14 @@ Layout
 The drawn core (``make render``): transconductor sides mirrored about the centre line, the quad
 common-centroid with dummies, the three load sources interdigitated on one centroid, the nic
 pair and the OTA input pair common-centroid.
+
+.. image:: khamix_bias.png
+
+The drawn bias block (``make render``), 118 by 155 um: an NMOS row and a PMOS row inside a
+substrate ring, the decoupling and divider capacitors above and below it. The reference
+transistor sits between the X replica and the feed mirror's NMOS, with dummies at the row's
+ends. The PMOS feed mirror is 31 fingers of 2 um in one row, ordered so that every mirror
+shares the row's centre, and the error amplifier pair and its loads are drawn ABBA between
+dummies. The termination is two rppd of 10 by 1.5 um mirrored about the centre line, 24 by
+7 um.
+

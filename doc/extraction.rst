@@ -28,7 +28,8 @@ Runs of ``sparam`` at the five corners and of ``conversion`` at tt and ss_hot_bc
 transconductor at 2.65 mA a side and the quad at its former 1.25 mA: the schematic with
 estimated wire loads (``signoff sim --schematic``), the joined extracted netlist, and Magic's
 finger by finger netlist (a copy of ``signoff/khamix.toml`` without its ``extracted`` key under
-``build/``). The bias block and the termination are schematic in all three. The views below
+``build/``). The bias block and the termination were schematic in all three, before they were
+drawn. The views below
 give the figures of the present circuit.
 
 =====================================  ===========  ===========  ==================
@@ -169,8 +170,8 @@ fingers_rf  ``build/views/khamix_core_fingers_rf.spice``     rfmode=1    model's
 The design view is what ``signoff/khamix.toml`` simulates, so ``make check`` signs off on it.
 The runs below were made with the quad at half current and the load fed at MID, by ``make
 views`` and by the same script called for one view at a time (``python3 -m tools.views --views
-VIEW --benches ...``) at the five corners. The bias block and the termination are schematic in
-every view.
+VIEW --benches ...``) at the five corners. The bias block and the termination were schematic in
+every view, before they were drawn.
 
 ======================  ==================  ==================  ==================  ==================  ===============
 Figure, worst (corner)  design              joined              joined_rf           fingers             fingers_rf
@@ -201,3 +202,18 @@ A ``sparam`` call at five corners took under 10 s on the joined views and about 
 the finger by finger views. ``conversion`` at five corners side by side, with the other views
 running on the same eight cores, took 8 minutes on the joined views and about 28 minutes on
 ``fingers`` and ``joined_rf``.
+
+Bias block and termination
+--------------------------
+
+The whole mixer simulates the bias block and the termination from their layouts as well. The
+termination is two rppd with 4.7 fF of wiring on each pin, and ``signoff/khamix.toml`` takes
+Magic's netlist of it as written. The bias block's netlist is joined like the core's and then
+trimmed: ``make extract`` drops its wiring capacitors under 0.1 fF (``python3 -m layout.views
+trimmed``), 72 of 247, 2.9 of its 521 fF. Finger by finger, its 31-finger feed mirror and the
+other split devices made a transient of the whole mixer 1.9 times as long as with the schematic
+bias (``power`` at tt, 34 against 18 s of ngspice alone). Joined, it was still 1.65 times as
+long, and with the small capacitors dropped it is 1.1 times: a few attofarads on nodes that
+carried none hold the step control back and move nothing at a bias node. The power at tt is
+9.2743 to 9.2744 mW on all of these netlists and on the schematic.
+

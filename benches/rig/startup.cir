@@ -4,9 +4,13 @@
 .csparam cm_design={cm_ratio*vdd}
 .option method=gear reltol=1e-4
 
-* 100 ns supply ramp with the reference present throughout; the operating point sees full VDD
-vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+* 100 ns supply ramp with the reference present throughout
+* The operating point sees in_op = 1, because where it falls back to source stepping ngspice
+* takes each waveform's first value, and the run starts from a dead supply with in_op = 0.
+.param in_op=1
+vdd vdd 0 pwl(0 {in_op*vdd} 100n {vdd})
 iref vdd iref 100u
+.nodeset v(ifp)={cm_ratio*vdd} v(ifn)={cm_ratio*vdd}
 
 rrfp rfp 0 50
 rrfn rfn 0 50
@@ -36,6 +40,8 @@ echo "idd_design $&idd_design" >> target.txt
 echo "cm_design $&cm_design" >> target.txt
 
 * RAMP
+alterparam in_op=0
+reset
 save v(vdd) v(ifp) v(ifn) i(vdd)
 tran 0.1n 1150n
 let cm = (v(ifp)+v(ifn))/2

@@ -4,8 +4,11 @@
 .csparam cm_design={cm_ratio*vdd}
 .option method=gear reltol=1e-4
 
-* 100 ns supply ramp; the operating point sees full VDD and the reference
-vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+* 100 ns supply ramp
+* The operating point sees in_op = 1, because where it falls back to source stepping ngspice
+* takes each waveform's first value, and the run starts from a dead supply with in_op = 0.
+.param in_op=1
+vdd vdd 0 pwl(0 {in_op*vdd} 100n {vdd})
 vmix vdd vddmix 0
 
 * REFERENCE
@@ -14,11 +17,12 @@ vmix vdd vddmix 0
 xmr0 rd rd vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 xmr1 iref rd vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 vsense rd rdsink 0
-isink rdsink 0 dc 100u pwl(0 0 {tref} 0 {tref+10n} 100u)
+isink rdsink 0 pwl(0 {in_op*100u} {tref} {in_op*100u} {tref+10n} 100u)
 cpin iref 0 0.5p
 
-* Without a start near the pin's level the operating point at ss_cold fails every stepping.
-.nodeset v(iref)=0.4
+* Without a start near the pin's level and the IF at its design common mode, the operating
+* point at ss_cold fails every stepping.
+.nodeset v(iref)=0.4 v(ifp)={cm_ratio*vdd} v(ifn)={cm_ratio*vdd}
 
 rrfp rfp 0 50
 rrfn rfn 0 50
@@ -51,6 +55,8 @@ echo "idd_design $&idd_design" >> target.txt
 echo "cm_design $&cm_design" >> target.txt
 
 * RAMP, THEN THE REFERENCE
+alterparam in_op=0
+reset
 save v(ifp) v(ifn) v(iref) i(vmix) i(vsense)
 tran 0.1n 2250n
 let cm = (v(ifp)+v(ifn))/2

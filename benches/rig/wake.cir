@@ -15,7 +15,8 @@ xmr0 rd rd vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 xmr1 iref rd vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 isink rd 0 dc 100u
 cpin iref 0 0.5p
-.nodeset v(iref)=0.4
+* a start near the pin's level and the IF at its design common mode, as in the late-reference bench
+.nodeset v(iref)=0.4 v(ifp)={cm_ratio*vdd} v(ifn)={cm_ratio*vdd}
 
 * The operating point sees PD low, the live state; the run starts powered down. A source's
 * dc value is not enough: where the operating point falls back to source stepping, ngspice
