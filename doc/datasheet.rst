@@ -9,11 +9,11 @@ next stage of 1 pF and 2 kohm differential directly.
 - Conversion gain of 10 dB or more at every corner and band (9.19 dB finger by finger),
   12.8 dB typical at 6072 MHz
 - IF flat within 1 dB from 100 to 264 MHz
-- Input matched to 100 ohm differential from 3.1 to 8 GHz, S11 under -10.2 dB on the design
+- Input matched to 100 ohm differential from 3.1 to 8 GHz, S11 under -10.1 dB on the design
   view of the extracted core and under -9.0 dB on Magic's finger by finger netlist
 - DSB noise figure of 10.6 dB typical and 12.4 dB at worst
 - IIP3 near -2 dBm typical, input 1 dB compression near -12 dBm
-- 9.3 mW from 1.2 V with the LO applied
+- 9.3 mW from 1.2 V with the LO applied, 0.12 uA powered down, awake within 0.76 us
 - No inductors: the core is 323 by 153 um
 
 Block diagram
@@ -142,26 +142,26 @@ bound the design from below.
    * - IIP3 (iip3_model)
      - tones 6080 and 6120 MHz, LO 5920 MHz
      - >= -14 dBm
-     - -5.35 dBm (ss_cold)
+     - -5.34 dBm (ss_cold)
      - -2.04 dBm
      - model
    * - IIP3, transient two-tone (iip3_tt)
      - as above, -30 dBm a tone, tt only
      - >= -14 dBm
-     - -2.02 dBm (tt)
-     - -2.02 dBm
+     - -2.01 dBm (tt)
+     - -2.01 dBm
      - extracted
    * - Input match (s11)
      - 3.1 to 8 GHz, balanced quad bias
      - <= -8 dB
-     - -10.24 dB (ff_cold); finger by finger -9.08 dB (ff_cold)
-     - -10.64 dB; finger by finger -9.38 dB
+     - -10.11 dB (ff_cold); finger by finger -9.08 dB (ff_cold)
+     - -10.49 dB; finger by finger -9.38 dB
      - extracted
    * - Input match, stretch (s11_stretch)
      - as above
      - <= -10 dB
-     - -10.24 dB (ff_cold); finger by finger -9.08 dB (ff_cold), missed at every corner
-     - -10.64 dB
+     - -10.11 dB (ff_cold); finger by finger -9.08 dB (ff_cold), missed at every corner
+     - -10.49 dB
      - extracted
    * - CMFB phase margin (cmfb_phase_margin)
      - both quad states, next stage floating or grounded
@@ -172,20 +172,20 @@ bound the design from below.
    * - IF offset (if_offset)
      - LO applied, 3 sigma of 30 mismatch samples, tt
      - within 30 mV
-     - 9.65 mV (tt)
-     - 9.65 mV
+     - 11.39 mV (tt)
+     - 11.39 mV
      - extracted
    * - DSB noise figure (nf_dsb)
      - 6072 MHz, IF 100 MHz
      - <= 14 dB
-     - 12.37 dB (ss_hot_bcs)
-     - 10.57 dB
+     - 12.38 dB (ss_hot_bcs)
+     - 10.58 dB
      - model
    * - DSB noise figure, stretch (nf_dsb_stretch)
      - as above
      - <= 12 dB
-     - 12.37 dB (ss_hot_bcs), missed there alone
-     - 10.57 dB
+     - 12.38 dB (ss_hot_bcs), missed there alone
+     - 10.58 dB
      - model
    * - Power (power)
      - 1.2 V, LO applied, IREF included, tt only
@@ -196,8 +196,8 @@ bound the design from below.
    * - Start-up (startup)
      - supply at 90% to IF common mode and supply current within 1% of the live operating point
      - <= 1000 ns
-     - 466 ns (ss_cold)
-     - 309 ns
+     - 476 ns (ss_cold)
+     - 316 ns
      - extracted
    * - Model agreement (model_agreement)
      - model less transistors, 6072 MHz, IF 100 MHz
@@ -218,8 +218,8 @@ The project holds more characteristics under rows of its own, in the same run.
      - Typical
    * - IIP3 of the two-tone at every corner (iip3_every_corner)
      - >= -14 dBm
-     - -4.98 dBm (ss_cold)
-     - -2.02 dBm
+     - -4.97 dBm (ss_cold)
+     - -2.01 dBm
    * - Gate-side conductance, 0.1 to 20 GHz (gate_conductance)
      - >= -5 mS
      - 0.55 mS (ss_cold)
@@ -230,20 +230,32 @@ The project holds more characteristics under rows of its own, in the same run.
      - 1.6e-7
    * - Bias loop overshoot after a 5% IREF step, 0.5 pF on the pin (bias_loop_overshoot)
      - <= 15%
-     - 7.55% (ff_cold)
-     - 2.26%
+     - 9.84% (ff_cold)
+     - 3.38%
    * - Start-up with the reference 1 us late from a PMOS mirror (startup_late_reference)
      - <= 1000 ns
-     - 729 ns (ss_cold)
-     - 419 ns
+     - 737 ns (ss_cold)
+     - 420 ns
    * - IF amplitude 9.47 ns after a hop from 6600 to 7656 MHz (hop_settling)
      - within 0.1 dB
      - +0.0035 dB (ss_hot_bcs)
      - +0.0002 dB
+   * - VDD current powered down, LO applied, tt (pd_current_tt)
+     - <= 1 uA
+     - 0.12 uA (tt)
+     - 0.12 uA
+   * - VDD current powered down, LO applied, every corner (pd_current)
+     - <= 10 uA
+     - 0.59 uA (ss_hot)
+     - 0.12 uA
+   * - Wake from PD falling, IF common mode within 1% and gain within 0.5 dB (wake)
+     - <= 1000 ns
+     - 754 ns (ss_cold)
+     - 436 ns
    * - Differential LO power into the RF source, 7556 MHz, 30 mismatch samples at tt (lo_leakage)
      - <= -50 dBm
-     - -69.87 dBm (sample 10)
-     - -99.8 to -69.9 dBm over the samples
+     - -69.74 dBm (sample 11)
+     - -96.9 to -69.7 dBm over the samples
 
 The model, on the same netlist and in the same run, gives these figures, which no row bounds:
 
@@ -270,7 +282,7 @@ The design stands on the design view. The other views bound it: Magic's finger b
 netlist counts each finger's fringe once more and reads more input capacitance, and the kit's
 RF mode on the joined netlist puts a fixed 40 ohm on each transconductor NMOS gate, whose
 scaling with the fingers is disputed (extraction note). ``make views``, worst over the five
-corners:
+corners, run before the bias block and the termination were drawn, with both as schematic:
 
 ======================  ==================  ==================  ==================  ==================  ===============
 Figure, worst (corner)  design              joined              joined_rf           fingers             fingers_rf
@@ -301,10 +313,10 @@ start-up follower lifts the mirror's gate, so the source must tolerate its pin a
 ==========  ============  ==================================================
 Corner      IREF pin      Start-up with the reference 1 us after the supply
 ==========  ============  ==================================================
-tt          0.50 V        419 ns
-ss_cold     0.31 V        729 ns
-ss_hot      0.35 V        659 ns
-ss_hot_bcs  0.34 V        530 ns
+tt          0.50 V        420 ns
+ss_cold     0.31 V        737 ns
+ss_hot      0.35 V        664 ns
+ss_hot_bcs  0.34 V        536 ns
 ff_cold     0.66 V        290 ns
 ==========  ============  ==================================================
 
@@ -315,7 +327,7 @@ A band hop is phase-continuous in both the LO and the RF, with the IF at 264 MHz
 of the figure is the bench's own start-up, which runs with a time constant near 20 ns.
 
 Over 30 mismatch samples at tt, with the LO at 7556 MHz, the differential LO power delivered
-into the RF source is -69.87 dBm at worst and the common-mode power -77.77 dBm. On the circuit
+into the RF source is -69.74 dBm at worst and the common-mode power -71.59 dBm. On the circuit
 before the quad was halved, 7556 MHz was the worst of 3332, 5972 and 7556 MHz in every sample.
 The common-mode figure is read 10 ns after the LO starts and still rises by 1 to 2 dB over the
 next 40 ns. An LNA ahead of the mixer isolates both further.
@@ -338,7 +350,38 @@ its source's compliance, VDD for a PMOS mirror, and sinks under 2 nA there. The 
 stay on or be switched off, and the mixer wakes in the same time either way. An ideal current
 source must not drive the pin in power-down, because nothing holds the pin's voltage.
 
-@PDTABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 22 18
+
+   * - Figure (row)
+     - Limit
+     - Worst
+     - Typical
+   * - VDD current powered down, LO applied (pd_current_tt at tt, pd_current)
+     - <= 1 uA at tt, <= 10 uA
+     - 0.59 uA (ss_hot)
+     - 0.12 uA
+   * - Wake, PD falling to the IF common mode within 1% and the gain within 0.5 dB (wake)
+     - <= 1000 ns
+     - 754 ns (ss_cold)
+     - 436 ns
+   * - PD threshold, rising
+     -
+     - 0.62 to 0.73 V
+     - 0.67 V
+   * - PD threshold, falling
+     -
+     - 0.37 to 0.48 V
+     - 0.43 V
+   * - PD input capacitance, powered down
+     -
+     - 30.9 fF (ff_cold)
+     - 30.3 fF
+   * - PD input current at PD = VDD, the weak pull-down
+     -
+     - 2.18 uA (ff_cold)
+     - 1.20 uA
 
 The thresholds come from PD edges of 2 us (``pd_slow``). The current with PD at 1.2 V and VDD
 at 1.32 V is 0.16 uA at tt and 0.36 uA at ff_cold (``pd_level``), and at ff, 1.32 V, 85 C,

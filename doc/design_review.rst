@@ -355,7 +355,7 @@ of the sign-off run.
      - ``pd_droop`` from VREF at 0.72 VDD: 3.6 mV after 100 us and 35 mV after 1 ms at tt,
        6.5 mV and 63 mV at ss_hot_bcs, and 41 mV after 10 us at ff, 1.32 V, 85 C, resting at
        0.99 VDD everywhere. The ``wake`` row therefore starts from that rest, every node
-       where a long power-down leaves it, and is met at every corner.
+       where a long power-down leaves it: 436 ns at tt and 754 ns at worst (ss_cold).
    * - 24
      - An ideal reference in a power-down bench drives its pin towards breakdown, because
        nothing on DREF conducts with VBN low, and its current from VDD fails pd_current_tt.
@@ -373,7 +373,7 @@ of the sign-off run.
        locked corner reaches.
      - the 10 uA budget untested
      - A recorded run beside the row, with the LO applied as in the row.
-     - ``pd`` at ff_cold with 85 C: 0.38 uA, under the @SSHOT@ uA of ss_hot. The row reads
+     - ``pd`` at ff_cold with 85 C: 0.38 uA, under the 0.59 uA of ss_hot. The row reads
        the 80 ns from 20 ns after the LO starts, and most of its figure is charge that the LO
        moves into the floating nodes. A trial run of ``pd`` at ss_hot on the schematic,
        continued to 1 us (not kept), read 585 nA from 20 to 100 ns but 4.6 nA from 400 to
@@ -398,7 +398,7 @@ of the sign-off run.
 A planted fault leaves out the switch on the start-up follower's drain, in the schematic and
 the drawing alike. In power-down the reference then lifts DREF while VBN is held low, xsu0
 conducts into the VBN switch, and ``pd`` reads 113 uA at tt against the 1 uA of
-pd_current_tt.
+pd_current_tt (the sign-off's faults check).
 
 Headroom at ss_cold
 -------------------

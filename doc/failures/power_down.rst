@@ -37,3 +37,15 @@ failed every stepping and fell back to source stepping, where ngspice takes the 
 first value: the target was the powered-down state (9 nA, common mode 0.57 V). The benches now
 compute the target with a parameter that holds PD low, then set it with ``alterparam`` and
 ``reset`` before the transient.
+
+The same trap caught the late-reference start-up once the bias block was simulated from its
+layout. At ss_cold its operating point fell back the same way, took the supply's first value,
+0 V, and the row read the whole run, 1091 ns (sign-off run on a clean clone). With the supply
+and the reference held by the same kind of parameter, the operating point then failed
+outright on the trimmed bias netlist, while the joined and the finger by finger ones converged
+(operating point alone, ngspice on the run's deck). The three agree at DC, so the failure lies
+in Newton's path, not in the circuit. A start with the IF nodes at their design common mode, 0.72
+VDD (``.nodeset``), converges at once and lands in the live state: 736.65 ns at ss_cold. Both
+start-up benches and the wake bench now hold their waveforms and start the IF so. The
+start-up row judges against that target only if it is live, so a node set that led elsewhere
+would read the whole run.

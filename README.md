@@ -54,8 +54,8 @@ specification with its worst and typical figure, and the main curves. Every row 
 five corners of the locked limits in the sign-off run of `make check`, apart from the stretch
 row nf_dsb_stretch at ss_hot_bcs, which gates nothing. The transistor rows simulate the drawn
 core's design view (`make extract`: the extracted netlist with its fingers joined and each gate
-behind the resistance of its drawn poly and contacts) with the bias block and the termination
-as schematic. The model rows come from the Python model, which runs its own block decks on that
+behind the resistance of its drawn poly and contacts) with the drawn bias block (its fingers
+joined too) and the drawn termination. The model rows come from the Python model, which runs its own block decks on that
 same netlist (`doc/model.rst`).
 
 | Row | Limit | Worst | Typical (tt) | From |
@@ -63,27 +63,32 @@ same netlist (`doc/model.rst`).
 | function_tt, gain at 6072 MHz | at least 7 dB | 12.84 dB (tt) | 12.84 dB | transistors |
 | conversion_gain, 3432, 6072, 7656 MHz | at least 7 dB | 10.08 dB (ss_hot_bcs); 9.19 dB finger by finger | 12.13 dB | transistors |
 | if_flatness | within 1 dB | -0.62 dB (ss_hot_bcs) | -0.31 dB | transistors |
-| iip3_model | at least -14 dBm | -5.35 dBm (ss_cold) | -2.04 dBm | model |
-| iip3_tt, transient two-tone | at least -14 dBm | -2.02 dBm (tt) | -2.02 dBm | transistors |
-| s11, 3.1 to 8 GHz | at most -8 dB | -10.24 dB (ff_cold); -9.08 dB finger by finger (ff_cold) | -10.64 dB | transistors |
-| s11_stretch | at most -10 dB | -10.24 dB (ff_cold); missed finger by finger at every corner | -10.64 dB | transistors |
+| iip3_model | at least -14 dBm | -5.34 dBm (ss_cold) | -2.04 dBm | model |
+| iip3_tt, transient two-tone | at least -14 dBm | -2.01 dBm (tt) | -2.01 dBm | transistors |
+| s11, 3.1 to 8 GHz | at most -8 dB | -10.11 dB (ff_cold); -9.08 dB finger by finger (ff_cold) | -10.49 dB | transistors |
+| s11_stretch | at most -10 dB | -10.11 dB (ff_cold); missed finger by finger at every corner | -10.49 dB | transistors |
 | cmfb_phase_margin | at least 55 deg | 77.4 deg (ff_cold) | 81.0 deg | schematic blocks |
-| if_offset, 3 sigma of 30 samples at tt | within 30 mV | 9.65 mV (tt) | 9.65 mV | transistors |
-| nf_dsb, 6072 MHz | at most 14 dB | 12.37 dB (ss_hot_bcs) | 10.57 dB | model |
-| nf_dsb_stretch | at most 12 dB | 12.37 dB (ss_hot_bcs, missed there alone) | 10.57 dB | model |
+| if_offset, 3 sigma of 30 samples at tt | within 30 mV | 11.39 mV (tt) | 11.39 mV | transistors |
+| nf_dsb, 6072 MHz | at most 14 dB | 12.38 dB (ss_hot_bcs) | 10.58 dB | model |
+| nf_dsb_stretch | at most 12 dB | 12.38 dB (ss_hot_bcs, missed there alone) | 10.58 dB | model |
 | power, LO applied | at most 12 mW | 9.27 mW (tt) | 9.27 mW | transistors |
-| startup, settled on the live operating point | at most 1000 ns | 466 ns (ss_cold) | 309 ns | transistors |
+| startup, settled on the live operating point | at most 1000 ns | 476 ns (ss_cold) | 316 ns | transistors |
 | model_agreement | within 1 dB | +0.35 dB (ss_cold) | +0.19 dB | model and transistors |
 | gate_conductance (project) | at least -5 mS | 0.55 mS (ss_cold) | 0.69 mS | transistors |
 | cmfb_margin_grounded_load (project) | at least 55 deg | 77.4 deg (ff_cold) | 81.0 deg | schematic blocks |
-| iip3_every_corner (project) | at least -14 dBm | -4.98 dBm (ss_cold) | -2.02 dBm | transistors |
+| iip3_every_corner (project) | at least -14 dBm | -4.97 dBm (ss_cold) | -2.01 dBm | transistors |
 | nic_stability (project), kick decay ratio | at most 0.5 | 3.8e-6 (ss_cold) | 1.6e-7 | transistors |
-| bias_loop_overshoot (project), 0.5 pF on IREF | at most 15% | 7.55% (ff_cold) | 2.26% | transistors |
-| bias_loop_settled (project) | at most 1% | 0.008% (ss_cold) | 0% | transistors |
-| startup_late_reference (project), IREF from a PMOS mirror 1 us late | at most 1000 ns | 729 ns (ss_cold) | 419 ns | transistors |
+| bias_loop_overshoot (project), 0.5 pF on IREF | at most 15% | 9.84% (ff_cold) | 3.38% | transistors |
+| bias_loop_settled (project) | at most 1% | 0.006% (ss_cold) | 0% | transistors |
+| startup_late_reference (project), IREF from a PMOS mirror 1 us late | at most 1000 ns | 737 ns (ss_cold) | 420 ns | transistors |
 | hop_settling (project), 6600 to 7656 MHz | within 0.1 dB | +0.0035 dB (ss_hot_bcs) | +0.0002 dB | transistors |
-| lo_leakage (project), 7556 MHz, 30 samples at tt | at most -50 dBm | -69.87 dBm (sample 10) | | transistors |
+| lo_leakage (project), 7556 MHz, 30 samples at tt | at most -50 dBm | -69.74 dBm (sample 11) | | transistors |
+| pd_current_tt (project), powered down, LO applied | at most 1 uA | 0.12 uA (tt) | 0.12 uA | transistors |
+| pd_current (project), the same at every corner | at most 10 uA | 0.59 uA (ss_hot) | 0.12 uA | transistors |
+| wake (project), PD falling to the live operating point | at most 1000 ns | 754 ns (ss_cold) | 436 ns | transistors |
 | core_conversion (core configuration) | at least 7 dB | 12.12 dB (tt) | 12.12 dB | extracted, Magic's fingers |
+| term_resistance (termination configuration), per side | 40 to 56 ohm | 42.1 ohm (ss_hot_bcs), 49.9 ohm (ss_hot) | 46.0 ohm | extracted |
+| gm_current (bias configuration), a transconductor side on VBN | 2.4 to 2.9 mA | 2.645 mA (ff_cold), 2.662 mA (ss_cold) | 2.652 mA | extracted |
 
 The quad now runs at half its former current, 0.625 mA a side, and a third of the load's
 current enters at MID, the middle of the two rppd halves, where the noise of its source stays
@@ -112,14 +117,22 @@ judge settling against the live operating point of the same deck, which must its
 so a mixer that stays dead misses. The two-tone bench settles the IF drift for 150 ns before
 its window and prints the IM3 slope from a second level.
 
-`signoff run` ends SIGNOFF PASS on both configurations, `signoff/khamix_core.toml` (DRC
-clean, LVS matched, the core row met, the planted layout fault caught) and
-`signoff/khamix.toml` (every row met, the three planted faults caught). The termination's own
-configuration, `signoff/khamix_term.toml`, ends SIGNOFF PASS too (DRC clean, LVS matched, 42.1
-to 49.9 ohm per side over the five corners against 40 to 56 ohm), and so does the bias block's,
-`signoff/khamix_bias.toml` (DRC clean, LVS matched, 2.64 to 2.66 mA in a transconductor side
-on its VBN over the five corners against 2.4 to 2.9 mA); `make check` runs neither yet.
-`signoff/pending`
+Three project rows hold the power-down mode: the supply current powered down with the LO
+running, read from a transient with the reference from the same PMOS mirror counted apart, and
+the wake from PD falling to the live operating point, started from where a long power-down
+leaves every node. The cases of the design review (power-down held through the supply ramp,
+entered while running, with the reference away, slow PD edges, PD at 1.2 V with VDD at
+1.32 V, the leakage at ff, 1.32 V and 85 C, and VREF's droop) run by `make pd_cases`, and
+their figures are in the datasheet and the design review. With the bias block simulated from
+its layout, the bias loop's overshoot at ff_cold reads 9.84%, against 7.55% with its schematic
+and the row's 15%.
+
+`signoff run` ends SIGNOFF PASS on all four configurations: `signoff/khamix_core.toml` (DRC
+clean, LVS matched, the core row met, the planted layout fault caught),
+`signoff/khamix_term.toml` (DRC clean, LVS matched, 42.1 to 49.9 ohm per side),
+`signoff/khamix_bias.toml` (DRC clean, LVS matched, 2.645 to 2.662 mA in a transconductor side
+on its VBN) and `signoff/khamix.toml` (every row met, the four planted faults caught, each of
+the bias block's planted in its schematic and its drawing alike). `signoff/pending`
 lists what this revision leaves unmet beyond the rows. The design review is in
 `doc/design_review.rst`, the gain loss chain in `doc/loss_chain.rst`, the corner crossings in
 `doc/crossings.rst`, and the failure notes under `doc/failures/`.
