@@ -20,9 +20,9 @@ vsense rd rdsink 0
 isink rdsink 0 pwl(0 {in_op*100u} {tref} {in_op*100u} {tref+10n} 100u)
 cpin iref 0 0.5p
 
-* Without a start near the pin's level and the IF at its design common mode, the operating
-* point at ss_cold fails every stepping.
-.nodeset v(iref)=0.4 v(ifp)={cm_ratio*vdd} v(ifn)={cm_ratio*vdd}
+* Without a start near the pin's level and VBN near its level, the operating point fails every
+* stepping at ss_cold or ss_hot_bcs.
+.nodeset v(iref)=0.4 v(xdut.vbn)=0.7
 
 rrfp rfp 0 50
 rrfn rfn 0 50

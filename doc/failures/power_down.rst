@@ -44,8 +44,12 @@ layout. At ss_cold its operating point fell back the same way, took the supply's
 and the reference held by the same kind of parameter, the operating point then failed
 outright on the trimmed bias netlist, while the joined and the finger by finger ones converged
 (operating point alone, ngspice on the run's deck). The three agree at DC, so the failure lies
-in Newton's path, not in the circuit. A start with the IF nodes at their design common mode, 0.72
-VDD (``.nodeset``), converges at once and lands in the live state: 736.65 ns at ss_cold. Both
-start-up benches and the wake bench now hold their waveforms and start the IF so. The
-start-up row judges against that target only if it is live, so a node set that led elsewhere
-would read the whole run.
+in Newton's path, not in the circuit. A start with the IF nodes at their design common mode
+(``.nodeset``) mended ss_cold but failed at ss_hot_bcs, and it also kept the start-up bench's
+planted fault, a dead mixer, from converging at ss_cold, so the fault read no value instead of a
+miss (sign-off run on a clean clone). A start with VBN near its level, 0.7 V, converges at once
+at all five corners, in the live state for both start-up benches (736.65 ns at ss_cold and
+535.95 ns at ss_hot_bcs for the late reference) and in the dead state for the fault (1010 ns at
+every corner). The wake bench keeps the start at the IF common mode, which converged at every
+corner. The start-up rows judge against a target only if it is live, so a node set that led
+elsewhere would read the whole run.
