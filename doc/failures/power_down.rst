@@ -50,6 +50,6 @@ planted fault, a dead mixer, from converging at ss_cold, so the fault read no va
 miss (sign-off run on a clean clone). A start with VBN near its level, 0.7 V, converges at once
 at all five corners, in the live state for both start-up benches (736.65 ns at ss_cold and
 535.95 ns at ss_hot_bcs for the late reference) and in the dead state for the fault (1010 ns at
-every corner). The wake bench keeps the start at the IF common mode, which converged at every
-corner. The start-up rows judge against a target only if it is live, so a node set that led
+every corner). The wake bench keeps the start at the IF common mode, with which its target is
+live at every corner, at ss_hot_bcs after source stepping with PD held low. The start-up rows judge against a target only if it is live, so a node set that led
 elsewhere would read the whole run.
