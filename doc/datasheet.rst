@@ -82,15 +82,17 @@ LO drive                        0.447 V peak EMF a side from 50 ohm, sine, the t
                                 180 degrees apart, low side (f_LO = f_RF - f_IF); the gates
                                 are not terminated
 IF load                         1 pF and 2 kohm differential
-Smallest IF load capacitance    none: stable with the 2 kohm alone
+Smallest IF load capacitance    0.7 pF differential, beside the 2 kohm
 ==============================  ===============================================================
 
 The nic's stability is held by a differential current kick at the IF, which must decay. The
-sign-off row runs it with the next stage at 70% of its capacitance, at every corner, and it
-was run once with no next-stage capacitance at all, the 2 kohm kept (``signoff sim
-signoff/khamix.toml kick --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold --at cnext=1f``). From
-10 to 15 ns after the kick the ring is 6e-9 to 1.3e-8 of its first peak at every corner, so
-the nic needs no load capacitance.
+sign-off row runs it with the next stage at 70% of its capacitance, 0.7 pF, at every corner,
+and the corner crossings note runs it so at its three crossings. It was run once at the five
+corners with no next-stage capacitance at all, the 2 kohm kept and the LO pins at rest
+(``signoff sim signoff/khamix.toml kick --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold --at
+cnext=1f``): from 10 to 15 ns after the kick the ring is 6e-9 to 1.3e-8 of its first peak at
+those corners. But with the 2 kohm alone the nic oscillates at ff, -40 C and 1.32 V with the
+resistors and capacitors at wcs once the LO runs, so the next stage must add at least 0.7 pF.
 
 The IF port's net conductance per side, next stage included, stays positive up to 10 GHz at
 every corner but ff_cold, where the nic is strongest. There it turns negative above 2.66 GHz
@@ -194,7 +196,9 @@ bound the design from below.
      - 9.27 mW
      - extracted
    * - Start-up (startup)
-     - supply at 90% to IF common mode and supply current within 1% of the live operating point
+     - supply at 90% to IF common mode and supply current within 1% of the live operating
+       point, 100 uA from an ideal source present from the start; from a PMOS mirror that
+       comes up with the supply, start-up takes about as long as startup_late_reference
      - <= 1000 ns
      - 476 ns (ss_cold)
      - 316 ns

@@ -255,6 +255,12 @@ termination as schematic, unless another run is named.
        5%, which leaves at most 2% of IM3 from the drift. A second level of -25 dBm from
        175 ns gives the IM3 slope.
      - ``twotone`` and the model side by side in the table below.
+   * - 29
+     - The datasheet allowed the 2 kohm alone, where the nic oscillates at ff_cold_wcs with
+       the LO running, and stated start-up for any reference.
+     - misleads users
+     - Smallest load 0.7 pF; the startup row names its reference.
+     - ``kick`` (nic_stability), crossings note.
 
 ======================  =============  =============  =============  =============
 Corner                  Bench before   Bench now      IM3 slope      Model

@@ -15,7 +15,7 @@ rlon lon 0 50
 xdut rfp rfn lop lon ifp ifn iref 0 vdd 0 khamix
 
 * NEXT STAGE AT 70% OF ITS CAPACITANCE, floating or grounded
-* cnext is the floating form's value; the datasheet's smallest load comes from runs with less
+* cnext is the floating form's value, and the datasheet's smallest IF load capacitance
 .param cnext=0.7p
 cfloat ifp ifn {cnext*(1-form)+1a}
 cgndp ifp 0 {2*cnext*form+1a}

@@ -72,7 +72,7 @@ same netlist (`doc/model.rst`).
 | nf_dsb, 6072 MHz | at most 14 dB | 12.38 dB (ss_hot_bcs) | 10.58 dB | model |
 | nf_dsb_stretch | at most 12 dB | 12.38 dB (ss_hot_bcs, missed there alone) | 10.58 dB | model |
 | power, LO applied | at most 12 mW | 9.27 mW (tt) | 9.27 mW | transistors |
-| startup, settled on the live operating point | at most 1000 ns | 476 ns (ss_cold) | 316 ns | transistors |
+| startup, settled on the live operating point, 100 uA from an ideal source present from the start (from a PMOS mirror that comes up with the supply, about as long as startup_late_reference) | at most 1000 ns | 476 ns (ss_cold) | 316 ns | transistors |
 | model_agreement | within 1 dB | +0.35 dB (ss_cold) | +0.19 dB | model and transistors |
 | gate_conductance (project) | at least -5 mS | 0.55 mS (ss_cold) | 0.69 mS | transistors |
 | cmfb_margin_grounded_load (project) | at least 55 deg | 77.4 deg (ff_cold) | 81.0 deg | schematic blocks |
