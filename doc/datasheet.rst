@@ -87,12 +87,13 @@ Smallest IF load capacitance    0.7 pF differential, beside the 2 kohm
 
 The nic's stability is held by a differential current kick at the IF, which must decay. The
 sign-off row runs it with the next stage at 70% of its capacitance, 0.7 pF, at every corner,
-and the corner crossings note runs it so at its three crossings. It was run once at the five
-corners with no next-stage capacitance at all, the 2 kohm kept and the LO pins at rest
-(``signoff sim signoff/khamix.toml kick --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold --at
-cnext=1f``): from 10 to 15 ns after the kick the ring is 6e-9 to 1.3e-8 of its first peak at
-those corners. But with the 2 kohm alone the nic oscillates at ff, -40 C and 1.32 V with the
-resistors and capacitors at wcs once the LO runs, so the next stage must add at least 0.7 pF.
+and the corner crossings note runs it so at its three crossings. Before the quad was halved,
+it was run once at the five corners on the extracted core with its fingers joined, with no
+next-stage capacitance at all, the 2 kohm kept and the LO pins at rest (``signoff sim
+signoff/khamix.toml kick --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold --at cnext=1f``): from
+10 to 15 ns after the kick the ring was 6e-9 to 1.3e-8 of its first peak at those corners.
+But with the 2 kohm alone the nic oscillates at ff, -40 C and 1.32 V with the resistors and
+capacitors at wcs once the LO runs, so the next stage must add at least 0.7 pF.
 
 The IF port's net conductance per side, next stage included, stays positive up to 10 GHz at
 every corner but ff_cold, where the nic is strongest. There it turns negative above 2.66 GHz

@@ -256,11 +256,11 @@ termination as schematic, unless another run is named.
        175 ns gives the IM3 slope.
      - ``twotone`` and the model side by side in the table below.
    * - 29
-     - The datasheet allowed the 2 kohm alone, where the nic oscillates at ff_cold_wcs with
-       the LO running, and stated start-up for any reference.
+     - The datasheet allowed the 2 kohm alone, where the nic oscillates at ff_cold_wcs, LO
+       running, and stated start-up for any reference.
      - misleads users
-     - Smallest load 0.7 pF; the startup row names its reference.
-     - ``kick`` (nic_stability), crossings note.
+     - Smallest load 0.7 pF; startup names its reference.
+     - ``kick``, LO at rest (crossings note); LO running, by hand.
 
 ======================  =============  =============  =============  =============
 Corner                  Bench before   Bench now      IM3 slope      Model
