@@ -18,7 +18,9 @@ xmr1 rdout rd vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 isink rd 0 dc 100u pwl(0 100u {ref_off} 100u {ref_off+10n} {ref_low} {ref_on} {ref_low} {ref_on+10n} 100u)
 vpin rdout iref 0
 cpin iref 0 0.5p
-.nodeset v(iref)=0.4
+* a start near the pin's level and the IF at its design common mode, as in the wake bench;
+* without the IF the live operating point does not converge at ss_cold
+.nodeset v(iref)=0.4 v(ifp)={cm_ratio*vdd} v(ifn)={cm_ratio*vdd}
 
 * PD from a driver on its own supply: pd_start at the start, up to pd_high from t_enter over
 * pd_edge, down again from t_release over pd_edge
