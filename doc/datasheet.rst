@@ -389,7 +389,7 @@ source must not drive the pin in power-down, because nothing holds the pin's vol
      - 1.20 uA
 
 The thresholds come from PD edges of 2 us (``pd_slow``). The current with PD at 1.2 V and VDD
-at 1.32 V is 0.16 uA at tt and 0.36 uA at ff_cold (``pd_level``), and at ff, 1.32 V, 85 C,
+at 1.32 V is 0.16 uA at tt and 0.37 uA at ff_cold (``pd_level``), and at ff, 1.32 V, 85 C,
 where no locked corner goes, 0.38 uA with the LO applied. The rows read the 80 ns from 20 ns
 after the LO starts, and most of that figure is charge that the LO moves into the floating
 nodes: at ss_hot on the schematic the same bench continued to 1 us read 4.5 nA from 900 ns on

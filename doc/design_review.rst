@@ -394,8 +394,8 @@ of the sign-off run.
        series) holds an open pin low.
      - ``pd_slow``, PD edges of 2 us: the buffer turns at 0.62 to 0.73 V rising and 0.37 to
        0.48 V falling, and the mixer lands within 0.02% of its operating point. ``pd_level``
-       with PD at 1.2 V and VDD at 1.32 V: 0.16 uA at tt and 0.36 uA at ff_cold. ``pd_ramp``,
-       power-down held through the supply ramp: 0.07 to 0.14 uA held, and 296 to 744 ns to
+       with PD at 1.2 V and VDD at 1.32 V: 0.16 uA at tt and 0.37 uA at ff_cold. ``pd_ramp``,
+       power-down held through the supply ramp: 0.07 to 0.14 uA held, and 295 to 743 ns to
        the live point after the release. ``pd_cycle``, powered down while running and woken:
        back within 0.02% of the same operating point, 288 to 735 ns. ``pd_no_reference``,
        the reference away through the power-down and back before the release: the same
