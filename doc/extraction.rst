@@ -217,3 +217,8 @@ long, and with the small capacitors dropped it is 1.1 times: a few attofarads on
 carried none hold the step control back and move nothing at a bias node. The power at tt is
 9.2743 to 9.2744 mW on all of these netlists and on the schematic.
 
+The bias block's own bench, ``bias_op``, reads its devices' currents by name, and the
+extraction renumbers them, so ``make crossings`` stopped at it once the bias block was
+simulated from its layout. It now runs on the schematic netlists (``--schematic``), as
+``make losses`` does, and the other benches keep the extracted bias block.
+

@@ -53,3 +53,10 @@ at all five corners, in the live state for both start-up benches (736.65 ns at s
 every corner). The wake bench keeps the start at the IF common mode, with which its target is
 live at every corner, at ss_hot_bcs after source stepping with PD held low. The start-up rows judge against a target only if it is live, so a node set that led
 elsewhere would read the whole run.
+
+The power-down cases' rig started only the reference pin, and ``make pd_cases`` stopped at its
+first bench: at ss_cold the operating point of ``pd_ramp`` failed gmin and source stepping and
+the transient fallback. VBN at 0.7 V, as in the start-up benches, did not converge it there
+(operating point alone, ngspice on the run's deck). The IF at its design common mode, as in the
+wake bench, did, and with it the four case benches end at all five corners with every target
+live (``make pd_cases`` on a clean clone).
